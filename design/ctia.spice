@@ -50,8 +50,6 @@ XMbp rsti rsta vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMbn rsti rsta vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMcp rstb rsti vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMcn rstb rsti vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-* Cw: wire load of the input node (estimate: ~15 um of metal to Cf, Ct, M1, Mrst and the photodiode).
-Cw in vss 2f
 .ends ctia_fb
 
 .subckt ctia in out rst tref vs vbp vcp vcn vdd vss

@@ -88,6 +88,6 @@ about 15 minutes, then the test mode run by the sequencer; prints each pixel's o
 The targets `make layout` and `make model` come with the layout and the model.
 
 ## Documents
-- `docs/review.md`: the review table, each finding of the plan's review with the run that shows it.
-- `docs/failures.md`: each design failure met, with its cause and fix, and the attempts on missed limits.
+- `doc/review.md`: the review table, each finding of the plan's review with the run that shows it.
+- `doc/failures.md`: each design failure met, with its cause and fix, and the attempts on missed limits.
 - `signoff/pending`: every unmet figure and every part of the specification not built yet.
