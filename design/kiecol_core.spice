@@ -1,8 +1,4 @@
-* kiecol_core: the analog top of one readout column (included by the benches; not a sign-off cell).
-* Eight CTIA pixels on one column line, the column load, the CDS sample-and-hold, two unity-gain
-* buffers (OUTP from the signal sample HS, OUTN from the reset sample HR), the bias block, the TREF
-* switch and twenty 1.2 V -> 3.3 V level shifters for the control inputs.
-* The control inputs (sel*, rst*, shr, shs, tstep, bhold) are 1.2 V logic levels on vddd.
+* kiecol_core: the analog top of one readout column; included by the benches, not a cell.
 .include pixel_array.spice
 .include col_load.spice
 .include cds.spice
@@ -15,7 +11,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
 + shr shs tstep bhold outp outn vdd vddd vss
 
-* Level shifters: suffix _h is the 3.3 V copy, _hb its inverse.
+* level shifters: _h on VDD, _hb its inverse
 Xls_sel0 sel0 sel0_h sel0_hb vddd vdd vss ls
 Xls_sel1 sel1 sel1_h sel1_hb vddd vdd vss ls
 Xls_sel2 sel2 sel2_h sel2_hb vddd vdd vss ls
@@ -37,7 +33,7 @@ Xls_shs shs shs_h shs_hb vddd vdd vss ls
 Xls_tstep tstep tstep_h tstep_hb vddd vdd vss ls
 Xls_bhold bhold bhold_h bhold_hb vddd vdd vss ls
 
-* The pixels, the column line col and the test reference line tref.
+* pixels, column line, test reference line
 Xarr pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 col rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h
 + sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h tref vs vbp vcp vcn vdd vss pixel_array
 * Estimated wire loads of the array's long lines, until the array is drawn and extracted:
@@ -48,7 +44,7 @@ Cw_tref tref vss 100f
 
 Xload col ibn vdd vss col_load
 Xcds col shr_h shs_h hr hs vdd vss cds
-* Unity gain wired here (inn = out), so the loop bench can break the buffer's loop.
+* buffers at unity gain (inn = out), wired here so the loop bench can break the loop
 Xbufp hs outp outp ibp vdd vss buffer
 Xbufn hr outn outn ibp vdd vss buffer
 Xbias ibias vs bhold_h vbp vcp vcn ibn ibp vdd vss bias
