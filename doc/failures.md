@@ -73,10 +73,40 @@ that are still missed.
    first evaluation anyway): the operating point converges by gmin stepping, pixels_ok = 8 at tt,
    slow_cold and fast_cold.
 
+## Read noise (benches/noise.spice)
+1. The CDS weight 4 sin^2(pi f T) was sampled on a log grid of 40 points a decade, whose steps pass its
+   10 kHz period above ~170 kHz: the samples averaged ~1.73, not 2, and the chain read 7% low in power
+   (LR-1). Fix: a linear grid of 100 points a period up to 10.05 kHz, the weight's mean of 2 above;
+   the bench prints cds_weight_mean (2.000). 30.01 e- became 30.53 e- at slow_hot_low_res (schematic).
+2. Three devices of OUTP's buffer (M5, M1, M2) read 3.6 to 4.9 e- each at the hold node HS (LR-10).
+   Cause: not kickback but ngspice's summary line for a whole PSP device (onoise_total_<device>), which
+   for these devices is 5.8 x the integral of the same device's own spectrum and of the sum of its
+   generators (onoise_total itself is right); the contributor list read those lines. Their real share
+   at HS, through the pair's gate capacitance, is 0.6 to 0.7 e- each, and it is not the buffers' own
+   term (taken at OUTN). Fix: contributors are summed from the generators and weighted as the total;
+   the post step fails unless they add up to read_noise_e within 1%.
+3. A delay line (T or LTRA) in the deck, to let ngspice weight each generator by |1 - exp(-sT)|^2,
+   gave NaN in every noise total beyond ~70 kHz though the spectra were finite. Workaround: the low
+   band's spectra are written (noise_low.raw) and weighted in benches/noise_contributors.py.
+4. Read noise missed 30 e- at slow_hot_low_res: 30.53 e- with the weight fixed. Cause: M1 in moderate
+   inversion (W/L 8.3 at L 1.2 um, gm/ID 13 hot) left M1 and M4 thermal noise at 11.5 and 11.2 e-;
+   the buffers' kT/Cc with Cc = 2 pF and the bias chain's white noise on their current sources, 17.2 e-
+   for the two; the holds' noise band 0.99 MHz. Fix: M1 12/0.6 um (gm/ID 20.7, gm4/gm1 0.69 to 0.49)
+   with M2 8/1.4 um for the reset loop's phase margin; Cc = 4 pF and an input pair of 24/1 um; 1 pF on
+   ibp; hold resistors 20% longer (0.83 MHz); larger VCN replica devices for flicker: 24.53 e-.
+
 ## Limits still missed, and their attempts
-- read_noise_stretch (15 e-, a stretch row): 25.7 e- at tt and 29.3 e- at slow_hot (signoff sim noise,
-  schematic). Largest parts at slow_hot: CTIA M1 17.4 e-, CTIA M4 12.3 e-, the two buffers 17.5 e-
-  together, the holds' kT/C 8.3 e-.
-  Attempt 1: the buffers' Miller cap from 2 pF to 4 pF (buffer noise bandwidth halved): 29.34 to
-  28.15 e- at slow_hot; the buffers' noise fell only 13% because it is mostly their flicker from 1 kHz up,
-  not white noise. Not kept: twice the area of a column cap for 1.2 e-. Attempts 2 and 3 are not made yet.
+- read_noise_stretch (15 e-, a stretch row): 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
+  noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
+  13.8 e-), the holds' kT/C 8.6 e-, CTIA M4 7.8 e-, the two buffers 12.9 e- together.
+  Attempt 1: the buffers' Miller cap from 2 pF to 4 pF: 29.34 to 28.15 e- at slow_hot with the old
+  weighting. Kept later (fix 4 above), once the bias chain's white noise was taken off the buffers.
+  Attempt 2: the buffers' second stage from 15 to 20 uA (M6, M7 x 4/3): 24.75 to 24.86 e- at
+  slow_hot_low_res. Stops: the second stage's output noise is kT/CL of the 2 pF load (M6, Rz, M7 about
+  5.7, 6.0 and 4.0 e- for the two buffers), which gm does not lower; Rz of 15 or 45 squares reads higher.
+  Attempt 3: M1 towards its flicker optimum (gate capacitance equal to the other ~51 fF on the input):
+  W 16 and 20 um at L 0.6 um gave 25.16 and 25.55 e- against 25.11 e- for 12 um. Stops: flicker falls
+  as the area grows, but the thermal share grows with the input capacitance squared.
+  Floor at slow_hot_low_res with Cf = 10 fF, 1 pF holds and 2 pF loads (all set by the specification):
+  M1's flicker 13.8 e-, kT/C 8.6 e- and the buffers' kT/CL about 6 e- give 17.4 e- before any thermal
+  noise of the CTIA: 15 e- is out of reach for this topology at that corner.
