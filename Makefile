@@ -35,9 +35,15 @@ build/rtl/kiecol_ctrl.vvp: rtl/kiecol_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s kiecol_ctrl -o $@ $<
 
-sim: rtl $(SPICEINIT)
-	cd benches && $(NGSPICE) readout.spice | grep -E '^(out|gain)_'
-	signoff sim signoff/kiecol.toml seqrun --corner tt
+# the sequencer's run (about 2 minutes) goes on beside the normal read (under a minute, a line a pixel)
+sim: rtl layout $(SPICEINIT)
+	@signoff sim signoff/kiecol.toml seqrun --corner tt > build/sim-seqrun.log 2>&1 & pid=$$!; \
+	echo "== normal read at tt, one line a pixel (benches/readout.spice)"; \
+	(cd benches && stdbuf -oL env $(NGSPICE) readout.spice 2> ../build/sim-readout.err | grep --line-buffered -E '^(out|gain)_'); \
+	echo "== test mode by the sequencer in d_cosim at tt (benches/seqrun.spice)"; \
+	wait $$pid; status=$$?; \
+	grep -E '^(gain_p|t_done_us|pixels_ok)' build/signoff/kiecol.sim.seqrun/spec/seqrun/tt/run.log; \
+	tail -n 2 build/sim-seqrun.log; exit $$status
 
 corners: rtl
 	for b in $(BENCHES); do signoff sim signoff/kiecol.toml $$b || exit 1; done
@@ -65,6 +71,19 @@ check: rtl
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
 	done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+# Layout: the pixel array from the kit's PCells, its input node's wiring (LR-4) and its picture.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+.PHONY: layout input-wiring layout-plot
+layout:
+	$(KLAYOUT) layout/pixel_array.py
+
+input-wiring: layout
+	signoff extract signoff/kiecol_array.toml pixel_array
+	python3 layout/input_wiring.py
+
+layout-plot: layout
+	$(KLAYOUT) layout/plot_layout.py
 
 clean:
 	rm -rf build

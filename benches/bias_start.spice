@@ -1,10 +1,8 @@
-* bias_start: the bias block's power-up from IBIAS = 0, its currents, and the VBP hold.
-* The bias block drives the eight-pixel array (all in reset; pixel 0 selected into a 4 uA column
-* sink, a copy of the ibn diode), ibn feeds an NMOS diode as the column load would, and one PMOS copy of ibp (w = 4u l = 2u, as a
-* buffer's k = 1 copy) shows the 5 uA it sets. Power-up: every node starts at 0 (uic) and the supply,
-* VS, TREF and the logic levels ramp up in 1 us with IBIAS = 0 (an all-off state that needs no operating
-* point, which leakage alone would set); IBIAS steps from 0 to
-* 5 uA at 5 us; bhold rises at 40 us (VBP held) and falls at 140 us.
+bias_start: the bias block's power-up from IBIAS = 0, its currents, and the VBP hold
+* the bias block drives the eight pixels (in reset; pixel 0 selected into a copy of the ibn diode as
+* the column sink), ibn feeds an NMOS diode, and one buffer-size PMOS copy of ibp shows its current
+* every node at 0 (uic); supply, VS, TREF and logic ramp up in 1 us with IBIAS = 0; IBIAS steps to
+* 5 uA at 5 us; bhold up at 40 us (VBP held) and down at 140 us
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -54,8 +52,7 @@ XMcl col ibnm vss vss sg13_hv_nmos w=4u l=2u ng=1
 option reltol=1e-4 method=gear
 save v(vdd) v(vbp) v(vcp) v(vcn) v(ibp) v(col) i(vvddb) i(vvdda) i(vvdd) i(vmibn) i(vmbc)
 tran 20n 150u uic
-* final values just before the hold, and the time each bias comes within 1 mV (1% of its current)
-* of them for good, counted from the IBIAS step at 5 us
+* settling to 1 mV of the values at 38 us, from the IBIAS step at 5 us
 meas tran vbpf find v(vbp) at=38u
 meas tran vcpf find v(vcp) at=38u
 meas tran vcnf find v(vcn) at=38u

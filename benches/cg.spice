@@ -1,34 +1,87 @@
 cg: conversion gain from a known photocurrent charge near half scale, and power over one read cycle
-* One read of row 0 with true CDS (no reset between the samples):
-*   0.2 us  SEL0 rises (RST0 high)        2 us   RST0 falls, BHOLD rises (VBP held)
-*   3-6 us  SHR (reset sample)            6-9 us SHS: zero read, held, read at 12.9 us
-*   13-15 us known charge Q = iph0 * tq0  16-19 us SHS: signal read, held, read at 21.9 us
-*   22 us   RST0 rises, BHOLD falls       23.8 us SEL0 falls (>= 100 ns after SHS, DR-12)
-* cg_uv_per_e = (V_signal - V_zero) / (Q / q), with V = v(outp) - v(outn); the zero read takes out
-* the column's offset. power_uw: mean power from every supply and reference over the 24 us cycle.
+* read of row 0 through kiecol_ctrl in pass-through (TEST = 0), BHOLD from the logic
+*   0.2 us SEL0 up; 2 RST0 down; 3-6 SHR; 6.3-9.3 SHS zero read (read at 12.9)
+*   13-15 charge iph0 * tq0; 16-19 SHS signal read (read at 21.9); 22 RST0 up; 23.8 SEL0 down
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
-.include rows1to7_idle.spice
-* Half scale: ~38 ke- at ~13 uV/e- is ~0.5 V at the output; 3.1 nA for 2 us is 6.2 fC = 38.7 ke-.
+* half scale: 3.1 nA for 2 us, 38.7 ke-
 .param iph0=3.1n ton0=13u tq0=2u
 
-Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 1)
-Vrst0 rst0 0 PWL(0 {vddd} 2u {vddd} 2.002u 0 22u 0 22.002u {vddd})
-Vbhold bhold 0 PWL(0 0 2u 0 2.002u {vddd} 22u {vddd} 22.002u 0)
-Vshr shr 0 PULSE(0 {vddd} 3u 2n 2n 3u 1)
-Vshs shs 0 PWL(0 0 6u 0 6.002u {vddd} 9u {vddd} 9.002u 0 16u 0 16.002u {vddd} 19u {vddd} 19.002u 0)
-Vtstep tstep 0 0
+* bench pins
+* the flip-flops clear on a CLK edge while RSTN is low: without one, tstep is unknown after release
+VCLK clk_a 0 PULSE(0 {vddd} 50n 5n 5n 495n 1u)
+VRSTN rstn_a 0 PWL(0 0 0.15u 0 0.155u {vddd})
+Vsi0 si0_a 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 1)
+Vri0 ri0_a 0 PWL(0 {vddd} 2u {vddd} 2.002u 0 22u 0 22.002u {vddd})
+Vshri shri_a 0 PULSE(0 {vddd} 3u 2n 2n 3u 1)
+* SHS closes 0.3 us after SHR opens: HS's old charge on COL would move the reset sample
+Vshsi shsi_a 0 PWL(0 0 6.3u 0 6.302u {vddd} 9.3u {vddd} 9.302u 0 16u 0 16.002u {vddd} 19u {vddd} 19.002u 0)
+Vlo lo 0 0
+Vhi hi 0 {vddd}
+* in_low = in_high: a pin between two thresholds reads X, and X on CLK is a second edge
+Apins [clk_a rstn_a lo lo lo lo lo lo lo lo si0_a hi hi hi hi hi hi hi ri0_a shri_a shsi_a]
++ [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi] pin_in
+.model pin_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
+
+* kiecol_ctrl
+Actrl [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi]
++ [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2
++ d_rst1 d_rst0 d_shr d_shs d_tstep d_bhold d_done d_valid] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kiecol_ctrl.vvp"] delay=0.3n
+* d_cosim drives its outputs low until its first evaluation, so at the operating point every CTIA
+* input would float: a power-on reset holds RST high for the first 1 us, OR-ed with the logic's.
+Arst [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0] [rstd7 rstd6 rstd5 rstd4 rstd3 rstd2 rstd1 rstd0] pin_out
+Vpor por 0 PWL(0 {vddd} 1u {vddd} 1.002u 0)
+Brst0 rst0 0 V = max(v(rstd0), v(por))
+Brst1 rst1 0 V = max(v(rstd1), v(por))
+Brst2 rst2 0 V = max(v(rstd2), v(por))
+Brst3 rst3 0 V = max(v(rstd3), v(por))
+Brst4 rst4 0 V = max(v(rstd4), v(por))
+Brst5 rst5 0 V = max(v(rstd5), v(por))
+Brst6 rst6 0 V = max(v(rstd6), v(por))
+Brst7 rst7 0 V = max(v(rstd7), v(por))
+Aout [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_shr d_shs d_tstep d_bhold]
++ [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 shr shs tstep bhold] pin_out
+.model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=2n t_fall=2n
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(ptot)
+* the charge in fC, carried into the control section as a voltage
+Vqpar qpar 0 {iph0 * tq0 / 1f}
+.save v(outp) v(outn) v(ptot) v(bhold_p) v(vddd) v(qpar)
 .tran 5n 24u
-.meas tran v_zero find par('v(outp)-v(outn)') at=12.9u
-.meas tran v_signal find par('v(outp)-v(outn)') at=21.9u
-.meas tran cg_uv_per_e param='(v_signal - v_zero) / (iph0 * tq0 / 1.602176634e-19) * 1e6'
-.meas tran power_w avg v(ptot) from=0 to=24u
-.meas tran power_uw param='power_w * 1e6'
+.control
+run
+let thr = mean(v(vddd)) / 2
+let nel = mean(v(qpar)) * 1e-15 / 1.602176634e-19
+let bad = 0
+foreach m v_zero v_signal bh_a bh_b bh_c bh_d power_w
+  let $m = -1e9
+end
+let vd = v(outp) - v(outn)
+meas tran v_zero find vd at=12.9u
+meas tran v_signal find vd at=21.9u
+meas tran power_w avg v(ptot) from=0 to=24u
+* BHOLD from the logic: low before the release and after RST0 rises, high at both reads
+meas tran bh_a find v(bhold_p) at=1.9u
+meas tran bh_b find v(bhold_p) at=12.9u
+meas tran bh_c find v(bhold_p) at=21.9u
+meas tran bh_d find v(bhold_p) at=23.5u
+if v_zero < -1e8 | v_signal < -1e8 | power_w < -1e8 | bh_a < -1e8 | bh_d < -1e8
+  let bad = 1
+end
+if bh_a > thr | bh_b < thr | bh_c < thr | bh_d > thr
+  echo "bhold wrong"
+  let bad = 1
+end
+if bad = 0
+  let cg_uv_per_e = (v_signal - v_zero) / nel * 1e6
+  let power_uw = power_w * 1e6
+  echo "cg_uv_per_e = $&cg_uv_per_e"
+  echo "power_uw = $&power_uw"
+end
+.endc
 .end

@@ -16,9 +16,9 @@ Vshr shr 0 0
 Vshs shs 0 {vddd}
 Vtstep tstep 0 0
 * DC paths for .op: noiseless 1e15 H, open above 0.05 Hz
-Lcf pd0 xcore.xarr.xpix0.out 1e15
-Lvbp xcore.xbias.nbp xcore.vbp 1e15
-Lhr xcore.col xcore.hr 1e15
+Lcf pd0 xarr.xpix0.out 1e15
+Lvbp xcore.xbias.nbp vbp 1e15
+Lhr col xcore.hr 1e15
 Iin pd0 0 dc 0 ac 1
 * kelvin; the bench photodiode's dark current (benches/photodiode.spice)
 Btempk tempk 0 V = temper + 273.15
@@ -27,7 +27,7 @@ Bidark idark_t 0 V = {idark} * pow(2, (temper - 27) / 8)
 .control
 op
 echo "v_pd0_op = $&v(pd0)"
-echo "v_col_op = $&v(xcore.col)"
+echo "v_col_op = $&v(col)"
 set tk = "$&v(tempk)"
 set idk = "$&v(idark_t)"
 

@@ -1,55 +1,71 @@
-readout: the main job at tt, one normal read of all eight pixels with a light pattern (make sim)
-* Rows read one after another in the plan's read slot, 106 us a row, row i starting at i * 106 us:
-*   0.2 SEL_i rises (RST_i high); 1 RST_i falls, BHOLD rises; 2-5 SHR; 102-105 SHS (its fall 100 us
-*   after SHR's: the integration time); read at 105.9; 105.2 SEL_i falls and RST_i rises (DR-12)
-* Light: pixel i has a constant photo current of i * 14 pA, so it integrates i * 1.4 fC (i * 8.74 ke-)
-* between the two samples; pixel 0 is dark and gives the column's offset.
-* Prints each pixel's output V_i = v(outp) - v(outn) and gain (V_i - V_0) / N_e,i.
+readout: a normal read of all eight pixels with a light pattern, at tt (make sim)
+* slot i at i * 16 us, times within the slot (us): 0.2 SEL_i up; 1.5 RST_i down; 2-5 SHR;
+* 12-15 SHS (10 us of integration between the samples); 15.2 SEL_i down, RST_i up; read at 15.9
+* light: pixel i has i * 120 pA, i * 7.5 ke- in the 10 us; pixel 0 is dark and gives the offset
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
-.param iunit=14p tint=100u
+.param iunit=120p tint=10u
 .param iph1={1*iunit} iph2={2*iunit} iph3={3*iunit} iph4={4*iunit} iph5={5*iunit} iph6={6*iunit} iph7={7*iunit}
-Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 105u 1)
-Vsel1 sel1 0 PULSE(0 {vddd} 106.2u 2n 2n 105u 1)
-Vsel2 sel2 0 PULSE(0 {vddd} 212.2u 2n 2n 105u 1)
-Vsel3 sel3 0 PULSE(0 {vddd} 318.2u 2n 2n 105u 1)
-Vsel4 sel4 0 PULSE(0 {vddd} 424.2u 2n 2n 105u 1)
-Vsel5 sel5 0 PULSE(0 {vddd} 530.2u 2n 2n 105u 1)
-Vsel6 sel6 0 PULSE(0 {vddd} 636.2u 2n 2n 105u 1)
-Vsel7 sel7 0 PULSE(0 {vddd} 742.2u 2n 2n 105u 1)
-Vrst0 rst0 0 PULSE({vddd} 0 1u 2n 2n 104.2u 1)
-Vrst1 rst1 0 PULSE({vddd} 0 107u 2n 2n 104.2u 1)
-Vrst2 rst2 0 PULSE({vddd} 0 213u 2n 2n 104.2u 1)
-Vrst3 rst3 0 PULSE({vddd} 0 319u 2n 2n 104.2u 1)
-Vrst4 rst4 0 PULSE({vddd} 0 425u 2n 2n 104.2u 1)
-Vrst5 rst5 0 PULSE({vddd} 0 531u 2n 2n 104.2u 1)
-Vrst6 rst6 0 PULSE({vddd} 0 637u 2n 2n 104.2u 1)
-Vrst7 rst7 0 PULSE({vddd} 0 743u 2n 2n 104.2u 1)
-Vbhold bhold 0 PULSE(0 {vddd} 1u 2n 2n 104.2u 106u)
-Vshr shr 0 PULSE(0 {vddd} 2u 2n 2n 3u 106u)
-Vshs shs 0 PULSE(0 {vddd} 102u 2n 2n 3u 106u)
+
+* rows
+Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 15u 1)
+Vsel1 sel1 0 PULSE(0 {vddd} 16.2u 2n 2n 15u 1)
+Vsel2 sel2 0 PULSE(0 {vddd} 32.2u 2n 2n 15u 1)
+Vsel3 sel3 0 PULSE(0 {vddd} 48.2u 2n 2n 15u 1)
+Vsel4 sel4 0 PULSE(0 {vddd} 64.2u 2n 2n 15u 1)
+Vsel5 sel5 0 PULSE(0 {vddd} 80.2u 2n 2n 15u 1)
+Vsel6 sel6 0 PULSE(0 {vddd} 96.2u 2n 2n 15u 1)
+Vsel7 sel7 0 PULSE(0 {vddd} 112.2u 2n 2n 15u 1)
+Vrst0 rst0 0 PULSE({vddd} 0 1.5u 2n 2n 13.7u 1)
+Vrst1 rst1 0 PULSE({vddd} 0 17.5u 2n 2n 13.7u 1)
+Vrst2 rst2 0 PULSE({vddd} 0 33.5u 2n 2n 13.7u 1)
+Vrst3 rst3 0 PULSE({vddd} 0 49.5u 2n 2n 13.7u 1)
+Vrst4 rst4 0 PULSE({vddd} 0 65.5u 2n 2n 13.7u 1)
+Vrst5 rst5 0 PULSE({vddd} 0 81.5u 2n 2n 13.7u 1)
+Vrst6 rst6 0 PULSE({vddd} 0 97.5u 2n 2n 13.7u 1)
+Vrst7 rst7 0 PULSE({vddd} 0 113.5u 2n 2n 13.7u 1)
+* shared controls, one period a slot
+Vbhold bhold 0 PULSE(0 {vddd} 1.5u 2n 2n 13.7u 16u)
+Vshr shr 0 PULSE(0 {vddd} 2u 2n 2n 3u 16u)
+Vshs shs 0 PULSE(0 {vddd} 12u 2n 2n 3u 16u)
 Vtstep tstep 0 0
+* the electrons of one unit of light, carried into the control section as a voltage
+Vnepar nepar 0 {iunit * tint / 1.602176634e-19}
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn)
-.tran 10n 848u
-.meas tran out_0 find par('v(outp)-v(outn)') at=105.9u
-.meas tran out_1 find par('v(outp)-v(outn)') at=211.9u
-.meas tran out_2 find par('v(outp)-v(outn)') at=317.9u
-.meas tran out_3 find par('v(outp)-v(outn)') at=423.9u
-.meas tran out_4 find par('v(outp)-v(outn)') at=529.9u
-.meas tran out_5 find par('v(outp)-v(outn)') at=635.9u
-.meas tran out_6 find par('v(outp)-v(outn)') at=741.9u
-.meas tran out_7 find par('v(outp)-v(outn)') at=847.9u
-.meas tran gain_uv_per_e_1 param='(out_1 - out_0) / (1 * iunit * tint / 1.602176634e-19) * 1e6'
-.meas tran gain_uv_per_e_2 param='(out_2 - out_0) / (2 * iunit * tint / 1.602176634e-19) * 1e6'
-.meas tran gain_uv_per_e_3 param='(out_3 - out_0) / (3 * iunit * tint / 1.602176634e-19) * 1e6'
-.meas tran gain_uv_per_e_4 param='(out_4 - out_0) / (4 * iunit * tint / 1.602176634e-19) * 1e6'
-.meas tran gain_uv_per_e_5 param='(out_5 - out_0) / (5 * iunit * tint / 1.602176634e-19) * 1e6'
-.meas tran gain_uv_per_e_6 param='(out_6 - out_0) / (6 * iunit * tint / 1.602176634e-19) * 1e6'
-.meas tran gain_uv_per_e_7 param='(out_7 - out_0) / (7 * iunit * tint / 1.602176634e-19) * 1e6'
+.save v(outp) v(outn) v(nepar)
+.control
+* one line a pixel as the run goes: the run stops after each slot
+stop when time > 16u
+tran 10n 128u 0 100n
+let vd = v(outp) - v(outn)
+let nunit = mean(v(nepar))
+let out = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  if $k > 0
+    resume
+  end
+  let vd = v(outp) - v(outn)
+  let tr = $k * 16u + 15.9u
+  let o = -1e9
+  meas tran o find vd at=$&tr
+  let out[$k] = o
+  if $k = 0
+    echo "out_0 = $&o"
+  else
+    let g = (o - out[0]) / ($k * nunit) * 1e6
+    echo "out_$k = $&o"
+    echo "gain_uv_per_e_$k = $&g"
+  end
+  delete all
+  let tn = ($k + 2) * 16u
+  if $k < 7
+    stop when time > $&tn
+  end
+end
+.endc
 .end

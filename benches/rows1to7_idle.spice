@@ -1,4 +1,4 @@
-* Rows 1..7 held in reset and not selected, for the benches that read row 0 alone.
+* rows 1..7 idle: unselected, in reset
 Vsel1 sel1 0 0
 Vsel2 sel2 0 0
 Vsel3 sel3 0 0

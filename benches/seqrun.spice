@@ -1,47 +1,38 @@
-kiecol seqrun: the sequencer in d_cosim runs the whole column through the test mode
-* This is the bench that runs the logic: kiecol_ctrl (rtl/kiecol_ctrl.sv, compiled by Icarus to
-* build/rtl/kiecol_ctrl.vvp) runs inside ngspice as a d_cosim instance and drives the analog top
-* kiecol_core (transistors) through the whole test mode: pixels 0..7, 24 us each, then DONE.
-* Pins from the bench at VDDD: CLK 1 MHz, RSTN, TEST; the pass-through inputs idle (sel_in = 0,
-* rst_in = 1, shr_in = shs_in = 0). The sequencer's outputs reach the core through dac_bridges at
-* VDDD with 2 ns edges; the core shifts them to VDD itself.
-* Per pixel: V = v(outp) - v(outn) is read 100 ns before the end of each valid window (first:
-* zero read, second: step read); gain = (V_step - V_zero) q / (dV Ct), dV = TREFH - TREFL as
-* simulated, Ct = the kit model's value of the drawn test cap (DR-5).
-* pixels_ok counts pixels with a gain of 10..16 uV/e-, only if done rose (0 otherwise).
-* The sign-off tool replaces $ROOT by the project's root; by hand, replace it likewise.
+seqrun: kiecol_ctrl in d_cosim runs the whole column through the test mode
+* CLK 1 MHz, RSTN up at 2.3 us, TEST up at 5.37 us; pass-through inputs idle; pixels 0..7, 24 us each
+* pixel k: V = outp - outn read 100 ns before each valid window ends (zero read, step read);
+* gain = (V_step - V_zero) q / (dV Ct), Ct the model's value of the drawn cap (DR-5)
+* pixel k counts when its gain is 10..16 uV/e-, SEL_k alone is high at SHR's fall and at both SHS
+* falls, its own CTIA output stepped by more than dV/2, SHS fell >= 100 ns before SEL_k and RST_k
+* rose before TSTEP fell; pixels_ok prints only when done rose and every measure succeeded
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .param ct=10.0f
-* The column with its photodiodes (no light), references, bias current and 2 pF loads.
 .include column.spice
-* Ct carried into the control section as a voltage: 1 V per fF
+* Ct in fF, carried into the control section as a voltage
 Vctpar ctpar 0 {ct / 1f}
 
-* ---- logic ----
-* bench pins: CLK 1 MHz with 5 ns edges, RSTN released at 2.3 us, TEST up at 5.37 us (off the clock)
+* bench pins
 VCLK clk_a 0 PULSE(0 {vddd} 1u 5n 5n 495n 1u)
 VRSTN rstn_a 0 PWL(0 0 2.3u 0 2.305u {vddd})
 VTEST test_a 0 PWL(0 0 5.37u 0 5.375u {vddd})
 Vlo lo 0 0
 Vhi hi 0 {vddd}
-* in_low = in_high: a pin between two thresholds would read X, and X on a rising CLK is a
-* second posedge for the logic
+* in_low = in_high: a pin between two thresholds reads X, and X on CLK is a second edge
 Apins [clk_a rstn_a test_a lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo]
 + [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi] pin_in
 .model pin_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
-* kiecol_ctrl: ports in the module's order, inputs then outputs, each vector MSB first
+
+* kiecol_ctrl
 Actrl [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi]
 + [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2
 + d_rst1 d_rst0 d_shr d_shs d_tstep d_bhold d_done d_valid] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kiecol_ctrl.vvp"] delay=0.3n
-* Before its first evaluation d_cosim drives every output low, so at the operating point RST would be
-* low and every CTIA input without a DC path (the operating point failed at slow_cold). The bench holds
-* RST high for the first 1 us, as the chip's power-on reset does, OR-ed with the sequencer's RST; the
-* sequencer itself holds RST high from its first evaluation while RSTN is low, so nothing else changes.
+* d_cosim drives its outputs low until its first evaluation, so at the operating point every CTIA
+* input would float: a power-on reset holds RST high for the first 1 us, OR-ed with the logic's.
 Arst [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0] [rstd7 rstd6 rstd5 rstd4 rstd3 rstd2 rstd1 rstd0] pin_out
 Vpor por 0 PWL(0 {vddd} 1u {vddd} 1.002u 0)
 Brst0 rst0 0 V = max(v(rstd0), v(por))
@@ -57,37 +48,104 @@ Aout [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_shr d_shs d_tste
 .model pin_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=2n t_fall=2n
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(valid) v(done) v(trefh) v(trefl) v(vddd) v(ctpar)
+.save v(outp) v(outn) v(valid) v(done) v(trefh) v(trefl) v(vdd) v(vddd) v(ctpar)
++ v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
++ v(sel4_h) v(sel5_h) v(sel6_h) v(sel7_h)
++ v(rst0_h) v(rst1_h) v(rst2_h) v(rst3_h)
++ v(rst4_h) v(rst5_h) v(rst6_h) v(rst7_h)
++ v(xcore.shr_h) v(xcore.shs_h) v(xcore.tstep_h)
++ v(xarr.xpix0.out) v(xarr.xpix1.out) v(xarr.xpix2.out) v(xarr.xpix3.out)
++ v(xarr.xpix4.out) v(xarr.xpix5.out) v(xarr.xpix6.out) v(xarr.xpix7.out)
 
 .control
 tran 10n 205u 0 50n
 let thr = mean(v(vddd)) / 2
+let thh = mean(v(vdd)) / 2
 let dv = mean(v(trefh)) - mean(v(trefl))
 let ct = mean(v(ctpar)) * 1e-15
 let qe = 1.602176634e-19
+let vd = v(outp) - v(outn)
+* each pixel's CTIA output
+let o0 = v(xarr.xpix0.out)
+let o1 = v(xarr.xpix1.out)
+let o2 = v(xarr.xpix2.out)
+let o3 = v(xarr.xpix3.out)
+let o4 = v(xarr.xpix4.out)
+let o5 = v(xarr.xpix5.out)
+let o6 = v(xarr.xpix6.out)
+let o7 = v(xarr.xpix7.out)
+* rows selected at once
+let nsel = (v(sel0_h) gt thh) + (v(sel1_h) gt thh) + (v(sel2_h) gt thh) + (v(sel3_h) gt thh)
+let nsel = nsel + (v(sel4_h) gt thh) + (v(sel5_h) gt thh) + (v(sel6_h) gt thh) + (v(sel7_h) gt thh)
 let pixels_ok = 0
+let bad = 0
+let done_max = -1
 meas tran done_max max v(done)
 if done_max > thr
+  let t_done = -1
   meas tran t_done when v(done)=thr rise=1
+  if t_done < 0
+    let bad = 1
+  end
   let t_done_us = t_done * 1e6
   echo "t_done_us = $&t_done_us"
   foreach k 0 1 2 3 4 5 6 7
-    let nz = 2 * $k + 1
-    let ns = 2 * $k + 2
-    set nzs = "$&nz"
-    set nss = "$&ns"
-    meas tran tz when v(valid)=thr fall=$nzs
-    meas tran ts when v(valid)=thr fall=$nss
+    let nz1 = 2 * $k + 1
+    let nz2 = 2 * $k + 2
+    let nk1 = $k + 1
+    set z1 = "$&nz1"
+    set z2 = "$&nz2"
+    set k1 = "$&nk1"
+    foreach m tz ts tr t1 t2 tsel trr ttf vzp vzn vsp vsn oz os s0 s1 s2 n0 n1 n2
+      let $m = -1e9
+    end
+    * valid windows: the zero read and the step read
+    meas tran tz when v(valid)=thr fall=$z1
+    meas tran ts when v(valid)=thr fall=$z2
+    * sample instants: SHR's fall, and the two SHS falls
+    meas tran tr when v(xcore.shr_h)=thh fall=$k1
+    meas tran t1 when v(xcore.shs_h)=thh fall=$z1
+    meas tran t2 when v(xcore.shs_h)=thh fall=$z2
+    * edge order: SEL_k's fall, RST_k's rise, TSTEP's fall
+    meas tran tsel when v(sel{$k}_h)=thh fall=1
+    meas tran trr when v(rst{$k}_h)=thh rise=1
+    meas tran ttf when v(xcore.tstep_h)=thh fall=$k1
     let tzr = tz - 100n
     let tsr = ts - 100n
     meas tran vzp find v(outp) at=$&tzr
     meas tran vzn find v(outn) at=$&tzr
     meas tran vsp find v(outp) at=$&tsr
     meas tran vsn find v(outn) at=$&tsr
-    let g = ((vsp - vsn) - (vzp - vzn)) * qe / (dv * ct) * 1e6
-    echo "gain_p$k = $&g"
-    if g >= 10
-      if g <= 16
+    meas tran oz find o{$k} at=$&tzr
+    meas tran os find o{$k} at=$&tsr
+    meas tran s0 find v(sel{$k}_h) at=$&tr
+    meas tran s1 find v(sel{$k}_h) at=$&t1
+    meas tran s2 find v(sel{$k}_h) at=$&t2
+    meas tran n0 find nsel at=$&tr
+    meas tran n1 find nsel at=$&t1
+    meas tran n2 find nsel at=$&t2
+    let fail = 0
+    foreach m tz ts tr t1 t2 tsel trr ttf vzp vzn vsp vsn oz os s0 s1 s2 n0 n1 n2
+      if $m < -1e8
+        let fail = 1
+      end
+    end
+    if fail = 1
+      let bad = 1
+      echo "pixel $k: a measure failed"
+    else
+      let g = ((vsp - vsn) - (vzp - vzn)) * qe / (dv * ct) * 1e6
+      let alone = (s0 gt thh) and (s1 gt thh) and (s2 gt thh) and (n0 lt 1.5) and (n1 lt 1.5) and (n2 lt 1.5)
+      let stepped = (os - oz) gt dv / 2
+      let order = ((tsel - t2) ge 100n) and (trr lt ttf)
+      let shs_lead_ns = (tsel - t2) * 1e9
+      let ctia_step_v = os - oz
+      echo "gain_p$k = $&g"
+      echo "alone_p$k = $&alone"
+      echo "ctia_step_v_p$k = $&ctia_step_v"
+      echo "shs_lead_ns_p$k = $&shs_lead_ns"
+      echo "order_p$k = $&order"
+      if g >= 10 & g <= 16 & alone > 0.5 & stepped > 0.5 & order > 0.5
         let pixels_ok = pixels_ok + 1
       end
     end
@@ -95,6 +153,10 @@ if done_max > thr
 else
   echo "done never rose"
 end
-echo "pixels_ok = $&pixels_ok"
+if bad = 0
+  echo "pixels_ok = $&pixels_ok"
+else
+  echo "a measure failed: no pixels_ok"
+end
 .endc
 .end

@@ -1,18 +1,11 @@
 settle: output settling from a row-select edge, full-scale step into 2 pF, rising and falling
-* Row 0 holds a full-scale signal (12.5 fC, about 1.0 V at the output), row 1 is dark; no dark current,
-* so both stay put. Each step closes SHS for one 3 us window only (issue 4, case 1), starting at the
-* row-select edge, with the hold capacitor preset to the opposite extreme by the row read before:
-*   2 us    RST0, RST1 fall; 2.5-4.5 us row 0 integrates 12.5 fC
-*   SEL1:   3-6 us SHR (the reset sample, HR); 6-9 us SHS (HS at the dark level, the preset)
-*   10 us   SEL1 falls, SEL0 rises (the edge); SHS 10-13 us; held until 14.9 us       -> rising step
-*   15-25 us SHS again, a long window on the same row: the final value vf_rise, held from 25 us
-*   26 us   SEL0 falls, SEL1 rises (the edge); SHS 26-29 us; held until 30.9 us       -> falling step
-*   31-41 us SHS again on the same row: the final value vf_fall, held from 41 us
-* t_settle_us: from the edge until v(outp) stays within 1 mV (0.1% of 1.0 V) of its final tracking
-* value (the long window's end), within the 3 us window. held_err_*_mv: the held output after the
-* short window against the held output after the long one (both carry the switch's pedestal). A held
-* error above 1 mV has not settled in the window: it then counts as 4.9 us (window and hold) plus
-* 1 us for each mV of held error, above the 4 us row in any case.
+* row 0 holds 12.5 fC (about 1.0 V out), row 1 is dark; no dark current
+*   2 RST0, RST1 down; 2.5-4.5 row 0 integrates; row 1 selected: 3-6 SHR, 6-9 SHS (HS preset dark)
+*   10 SEL1 down, SEL0 up: SHS 10-13, held to 14.9 (rising step); 15-25 SHS again: final vf_rise
+*   26 SEL0 down, SEL1 up: SHS 26-29, held to 30.9 (falling step); 31-41 SHS again: final vf_fall
+* t_settle_us: the worse step, from the edge until outp stays within 1 mV of its final value, inside
+* the one 3 us window (issue 4, case 1)
+* A held error above 1 mV has not settled in the window: it counts as 4.9 us plus 1 us a mV.
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -49,6 +42,9 @@ Vtstep tstep 0 0
 .tran 5n 42.5u
 .control
 run
+foreach m vf_rise vf_fall vh_rise vh_fall vhf_rise vhf_fall t_last_rise t_last_fall
+  let $m = -1e9
+end
 meas tran vf_rise find v(outp) at=24.9u
 meas tran vf_fall find v(outp) at=40.9u
 meas tran vh_rise find v(outp) at=14.9u
@@ -77,7 +73,21 @@ else
 end
 let t_rise_us = t_rise * 1e6
 let t_fall_us = t_fall * 1e6
-echo "t_settle_us = $&t_rise_us"
-echo "t_settle_us = $&t_fall_us"
+let t_settle_us = t_rise_us
+if t_fall_us > t_rise_us
+  let t_settle_us = t_fall_us
+end
+echo "t_settle_rise_us = $&t_rise_us"
+echo "t_settle_fall_us = $&t_fall_us"
+* a failed measure leaves its -1e9: no figure
+let bad = 0
+foreach m vf_rise vf_fall vh_rise vh_fall vhf_rise vhf_fall t_rise t_fall
+  if $m < -1e8
+    let bad = 1
+  end
+end
+if bad = 0
+  echo "t_settle_us = $&t_settle_us"
+end
 .endc
 .end

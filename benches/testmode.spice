@@ -1,12 +1,9 @@
 testmode: test-mode gain (a TREF step across Ct) against gain from a known photocurrent charge, one pixel
-* Two reads of row 0, each with true CDS, 24 us apart:
-*   read 1, photo: 2 us RST0 falls; 3-6 us SHR; 6-9 us SHS zero read (held, read at 12.9 us);
-*           13-15 us known charge Q = iph0 * tq0 = 6.0 fC; 16-19 us SHS signal read (read at 21.9 us)
-*   read 2, test:  the same times + 24 us, with TSTEP rising at 37 us (TREF from TREFH to TREFL, the
-*           charge dV * Ct of the photo charge's sign, DR-1) in place of the light; TSTEP falls at
-*           47 us, after RST0 has risen again.
-* gain_photo = (V_signal - V_zero) / (Q / q); gain_test = (V_step - V_zero) / (dV * Ct / q), where Ct is
-* the kit model's value of the drawn cap (10.0 fF, DR-5), as the tester scales it.
+* two reads of row 0, 24 us apart, each true CDS:
+*   photo: 2 RST0 down; 3-6 SHR; 6.3-9.3 SHS zero read (at 12.9); 13-15 charge 6.0 fC; 16-19 SHS (at 21.9)
+*   test: the same + 24 us, TSTEP up at 37 in place of the light (TREF from TREFH to TREFL, DR-1)
+*         and down at 47, after RST0 rose
+* gain_test uses Ct = 10.0 fF, the model's value of the drawn cap, as the tester does (DR-5)
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -21,8 +18,9 @@ Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 24u)
 Vrst0 rst0 0 PULSE({vddd} 0 2u 2n 2n 20u 24u)
 Vbhold bhold 0 PULSE(0 {vddd} 2u 2n 2n 20u 24u)
 Vshr shr 0 PULSE(0 {vddd} 3u 2n 2n 3u 24u)
-Vshs shs 0 PWL(0 0 6u 0 6.002u {vddd} 9u {vddd} 9.002u 0 16u 0 16.002u {vddd} 19u {vddd} 19.002u 0
-+ 30u 0 30.002u {vddd} 33u {vddd} 33.002u 0 40u 0 40.002u {vddd} 43u {vddd} 43.002u 0)
+* SHS closes 0.3 us after SHR opens: HS's old charge on COL would move the reset sample
+Vshs shs 0 PWL(0 0 6.3u 0 6.302u {vddd} 9.3u {vddd} 9.302u 0 16u 0 16.002u {vddd} 19u {vddd} 19.002u 0
++ 30.3u 0 30.302u {vddd} 33.3u {vddd} 33.302u 0 40u 0 40.002u {vddd} 43u {vddd} 43.002u 0)
 Vtstep tstep 0 PWL(0 0 37u 0 37.002u {vddd} 47u {vddd} 47.002u 0)
 
 .options method=gear reltol=1e-4

@@ -1,4 +1,4 @@
-* kiecol_core: the analog top of one readout column; included by the benches, not a cell.
+* kiecol_core: the analog top of one readout column, the drawn array and its periphery.
 .include pixel_array.spice
 .include col_load.spice
 .include cds.spice
@@ -10,7 +10,17 @@
 .subckt kiecol_core pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vs trefh trefl ibias
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
 + shr shs tstep bhold outp outn vdd vddd vss
+Xarr pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 col rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h
++ sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h tref vs vbp vcp vcn vdd vss pixel_array
+Xper col tref vbp vcp vcn vs trefh trefl ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h
++ rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h shr shs tstep bhold outp outn vdd vddd vss kiecol_periph
+.ends kiecol_core
 
+* the periphery: level shifters, column load, sample-and-hold, buffers, bias, TREF switch
+.subckt kiecol_periph col tref vbp vcp vcn vs trefh trefl ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h
++ rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h shr shs tstep bhold outp outn vdd vddd vss
 * level shifters: _h on VDD, _hb its inverse
 Xls_sel0 sel0 sel0_h sel0_hb vddd vdd vss ls
 Xls_sel1 sel1 sel1_h sel1_hb vddd vdd vss ls
@@ -33,14 +43,10 @@ Xls_shs shs shs_h shs_hb vddd vdd vss ls
 Xls_tstep tstep tstep_h tstep_hb vddd vdd vss ls
 Xls_bhold bhold bhold_h bhold_hb vddd vdd vss ls
 
-* pixels, column line, test reference line
-Xarr pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 col rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h
-+ sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h tref vs vbp vcp vcn vdd vss pixel_array
-* Estimated wire loads of the array's long lines, until the array is drawn and extracted:
-* col, 8 x 20 um pitch plus the run to the column periphery, ~0.15 fF/um on Metal2 with neighbours.
-Cw_col col vss 150f
-* tref, the same length, plus eight Ct bottom-plate edges.
-Cw_tref tref vss 100f
+* wire estimates from the array's edge to the periphery (~100 um of Metal2 at ~0.15 fF/um);
+* the array's own lines are in its extracted netlist
+Cw_col col vss 15f
+Cw_tref tref vss 15f
 
 Xload col ibn vdd vss col_load
 Xcds col shr_h shs_h hr hs vdd vss cds
@@ -49,4 +55,4 @@ Xbufp hs outp outp ibp vdd vss buffer
 Xbufn hr outn outn ibp vdd vss buffer
 Xbias ibias vs bhold_h vbp vcp vcn ibn ibp vdd vss bias
 Xtref trefh trefl tstep_h tstep_hb tref vdd vss tref_sw
-.ends kiecol_core
+.ends kiecol_periph
