@@ -1,18 +1,9 @@
-# kiecol: one readout column of eight CTIA pixels with true CDS, IHP SG13G2 (sg13_hv).
-#   make sim       the main job at tt: a normal read of all eight pixels with a light pattern, then the
-#                  test mode run by the sequencer in d_cosim; prints each pixel's output and gain
-#   make corners   every bench at every corner of its rows (signoff sim; not a sign-off)
-#   make testmode  the test-mode benches at tt: one pixel against a known charge, and the sequencer run
-#   make bench B=cg [CORNER=tt]   one bench at one corner while designing
-#   make blocks    the block benches at tt: CTIA operating point, column settling, TREF switch
-#   make powerup   the bias block's power-up from IBIAS = 0 (DR-7), at tt
-#   make ls-weak   the level shifter at slow_cold, whose second pass is VDD 3.6 V against VDDD 1.08 V (DR-13)
-#   make check     what CI runs: build from source, then signoff run on each configuration in signoff/
+# kiecol: build, simulate, draw and sign off one readout column.
 # Only a last line 'SIGNOFF PASS' of `signoff run` is signed off.
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := cg ramp noise settle testmode loop mismatch seqrun
+BENCHES := cg ramp noise settle testmode loop mismatch seqrun startup
 BLOCKS := ctia_op col_settle tref_ron ls_delay
 CORNER ?= tt
 B ?= cg
@@ -21,7 +12,7 @@ B ?= cg
 SPICEINIT := build/spiceinit/.spiceinit
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 ngspice -b
 
-.PHONY: all rtl sim corners testmode bench blocks powerup ls-weak check clean
+.PHONY: all rtl sim corners crossings testmode bench blocks powerup refnoise ls-weak check clean
 all: rtl
 
 $(SPICEINIT): $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -35,7 +26,7 @@ build/rtl/kiecol_ctrl.vvp: rtl/kiecol_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s kiecol_ctrl -o $@ $<
 
-# the sequencer's run (about 2 minutes) goes on beside the normal read (under a minute, a line a pixel)
+# the main job at tt: a normal read of the eight pixels, beside it the test mode by the sequencer
 sim: rtl layout $(SPICEINIT)
 	@signoff sim signoff/kiecol.toml seqrun --corner tt > build/sim-seqrun.log 2>&1 & pid=$$!; \
 	echo "== normal read at tt, one line a pixel (benches/readout.spice)"; \
@@ -45,34 +36,49 @@ sim: rtl layout $(SPICEINIT)
 	grep -E '^(gain_p|t_done_us|pixels_ok)' build/signoff/kiecol.sim.seqrun/spec/seqrun/tt/run.log; \
 	tail -n 2 build/sim-seqrun.log; exit $$status
 
-corners: rtl
+# every bench at every corner of its rows (signoff sim, not a sign-off)
+corners: rtl layout
 	for b in $(BENCHES); do signoff sim signoff/kiecol.toml $$b || exit 1; done
 
-testmode: rtl
+# crossings the locked corners leave out: each block's shortest bench, table in doc/crossings.md
+crossings: rtl layout
+	python3 crossings/run.py
+
+# the test-mode benches at tt
+testmode: rtl layout
 	signoff sim signoff/kiecol.toml testmode --corner tt
 	signoff sim signoff/kiecol.toml seqrun --corner tt
 
-bench: rtl
+# one bench at one corner: make bench B=cg CORNER=tt
+bench: rtl layout
 	signoff sim signoff/kiecol.toml $(B) --corner $(CORNER)
 
+# block benches at tt
 blocks:
 	for b in $(BLOCKS); do signoff sim signoff/kiecol.toml $$b --corner tt || exit 1; done
 
+# the bias block's power-up from IBIAS = 0 (DR-7)
 powerup:
 	signoff sim signoff/kiecol.toml bias_start --corner tt
 
+# noise that VS, TREFH and IBIAS may carry for 1 e- each (LR-8), at the read noise's worst corner
+refnoise: layout
+	signoff sim signoff/kiecol.toml refnoise --corner slow_hot_low_res
+
+# the level shifter at slow_cold, then at VDD 3.6 V against VDDD 1.08 V (DR-13)
 ls-weak:
 	signoff sim signoff/kiecol.toml ls_delay --corner slow_cold
 
-# CI's test command: every configuration in signoff/, whole. Exit 1 on SIGNOFF FAIL or ERROR.
-check: rtl
+# CI's test command: every configuration in signoff/, whole, then the input node's wiring (LR-4)
+check: rtl layout
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
 	done
+	@echo "== input node wiring of the drawn array (LR-4)"; $(MAKE) --no-print-directory input-wiring
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-# Layout: the pixel array from the kit's PCells, its input node's wiring (LR-4) and its picture.
+# the pixel array from the kit's PCells, its input node's wiring (LR-4) and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 .PHONY: layout input-wiring layout-plot
 layout:

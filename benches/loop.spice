@@ -39,11 +39,10 @@ Vcinj cb ca dc 0 ac 0
 Icinj 0 ca dc 0 ac 0
 * DC path across Cf: open at the loop's frequencies, noiseless
 Ldc cb cin 1e9
-* follower and row select, sizes as design/pixel.spice
-XMsf vdd ca ns 0 sg13_hv_nmos w=10u l=0.6u ng=2
-XMsel ns vdd col 0 sg13_hv_nmos w=2u l=0.45u ng=1
-* column line: estimated wire (as kiecol_core), seven idle pixels, the column load, the S/H tracking
-Cw_col col 0 150f
+* follower and row select, then the column line: the array's extracted 20 fF and the periphery's 15 fF,
+* seven idle pixels, the column load, the S/H tracking
+Xsf ca col vdd vdd 0 pixel_sf
+Cw_col col 0 35f
 Vsoff soff 0 0
 Vron ron 0 {vdd}
 Xpix1 pd1 col ron soff tref vs vbp vcp vcn vdd 0 pixel

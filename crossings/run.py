@@ -77,9 +77,11 @@ def main():
     out = [
         "# Crossings",
         "",
-        f"`make crossings` (crossings/run.py), schematic, run {datetime.date.today()} on the tree of commit "
+        f"`make crossings` (crossings/run.py), run {datetime.date.today()} on the tree of commit "
         f"{commit}{dirty}. Each block's shortest bench once at each crossing of "
-        "crossings/kiecol_crossings.toml; rows are the specification's limits, budgets the plan's.",
+        "crossings/kiecol_crossings.toml: cg, noise and startup on the column with the drawn array "
+        "extracted, the block benches on the schematic. Rows are the specification's limits, budgets "
+        "the plan's.",
         "",
     ]
     out += ["| crossing | process | vdd | temp | res | cap |", "|---|---|---|---|---|---|"]

@@ -18,7 +18,7 @@ XMp3r vcp vcp nr4 vdd sg13_hv_pmos w=6u l=0.8u ng=1      $ half of M3 at half it
 * VCN: Sooch stack on VS at 2 uA, tracking VS and the NMOS threshold (DR-2)
 XMp2 vcn ibp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1       $ 2/5 of the ibp diode
 XMn2c vcn vcn nr1 vss sg13_hv_nmos w=8u l=4u ng=1        $ W/L 2, 32 um2: its flicker on VCN reaches the input through M1's Cgd
-XMn1r nr1 vcn vs vss sg13_hv_nmos w=1.2u l=7.2u ng=1     $ triode, Vds ~ 0.29 V sets M1's Vds; W/L 1/6 at 8.6 um2 for flicker
+XMn1r nr1 vcn vs vss sg13_hv_nmos w=1.6u l=7.2u ng=1     $ triode, Vds ~ 0.25 V sets M1's Vds, the rest is M2's margin; 11.5 um2 for flicker
 
 * ibp: the buffers' and the column load's PMOS bias
 XMp0 ibp ibp vdd vdd sg13_hv_pmos w=4u l=2u ng=1         $ 5 uA diode; copies use l = 2u, w = k x 4u

@@ -95,6 +95,30 @@ that are still missed.
    with M2 8/1.4 um for the reset loop's phase margin; Cc = 4 pF and an input pair of 24/1 um; 1 pF on
    ibp; hold resistors 20% longer (0.83 MHz); larger VCN replica devices for flicker: 24.53 e-.
 
+## Drawn array and extraction (layout/pixel_array.py, signoff/kiecol_array.toml)
+1. LVS: "80 nets in the layout, 88 in the schematic"; every pixel's CTIA output on COL, after M2 went
+   from L 2.0 to 1.4 um. Cause: COL's Metal2 line was placed from M2's origin and now crossed the Metal2
+   pad of M2's output via. Fix: COL is placed from the output via's position; the follower from M2's
+   origin, since following the select device put its gate via 0.2 um from VS (M2.b, VS shorted to VDD).
+2. The noise bench's operating point put the CTIA input at 0 V once the array was extracted (read noise
+   1.3e8 e-). Cause: signoff renames a schematic node (xarr.xpix0.out) to its extracted name
+   (xarr.xpix0_out) only under an instance at the deck's top level, and the array sat inside
+   kiecol_core, so the DC inductor across Cf went to a new, unconnected node. Fix: kiecol_core is the
+   array plus kiecol_periph, and the column fixture places both at its top level.
+3. Extraction lowered the conversion gain by 7 to 8% (13.09 to 12.06 uV/e- at tt). Cause: 0.82 fF from
+   the input node to the CTIA output (0.59 fF of it wiring: the TopMetal1 strip over Cf's bottom-plate
+   margin and its Metal5 tab) adds to Cf's 10 fF; 0.28 fF to TREF adds 2.8% to Ct, so the test gain
+   reads 3% high. Not mended: every row holds (lowest gain 10.90 uV/e- at slow_hot_low_res, test-mode
+   error 3.05% at tt); the cap region is the place to win it back.
+
+## Column benches, second round
+1. The first read after the operating point was 2 to 3 mV off the others: pixel 0's offset in every
+   mismatch sample, and testmode's two zero reads 2.1 mV apart. Cause: SHS closed at the instant SHR
+   opened, so the hold HS, still at its previous level, pulled COL while the reset sample was taken.
+   Fix: SHS closes 0.3 us after SHR opens (cg, testmode, mismatch): read-to-read offsets within 30 uV,
+   pixel offsets within 15 uV. The sequencer's test mode still closes SHS on the clock edge that opens
+   SHR: its zero reads carry the same error (3.4 mV spread in seqrun), which cancels in each gain.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row): 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
   noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
