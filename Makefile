@@ -26,15 +26,14 @@ build/rtl/kiecol_ctrl.vvp: rtl/kiecol_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s kiecol_ctrl -o $@ $<
 
-# the main job at tt: a normal read of the eight pixels, beside it the test mode by the sequencer
-sim: rtl layout $(SPICEINIT)
-	@signoff sim signoff/kiecol.toml seqrun --corner tt > build/sim-seqrun.log 2>&1 & pid=$$!; \
-	echo "== normal read at tt, one line a pixel (benches/readout.spice)"; \
-	(cd benches && stdbuf -oL env $(NGSPICE) readout.spice 2> ../build/sim-readout.err | grep --line-buffered -E '^(out|gain)_'); \
-	echo "== test mode by the sequencer in d_cosim at tt (benches/seqrun.spice)"; \
-	wait $$pid; status=$$?; \
-	grep -E '^(gain_p|t_done_us|pixels_ok)' build/signoff/kiecol.sim.seqrun/spec/seqrun/tt/run.log; \
-	tail -n 2 build/sim-seqrun.log; exit $$status
+# the main job at tt: a normal read of the eight pixels, the array extracted, a line a pixel
+sim: layout $(SPICEINIT)
+	@signoff extract signoff/kiecol_array.toml pixel_array > build/sim-extract.log
+	@mkdir -p build/sim; (echo "readout, the drawn array extracted (its netlist first: the first definition wins)"; \
+	  echo ".include $(CURDIR)/build/extracted/pixel_array.spice"; tail -n +2 benches/readout.spice) > build/sim/readout.spice
+	@echo "== normal read at tt, the array extracted, one line a pixel (benches/readout.spice)"
+	@set -o pipefail; cd benches && stdbuf -oL env $(NGSPICE) ../build/sim/readout.spice 2> ../build/sim-readout.err \
+	  | grep --line-buffered -E '^(out|gain)_'
 
 # every bench at every corner of its rows (signoff sim, not a sign-off)
 corners: rtl layout

@@ -1,5 +1,4 @@
 array: relative gain of the drawn array, TREF step across Ct against a known photo charge, read at COL
-* All eight pixels integrate together; COL is read one pixel at a time, 1 us a pixel.
 .param vdd=3.3 vs=0.28 trefh=1.5 trefl=0.9 ibias=5u qph=3f ct=10f
 .include ../design/pixel_array.spice
 .include ../design/col_load.spice
@@ -15,7 +14,7 @@ Vtref tref 0 PWL(0 {trefh} 21.5u {trefh} 21.55u {trefl})
 Xbias ibias vs 0 vbp vcp vcn ibn ibp vdd 0 bias
 Xload col ibn vdd 0 col_load
 Xarr pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 col rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tref vs vbp vcp vcn vdd 0 pixel_array
-* photodiodes: 3 fC (3 nA for 1 us) between the V0 and V1 reads
+* photodiodes: 3 fC (3 nA for 1 us) between the V0 and V1 reads, all eight together
 Xpd0 pd0 0 photodiode iph=3n ton=11.5u tq=1u
 Xpd1 pd1 0 photodiode iph=3n ton=11.5u tq=1u
 Xpd2 pd2 0 photodiode iph=3n ton=11.5u tq=1u
@@ -24,7 +23,7 @@ Xpd4 pd4 0 photodiode iph=3n ton=11.5u tq=1u
 Xpd5 pd5 0 photodiode iph=3n ton=11.5u tq=1u
 Xpd6 pd6 0 photodiode iph=3n ton=11.5u tq=1u
 Xpd7 pd7 0 photodiode iph=3n ton=11.5u tq=1u
-* row lines at 3.3 V: reset until 2 us; pixel k read at 3.9 + k us (V0), +10 us (V1), +20 us (V2)
+* row lines at 3.3 V: reset until 2 us
 Vrst0 rst0 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
 Vrst1 rst1 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
 Vrst2 rst2 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
@@ -33,6 +32,7 @@ Vrst4 rst4 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
 Vrst5 rst5 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
 Vrst6 rst6 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
 Vrst7 rst7 0 PULSE({vdd} 0 2u 2n 2n 40u 1)
+* COL one pixel at a time, 1 us each; pixel k read at 3.9 + k us (V0), +10 us (V1), +20 us (V2)
 Vsel0 sel0 0 PULSE(0 {vdd} 3u 2n 2n 0.96u 10u)
 Vsel1 sel1 0 PULSE(0 {vdd} 4u 2n 2n 0.96u 10u)
 Vsel2 sel2 0 PULSE(0 {vdd} 5u 2n 2n 0.96u 10u)

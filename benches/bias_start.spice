@@ -1,8 +1,4 @@
 bias_start: the bias block's power-up from IBIAS = 0, its currents, and the VBP hold
-* the bias block drives the eight pixels (in reset; pixel 0 selected into a copy of the ibn diode as
-* the column sink), ibn feeds an NMOS diode, and one buffer-size PMOS copy of ibp shows its current
-* every node at 0 (uic); supply, VS, TREF and logic ramp up in 1 us with IBIAS = 0; IBIAS steps to
-* 5 uA at 5 us; bhold up at 40 us (VBP held) and down at 140 us
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -14,15 +10,15 @@ bias_start: the bias block's power-up from IBIAS = 0, its currents, and the VBP 
 * VS and TREFH as in every bench: one value at every corner
 .param vsv=0.28 trefh=1.5
 
-* separate feeds of the same supply, to count each block's current
+* separate feeds of the same supply, to count each block's current; all ramp up in 1 us
 Vvdd vdd 0 pwl(0 0 1u {vdd})
 Vvddb vddb 0 pwl(0 0 1u {vdd})
 Vvdda vdda 0 pwl(0 0 1u {vdd})
 Vvss vss 0 0
 Vvs vs 0 pwl(0 0 1u {vsv})
 Vtref tref 0 pwl(0 0 1u {trefh})
-Ibias vdd ibias pwl(0 0 5u 0 5.1u 5u)
-Vbhold bhold 0 pwl(0 0 40u 0 40.01u {vdd} 140u {vdd} 140.01u 0)
+Ibias vdd ibias pwl(0 0 5u 0 5.1u 5u)   $ 0, then 5 uA from 5 us
+Vbhold bhold 0 pwl(0 0 40u 0 40.01u {vdd} 140u {vdd} 140.01u 0)   $ VBP held 40-140 us
 Xbias ibias vs bhold vbp vcp vcn ibn ibp vddb vss bias
 
 * ibn into the column load's diode, through a 0 V meter
@@ -32,6 +28,7 @@ XMld ibnm ibnm vss vss sg13_hv_nmos w=4u l=2u ng=1
 XMbc nbc ibp vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 Vmbc nbc 0 1.0
 
+* the eight pixels in reset, pixel 0 selected
 Vrst rst vss pwl(0 0 1u {vdd})
 Vsel0 sel0 vss pwl(0 0 1u {vdd})
 Vsel sel vss 0
@@ -51,6 +48,7 @@ XMcl col ibnm vss vss sg13_hv_nmos w=4u l=2u ng=1
 .control
 option reltol=1e-4 method=gear
 save v(vdd) v(vbp) v(vcp) v(vcn) v(ibp) v(col) i(vvddb) i(vvdda) i(vvdd) i(vmibn) i(vmbc)
+* every node from 0 V
 tran 20n 150u uic
 * settling to 1 mV of the values at 38 us, from the IBIAS step at 5 us
 meas tran vbpf find v(vbp) at=38u

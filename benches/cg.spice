@@ -1,24 +1,22 @@
 cg: conversion gain from a known photocurrent charge near half scale, and power over one read cycle
-* read of row 0 through kiecol_ctrl in pass-through (TEST = 0), BHOLD from the logic
-*   0.2 us SEL0 up; 2 RST0 down; 3-6 SHR; 6.3-9.3 SHS zero read (read at 12.9)
-*   13-15 charge iph0 * tq0; 16-19 SHS signal read (read at 21.9); 22 RST0 up; 23.8 SEL0 down
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
-* half scale: 3.1 nA for 2 us, 38.7 ke-
+* half scale: 3.1 nA at 13-15 us, 38.7 ke-
 .param iph0=3.1n ton0=13u tq0=2u
 
-* bench pins
+* bench pins: row 0 in pass-through (TEST low)
 * the flip-flops clear on a CLK edge while RSTN is low: without one, tstep is unknown after release
-VCLK clk_a 0 PULSE(0 {vddd} 50n 5n 5n 495n 1u)
+VCLK clk_a 0 PULSE(0 {vddd} 50n 5n 5n 495n 1u)       $ 1 MHz
 VRSTN rstn_a 0 PWL(0 0 0.15u 0 0.155u {vddd})
-Vsi0 si0_a 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 1)
-Vri0 ri0_a 0 PWL(0 {vddd} 2u {vddd} 2.002u 0 22u 0 22.002u {vddd})
-Vshri shri_a 0 PULSE(0 {vddd} 3u 2n 2n 3u 1)
+Vsi0 si0_a 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 1)      $ SEL0 0.2-23.8 us
+Vri0 ri0_a 0 PWL(0 {vddd} 2u {vddd} 2.002u 0 22u 0 22.002u {vddd})   $ RST0 low 2-22 us
+Vshri shri_a 0 PULSE(0 {vddd} 3u 2n 2n 3u 1)         $ reset sample 3-6 us
 * SHS closes 0.3 us after SHR opens: HS's old charge on COL would move the reset sample
+* SHS: zero read 6.3-9.3 us, signal read 16-19 us
 Vshsi shsi_a 0 PWL(0 0 6.3u 0 6.302u {vddd} 9.3u {vddd} 9.302u 0 16u 0 16.002u {vddd} 19u {vddd} 19.002u 0)
 Vlo lo 0 0
 Vhi hi 0 {vddd}
@@ -27,7 +25,7 @@ Apins [clk_a rstn_a lo lo lo lo lo lo lo lo si0_a hi hi hi hi hi hi hi ri0_a shr
 + [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi] pin_in
 .model pin_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
 
-* kiecol_ctrl
+* kiecol_ctrl, BHOLD from the logic
 Actrl [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi]
 + [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2
 + d_rst1 d_rst0 d_shr d_shs d_tstep d_bhold d_done d_valid] ctrl
@@ -62,6 +60,7 @@ foreach m v_zero v_signal bh_a bh_b bh_c bh_d power_w
   let $m = -1e9
 end
 let vd = v(outp) - v(outn)
+* zero and signal reads; power over the read cycle
 meas tran v_zero find vd at=12.9u
 meas tran v_signal find vd at=21.9u
 meas tran power_w avg v(ptot) from=0 to=24u

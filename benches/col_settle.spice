@@ -1,23 +1,4 @@
-* col_settle: column line, CDS sample-and-hold and buffer, driven by a stand-in pixel follower.
-* A follower (sg13_hv_nmos, drain vdd) and its row-select switch drive col, loaded by col_load
-* (4 uA), an estimated 150 fF of column wire and the cds block; hs is buffered into 2 pF.
-* The follower's gate is stepped at the same instant as SHS closes for one 3 us window, so the
-* window includes col's slew, R C and the buffer (budget 2.0 us + 1.0 us).
-* Sequence (SHR closed in the first window only, for a DC path to hr):
-*   0..2 us     SHS closed at the high level (from the operating point): reference for high
-*   5..8 us     falling step: follower to the low level, SHS closed for 3 us, held after 8 us
-*   11..17 us   SHS closed for 6 us at the low level: reference for low
-*   20..23 us   rising step: follower to the high level, SHS closed for 3 us, held after 23 us
-*   26..126 us  follower off (gate 0, col pulled to ~0 V by the sink), hold at the high level:
-*               droop over 100 us (at the corner's temperature; slow_hot is 85 C)
-* Levels: col at 0.25 V (dark) and 1.25 V (1.0 V full scale above it); the follower gate voltages
-* that give them are found by a DC sweep first. Then two short runs at col = 0.3 V and 1.5 V give
-* the switch's pedestal on the hold node (both switches open together at 2 us).
-* Also: col_load's current, compliance and output resistance from a DC sweep of a second copy.
-* Prints t_settle_us (falling, rising, and the worst: from the window's start until the output
-* stays within 1 mV of its settled tracking level), the error at SHS falling, the held error after
-* the window (against a fully settled window's held value), pedestals in mV, droop in uV, and the
-* currents of col_load and the buffer. The hold node alone gives t_hold_*_us (col and R C).
+* col_settle: column line, CDS sample-and-hold and buffer, driven by a stand-in pixel follower
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -32,8 +13,9 @@ Vddb  vddb 0 {vdd}                                  $ supply of the buffer and i
 * stand-in pixel: follower (about 20 kohm at 4 uA) and row select
 Vgl   gl 0 1.0                                      $ follower gate, low level (set below)
 Vgh   gh 0 2.0                                      $ follower gate, high level (set below)
-Vstp  stp 0 PWL(0 1  5u 1  5.002u 0  20u 0  20.002u 1  26u 1  26.002u 0)   $ 1 = high level
-Voff  on 0 PWL(0 1  26u 1  26.002u 0)               $ 0 = follower off for the droop run
+* The gate steps as SHS closes: the 3 us window holds col's slew, R C and the buffer (budget 2.0 + 1.0 us).
+Vstp  stp 0 PWL(0 1  5u 1  5.002u 0  20u 0  20.002u 1  26u 1  26.002u 0)   $ 1 = high level; low 5-20 us
+Voff  on 0 PWL(0 1  26u 1  26.002u 0)               $ 0 = follower off from 26 us, for the droop run
 Bg    g 0 V = v(on) * (v(gl) + (v(gh) - v(gl)) * v(stp))
 XMsf  vdd g  sfs vss sg13_hv_nmos w=2u l=0.5u ng=1  $ pixel follower stand-in
 XMsel sfs vdd col vss sg13_hv_nmos w=2u l=0.45u ng=1 $ row select, closed
@@ -48,6 +30,7 @@ Vcolc colc 0 1.0
 Xlc   colc ibnc vdd vss col_load
 * sample-and-hold: SHR closed with SHS in the first window only, then open; SHS in windows, 3.3 V logic with 2 ns edges
 Vshr  shr 0 PWL(0 {vdd}  2u {vdd}  2.002u 0)        $ closed at first, so hr has a DC path
+* SHS: high reference 0-2 us, falling step 5-8, low reference 11-17, rising step 20-23
 Vshs  shs 0 PWL(0 {vdd}  2u {vdd}  2.002u 0  5u 0  5.002u {vdd}  8u {vdd}  8.002u 0
 +               11u 0  11.002u {vdd}  17u {vdd}  17.002u 0  20u 0  20.002u {vdd}  23u {vdd}  23.002u 0)
 Xcds  col shr shs hr hs vdd vss cds
@@ -79,7 +62,7 @@ echo "sink_ua = $&sink_ua"
 echo "sink_compliance_v = $&vcomp"
 echo "sink_rout_0v25_mohm = $&rout_0v25_mohm"
 echo "sink_rout_1v0_mohm = $&rout_1v0_mohm"
-* follower gate voltages for col = 0.25 V and 1.25 V (SHS closed, DC)
+* follower gate voltages for col = 0.25 V (dark) and 1.25 V (full scale), SHS closed
 dc Vgh 0.5 3.0 0.002
 meas dc vg_lo when v(col) = 0.25
 meas dc vg_hi when v(col) = 1.25
@@ -115,6 +98,7 @@ let held_err_fall_mv = (h_fall - hld_lo) * 1000
 let held_err_rise_mv = (h_rise - hld_hi) * 1000
 meas tran col_lo find v(col) at = 19u
 meas tran col_hi find v(col) at = 1.9u
+* droop over 100 us at the high level, follower off (col near 0 V)
 meas tran d0 find v(hs) at = 26u
 meas tran d1 find v(hs) at = 126u
 let droop_uv = (d1 - d0) * 1e6
@@ -147,7 +131,8 @@ echo "t_hold_fall_us = $&t_hold_fall_us"
 echo "t_hold_rise_us = $&t_hold_rise_us"
 echo "i_col_load_ua = $&i_col_load_ua"
 echo "i_buffer_ua = $&i_buffer_ua"
-* pedestal on the hold node at col = 0.3 V and 1.5 V: window closed from the operating point, opened at 2 us
+* pedestal on the hold node at col = 0.3 V and 1.5 V: both switches closed from the operating point,
+* opened together at 2 us
 alter Vgl dc = $vg03
 alter Vgh dc = $vg03
 tran 1n 4u

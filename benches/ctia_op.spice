@@ -1,5 +1,4 @@
-* ctia_op: CTIA operating point, open-loop gain and saturation margins over the output swing,
-* photodiode bias hold during a constant-photocurrent ramp. Bias from the bias block (VBP tracking).
+* ctia_op: CTIA operating point, open-loop gain, saturation margins and photodiode bias hold
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -8,9 +7,8 @@
 .include photodiode.spice
 
 .param vdd=3.3 vddd=1.2
-* VS, TREFH: the bench's reference levels, one value at every corner. VS = 0.28 V leaves >= 0.1 V of
-* saturation margin on M1..M4 at both ends of the swing at slow_cold 3.0 V (DR-6) and COL >= 0.32 V at
-* the reset level; TREF rests at TREFH = 1.5 V (TREFL = 0.9 V is the test step's other level).
+* VS, TREFH: one value at every corner. VS = 0.28 V leaves >= 0.1 V of saturation margin on M1..M4
+* at both ends of the swing at slow_cold 3.0 V (DR-6), and COL >= 0.32 V in reset.
 .param vsv=0.28 trefh=1.5
 .param tgt=1.5
 
@@ -19,29 +17,26 @@ Vvss vss 0 0
 Vvs vs 0 {vsv}
 Vtref tref 0 {trefh}
 Ibias vdd ibias 5u
-Vbhold bhold 0 0
+Vbhold bhold 0 0   $ VBP tracks
 Xbias ibias vs bhold vbp vcp vcn ibn ibp vdd vss bias
 * ibn's 4 uA goes to an NMOS diode, as the column load would take it
 XMld ibn ibn vss vss sg13_hv_nmos w=4u l=2u ng=1
 
-* 1) open-loop: a DC servo (Esrv through a 1 GH inductor, open at 1 Hz) holds the output at tgt;
-*    the 1 Hz AC drive reaches the input through 1 F. A0 = |v(out)/v(in)| at 1 Hz.
+* 1) open loop: a DC servo (Esrv through 1 GH, open at 1 Hz) holds out at tgt; 1 Hz drive through 1 F
 Vrst0 rst0 0 0
 Xop in out rst0 tref vs vbp vcp vcn vdd vss ctia
 * (clamped to VS + 0.4 .. 1.2 V, so that the servo cannot latch through the reset switch)
 Esrv ns 0 vol='max(v(vs) + 0.4, min(v(vs) + 1.2, v(vs) + 0.8 + 100*(v(out) - tgt)))'
 Lsrv ns in 1e9
-Vac nac 0 dc 0 ac 1
+Vac nac 0 dc 0 ac 1   $ A0 = |v(out)/v(in)| at 1 Hz
 Cac nac in 1
 
-* 2) closed loop, in a selected pixel: the photodiode (30 fF), Cf and Ct; reset until 2 us, then a
-*    constant photocurrent ramps the CTIA output over the whole swing in ~40 us. The column load is a
-*    4 uA NMOS copy of the ibn diode here (the col_load block's stand-in, compliance ~0.2 V).
+* 2) closed loop in a selected pixel: reset until 2 us, then the light ramps out over the swing in ~40 us
 Vrst rst 0 pulse({vdd} 0 2u 10n 10n 1 2)
 Vsel sel 0 {vdd}
 Xpd pd vss photodiode iph=0.37n ton=3u tq=1
 Xpix pd col rst sel tref vs vbp vcp vcn vdd vss pixel
-XMcl col ibn vss vss sg13_hv_nmos w=4u l=2u ng=1
+XMcl col ibn vss vss sg13_hv_nmos w=4u l=2u ng=1   $ column load: 4 uA copy of the ibn diode, compliance ~0.2 V
 
 .control
 option reltol=1e-4 method=gear

@@ -1,7 +1,4 @@
 loop: phase margins of the column buffer (unity gain, 2 pF) and of the CTIA with its follower on the column
-* Middlebrook double injection at one break: T = (Tv Ti - 1) / (Tv + Ti + 2)
-* buffer: break between its output (ba) and inverting input (bb), at inp = 0.2, 0.9 and 1.7 V; the worst prints
-* CTIA: break between the amplifier's output (ca) and the feedback port (cb); integrating and in reset
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -23,14 +20,14 @@ Ibias vdd ibias 5u
 Vbhold bhold 0 0
 Xbias ibias vs bhold vbp vcp vcn ibn ibp vdd 0 bias
 
-* buffer loop
+* buffer loop: break between output (ba) and inverting input (bb)
 Vbin binp 0 0.9
 Xbuf binp bb ba ibp vdd 0 buffer
 CL ba 0 2p
 Vbinj bb ba dc 0 ac 0
 Ibinj 0 bb dc 0 ac 0
 
-* CTIA loop
+* CTIA loop: break between amplifier output (ca) and feedback port (cb)
 Vrst rst 0 {vrst * vdd}
 Xpd cin 0 photodiode iph=0
 Xamp cin ca vs vbp vcp vcn vdd 0 ctia_amp
@@ -68,6 +65,7 @@ op
 let offset_mv = (v(ba) - v(binp)) * 1000
 echo "buffer_offset_mv = $&offset_mv"
 echo "col_op = $&v(col)"
+* Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
 * buffer at three input levels; vectors live in their own plot, so the worst margin is carried as a variable
 set pmmin = 1e9
 foreach lv 0.2 0.9 1.7

@@ -1,9 +1,4 @@
 kiecol level shifter: delay of both edges and static current
-* One ls drives 50 fF on out and on outb (a switch gate and its wire). The input is a 1.2 V logic
-* edge of 1 ns. Delays are from in crossing vddd/2 to out (or outb) crossing vdd/2.
-* Static current: mean supply current over 500 ns of rest in each state, VDD and VDDD summed.
-* The deck runs twice: first at the corner's own vdd and vddd, then at the weakest case of DR-13
-* (VDD 3.6 V against VDDD 1.08 V, same process and temperature; figures prefixed dr13_).
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .param vdd=3.3 vddd=1.2
@@ -14,25 +9,26 @@ Vddd vddd 0 {vddd}
 * in: low 0..1 us, high 1..3 us, low after 3 us; edges 1 ns
 Vin in 0 PWL(0 0 1u 0 1.001u {vddd} 3u {vddd} 3.001u 0)
 Xls in out outb vddd vdd 0 ls
-Cout out 0 50f
-Coutb outb 0 50f
+Cout out 0 50f     $ a switch gate and its wire
+Coutb outb 0 50f   $ as out
 
 .options method=gear reltol=1e-4
 .save v(in) v(out) v(outb) v(vdd) v(vddd) i(Vdd) i(Vddd)
 
 .control
-* rise = out rising (in rising), fall = out falling (in falling)
+* at the corner's own supplies
 tran 0.1n 4u
 * thresholds from the supplies as simulated (.param values are not vectors here)
 let vh = mean(v(vdd)) / 2
 let vl = mean(v(vddd)) / 2
+* delays: in at vddd/2 to out (outb) at vdd/2; rise = out rising, fall = out falling
 meas tran tin_r when v(in)=vl rise=1
 meas tran tout_r when v(out)=vh rise=1
 meas tran toutb_f when v(outb)=vh fall=1
 meas tran tin_f when v(in)=vl fall=1
 meas tran tout_f when v(out)=vh fall=1
 meas tran toutb_r when v(outb)=vh rise=1
-* rest: out low 0.4..0.9 us, out high 2.4..2.9 us
+* static current, VDD and VDDD summed: out low 0.4..0.9 us, out high 2.4..2.9 us
 meas tran ilo avg i(Vdd) from=0.4u to=0.9u
 meas tran ilod avg i(Vddd) from=0.4u to=0.9u
 meas tran ihi avg i(Vdd) from=2.4u to=2.9u
@@ -50,7 +46,7 @@ echo "tpdb_fall_ns = $&tpdb_fall_ns"
 echo "tpd_max_ns = $&tpd_max_ns"
 echo "istatic_na = $&istatic_na"
 
-* DR-13: VDD 3.6 V, VDDD 1.08 V (measures named d13_ so that no name is printed twice)
+* DR-13's weakest case: VDD 3.6 V, VDDD 1.08 V (measures named d13_ so that no name is printed twice)
 alterparam vdd=3.6
 alterparam vddd=1.08
 reset

@@ -1,17 +1,11 @@
 mismatch: pixel-to-pixel offset and gain after CDS, and test against photo relative gain, one sample
-* slot i at i * 22 us, times within the slot (us):
-*   0.2 SEL_i up; 2.0 RST_i down; 3-6 SHR; 6.3-9.3 SHS zero read (V0 at 10.9)
-*   10-11 charge 3 fC; 11.5-14.5 SHS signal read (V1 at 15.4)
-*   15.5 TSTEP up, dV Ct = 6 fC; 17.5-20.5 SHS step read (V2 at 21.4); 21.5 RST_i up; 21.6 TSTEP down
-*   21.8 SEL_i down
-* pixel k: offset V0, photo gain (V1 - V0) / Q, test gain (V2 - V1) / (dV Ct); figures of pixel 0
-* against the mean of the eight, scaled by sqrt(8/7); relgain_gap_pct the largest gap of the eight
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .param vdd=3.3 vddd=1.2
 .include column.spice
+* 3 fC at 10-11 us of each pixel's 22 us slot
 .param qph=3f
 .param iph0=3n ton0=10u tq0=1u
 .param iph1=3n ton1=32u tq1=1u
@@ -22,7 +16,7 @@ mismatch: pixel-to-pixel offset and gain after CDS, and test against photo relat
 .param iph6=3n ton6=142u tq6=1u
 .param iph7=3n ton7=164u tq7=1u
 
-* rows
+* rows: slot i at i * 22 us; SEL 0.2-21.8 us, RST low 2-21.5 us of the slot
 Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 21.6u 1)
 Vsel1 sel1 0 PULSE(0 {vddd} 22.2u 2n 2n 21.6u 1)
 Vsel2 sel2 0 PULSE(0 {vddd} 44.2u 2n 2n 21.6u 1)
@@ -41,11 +35,12 @@ Vrst6 rst6 0 PULSE({vddd} 0 134u 2n 2n 19.5u 1)
 Vrst7 rst7 0 PULSE({vddd} 0 156u 2n 2n 19.5u 1)
 * shared controls, one period a slot
 Vbhold bhold 0 PULSE(0 {vddd} 2u 2n 2n 19.5u 22u)
-Vshr shr 0 PULSE(0 {vddd} 3u 2n 2n 3u 22u)
+Vshr shr 0 PULSE(0 {vddd} 3u 2n 2n 3u 22u)   $ reset sample 3-6 us
 * SHS closes 0.3 us after SHR opens: HS's old charge on COL would move the reset sample
+* SHS: zero read 6.3-9.3 us, signal read 11.5-14.5, step read 17.5-20.5
 Vshs shs 0 PWL(0 0 6.3u 0 6.302u {vddd} 9.3u {vddd} 9.302u 0 11.5u 0 11.502u {vddd} 14.5u {vddd} 14.502u 0
 + 17.5u 0 17.502u {vddd} 20.5u {vddd} 20.502u 0 22u 0) r=0
-Vtstep tstep 0 PULSE(0 {vddd} 15.5u 2n 2n 6.1u 22u)
+Vtstep tstep 0 PULSE(0 {vddd} 15.5u 2n 2n 6.1u 22u)   $ 15.5-21.6 us: dV Ct = 6 fC
 * Q and dV Ct in fC, carried into the control section as voltages
 Vqpar qpar 0 {qph / 1f}
 Vqtpar qtpar 0 {(trefh - trefl) * 10}
@@ -68,6 +63,7 @@ foreach k 0 1 2 3 4 5 6 7
   foreach r a b c
     let v$r = -1e9
   end
+  * V0, V1, V2: zero, signal and step reads
   let ta = t0 + 10.9u
   let tb = t0 + 15.4u
   let tc = t0 + 21.4u
@@ -85,6 +81,7 @@ foreach k 0 1 2 3 4 5 6 7
   echo "v2_$k = $&vc"
 end
 if bad = 0
+  * pixel 0 against the mean of the eight, scaled by sqrt(8/7)
   let offset_dev_mv = (v0[0] - mean(v0)) * sqrt(8 / 7) * 1e3
   let gain_dev_pct = (gphoto[0] / mean(gphoto) - 1) * sqrt(8 / 7) * 100
   let relgain_gap_pct = vecmax(abs(gtest / mean(gtest) - gphoto / mean(gphoto))) * 100

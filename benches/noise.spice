@@ -1,6 +1,4 @@
 noise: read noise with CDS and 100 us between the samples, an estimate from .noise plus kT/C, not a transient
-* row 0 out of reset, no light, SHS closed (HS tracks COL), SHR open, VBP held (DR-4, DR-7)
-* read_noise_e = sqrt(chain at HS, CDS-weighted + 2 x one buffer at its output) / gain
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -9,11 +7,12 @@ noise: read noise with CDS and 100 us between the samples, an estimate from .noi
 .include column.spice
 .include rows1to7_idle.spice
 
+* row 0 out of reset, no light (DR-4)
 Vsel0 sel0 0 {vddd}
 Vrst0 rst0 0 0
-Vbhold bhold 0 {vddd}
-Vshr shr 0 0
-Vshs shs 0 {vddd}
+Vbhold bhold 0 {vddd}   $ VBP held (DR-7)
+Vshr shr 0 0            $ open
+Vshs shs 0 {vddd}       $ closed: HS tracks COL
 Vtstep tstep 0 0
 * DC paths for .op: noiseless 1e15 H, open above 0.05 Hz
 Lcf pd0 xarr.xpix0.out 1e15
@@ -72,6 +71,7 @@ set ibuf = "$&onoise_total"
 echo "* buffer at OUTN, 1 kHz to 1 GHz" >> noise_devices.txt
 print all >> noise_devices.txt
 
+* read noise: the CDS-weighted chain and both buffers, over the gain
 let qg = 1.602176634e-19 * $gq
 echo "charge_gain_v_per_e = $&qg" >> noise_devices.txt
 let icds = $ilo + 2 * $ihi^2

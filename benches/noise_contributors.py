@@ -62,11 +62,34 @@ for dev, p in buf.items():
     power[name] = power.get(name, 0.0) + p
 if not power:
     sys.exit("no noise generators found")
+
+
+def drawn_names(power):
+    """The extracted array's devices (xarr.x88) named by gate and channel, their fingers summed."""
+    cells = folder / "cells.spice"
+    nets = {}
+    if cells.exists():
+        for line in cells.read_text().splitlines():
+            t = line.split()
+            if t and re.fullmatch(r"X\d+", t[0]) and len(t) > 4:
+                nets[t[0].lower()] = t[1:4]
+    merged = {}
+    for name, p in power.items():
+        m = re.match(r"n\.xarr\.(x\d+)\.", name)
+        if m and m[1] in nets:
+            d, g, s = (re.sub(r"^(xpix\d)_.*_", r"\1_", n) for n in nets[m[1]])
+            name = "n.xarr." + "_".join([g] + sorted(n for n in (d, s) if n not in ("vdd", "vss", "vs"))) + ".drawn"
+        merged[name] = merged.get(name, 0.0) + p
+    return merged
+
+
+power = drawn_names(power)
 sum_e = math.sqrt(sum(power.values())) / gain
 if abs(sum_e / total_e - 1) > 0.01:
     sys.exit(f"contributors add up to {sum_e:.4g} e-, the total is {total_e:.4g} e-")
 print(f"contrib_sum_e = {sum_e:.4g}")
 for name, p in sorted(power.items(), key=lambda item: -item[1])[:8]:
-    short = re.sub(r"^n\.xcore\.", "", device(name) or name)
+    short = re.sub(r"^n\.xcore\.", "", device(name) or name).replace(".drawn", "")
     short = re.sub(r"\.(nsg13_\w+?_[np]mos|nr1)$", "", short).replace(".x", "_").replace(".", "_")
+    short = re.sub(r"^n_arr_", "arr_", short)
     print(f"contrib_{short}_e = {math.sqrt(p) / gain:.4g}")

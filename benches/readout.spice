@@ -1,17 +1,15 @@
 readout: a normal read of all eight pixels with a light pattern, at tt (make sim)
-* slot i at i * 16 us, times within the slot (us): 0.2 SEL_i up; 1.5 RST_i down; 2-5 SHR;
-* 12-15 SHS (10 us of integration between the samples); 15.2 SEL_i down, RST_i up; read at 15.9
-* light: pixel i has i * 120 pA, i * 7.5 ke- in the 10 us; pixel 0 is dark and gives the offset
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
+* light: pixel i has i * 120 pA, i * 7.5 ke- in 10 us; pixel 0 dark, the offset
 .param iunit=120p tint=10u
 .param iph1={1*iunit} iph2={2*iunit} iph3={3*iunit} iph4={4*iunit} iph5={5*iunit} iph6={6*iunit} iph7={7*iunit}
 
-* rows
+* rows: slot i at i * 16 us; SEL 0.2-15.2 us, RST low 1.5-15.2 us of the slot
 Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 15u 1)
 Vsel1 sel1 0 PULSE(0 {vddd} 16.2u 2n 2n 15u 1)
 Vsel2 sel2 0 PULSE(0 {vddd} 32.2u 2n 2n 15u 1)
@@ -30,8 +28,8 @@ Vrst6 rst6 0 PULSE({vddd} 0 97.5u 2n 2n 13.7u 1)
 Vrst7 rst7 0 PULSE({vddd} 0 113.5u 2n 2n 13.7u 1)
 * shared controls, one period a slot
 Vbhold bhold 0 PULSE(0 {vddd} 1.5u 2n 2n 13.7u 16u)
-Vshr shr 0 PULSE(0 {vddd} 2u 2n 2n 3u 16u)
-Vshs shs 0 PULSE(0 {vddd} 12u 2n 2n 3u 16u)
+Vshr shr 0 PULSE(0 {vddd} 2u 2n 2n 3u 16u)    $ reset sample 2-5 us
+Vshs shs 0 PULSE(0 {vddd} 12u 2n 2n 3u 16u)   $ signal sample 12-15 us: 10 us of integration
 Vtstep tstep 0 0
 * the electrons of one unit of light, carried into the control section as a voltage
 Vnepar nepar 0 {iunit * tint / 1.602176634e-19}
@@ -50,6 +48,7 @@ foreach k 0 1 2 3 4 5 6 7
     resume
   end
   let vd = v(outp) - v(outn)
+  * read at 15.9 us of the slot
   let tr = $k * 16u + 15.9u
   let o = -1e9
   meas tran o find vd at=$&tr

@@ -1,6 +1,4 @@
 refnoise: white noise that VS, TREFH and IBIAS may carry for 1 e- of read noise each
-* the noise bench's state; an ac source on each reference behind the fixture's impedance; refnoise.py
-* weights each transfer to HS by the CDS weight, adds the buffers' at OUTN, and divides by the gain
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -9,6 +7,7 @@ refnoise: white noise that VS, TREFH and IBIAS may carry for 1 e- of read noise 
 .include column.spice
 .include rows1to7_idle.spice
 
+* row 0 as in the noise bench
 Vsel0 sel0 0 {vddd}
 Vrst0 rst0 0 0
 Vbhold bhold 0 {vddd}
@@ -19,11 +18,13 @@ Vtstep tstep 0 0
 Lcf pd0 xarr.xpix0.out 1e15
 Lvbp xcore.xbias.nbp vbp 1e15
 Lhr col xcore.hr 1e15
+* ac inputs: pd0 and IBIAS here; VS and TREFH at the fixture's sources, behind its impedance
 Iin pd0 0 dc 0 ac 0
 Iacb vdd ibias dc 0 ac 0
 
 .control
 op
+* transfers to HS and OUTN; refnoise.py weights them and divides by the gain
 alter @Iin[acmag] = 1
 ac dec 100 10 1e9
 wrdata sens_q.txt vm(xcore.hs) vm(outn)

@@ -1,24 +1,19 @@
 seqrun: kiecol_ctrl in d_cosim runs the whole column through the test mode
-* CLK 1 MHz, RSTN up at 2.3 us, TEST up at 5.37 us; pass-through inputs idle; pixels 0..7, 24 us each
-* pixel k: V = outp - outn read 100 ns before each valid window ends (zero read, step read);
-* gain = (V_step - V_zero) q / (dV Ct), Ct the model's value of the drawn cap (DR-5)
-* pixel k counts when its gain is 10..16 uV/e-, SEL_k alone is high at SHR's fall and at both SHS
-* falls, its own CTIA output stepped by more than dV/2, SHS fell >= 100 ns before SEL_k and RST_k
-* rose before TSTEP fell; pixels_ok prints only when done rose and every measure succeeded
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
+* Ct: the model's value of the drawn cap (DR-5)
 .param ct=10.0f
 .include column.spice
 * Ct in fF, carried into the control section as a voltage
 Vctpar ctpar 0 {ct / 1f}
 
-* bench pins
-VCLK clk_a 0 PULSE(0 {vddd} 1u 5n 5n 495n 1u)
-VRSTN rstn_a 0 PWL(0 0 2.3u 0 2.305u {vddd})
-VTEST test_a 0 PWL(0 0 5.37u 0 5.375u {vddd})
+* bench pins; pass-through inputs idle
+VCLK clk_a 0 PULSE(0 {vddd} 1u 5n 5n 495n 1u)   $ 1 MHz
+VRSTN rstn_a 0 PWL(0 0 2.3u 0 2.305u {vddd})    $ up at 2.3 us
+VTEST test_a 0 PWL(0 0 5.37u 0 5.375u {vddd})   $ up at 5.37 us
 Vlo lo 0 0
 Vhi hi 0 {vddd}
 * in_low = in_high: a pin between two thresholds reads X, and X on CLK is a second edge
@@ -58,6 +53,7 @@ Aout [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_shr d_shs d_tste
 + v(xarr.xpix4.out) v(xarr.xpix5.out) v(xarr.xpix6.out) v(xarr.xpix7.out)
 
 .control
+* pixels 0..7, 24 us each
 tran 10n 205u 0 50n
 let thr = mean(v(vddd)) / 2
 let thh = mean(v(vdd)) / 2
@@ -110,6 +106,7 @@ if done_max > thr
     meas tran tsel when v(sel{$k}_h)=thh fall=1
     meas tran trr when v(rst{$k}_h)=thh rise=1
     meas tran ttf when v(xcore.tstep_h)=thh fall=$k1
+    * reads 100 ns before each valid window ends
     let tzr = tz - 100n
     let tsr = ts - 100n
     meas tran vzp find v(outp) at=$&tzr
@@ -145,6 +142,7 @@ if done_max > thr
       echo "ctia_step_v_p$k = $&ctia_step_v"
       echo "shs_lead_ns_p$k = $&shs_lead_ns"
       echo "order_p$k = $&order"
+      * counts: gain 10..16 uV/e-, SEL_k alone, its CTIA stepped > dV/2, edges in order
       if g >= 10 & g <= 16 & alone > 0.5 & stepped > 0.5 & order > 0.5
         let pixels_ok = pixels_ok + 1
       end

@@ -1,23 +1,19 @@
 settle: output settling from a row-select edge, full-scale step into 2 pF, rising and falling
-* row 0 holds 12.5 fC (about 1.0 V out), row 1 is dark; no dark current
-*   2 RST0, RST1 down; 2.5-4.5 row 0 integrates; row 1 selected: 3-6 SHR, 6-9 SHS (HS preset dark)
-*   10 SEL1 down, SEL0 up: SHS 10-13, held to 14.9 (rising step); 15-25 SHS again: final vf_rise
-*   26 SEL0 down, SEL1 up: SHS 26-29, held to 30.9 (falling step); 31-41 SHS again: final vf_fall
-* t_settle_us: the worse step, from the edge until outp stays within 1 mV of its final value, inside
-* the one 3 us window (issue 4, case 1)
-* A held error above 1 mV has not settled in the window: it counts as 4.9 us plus 1 us a mV.
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
+* row 0: 12.5 fC at 2.5-4.5 us, about 1.0 V out; row 1 dark; no dark current
 .param idark=0 iph0=6.25n ton0=2.5u tq0=2u
 
-Vsel0 sel0 0 PWL(0 0 10u 0 10.002u {vddd} 26u {vddd} 26.002u 0)
-Vsel1 sel1 0 PWL(0 0 0.2u 0 0.202u {vddd} 10u {vddd} 10.002u 0 26u 0 26.002u {vddd})
-Vrst0 rst0 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)
-Vrst1 rst1 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)
+* rows 0 and 1
+Vsel0 sel0 0 PWL(0 0 10u 0 10.002u {vddd} 26u {vddd} 26.002u 0)   $ 10-26 us: rising step at 10
+Vsel1 sel1 0 PWL(0 0 0.2u 0 0.202u {vddd} 10u {vddd} 10.002u 0 26u 0 26.002u {vddd})   $ falling step at 26 us
+Vrst0 rst0 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)   $ out of reset at 2 us
+Vrst1 rst1 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)   $ as row 0
+* rows 2..7 idle
 Vsel2 sel2 0 0
 Vsel3 sel3 0 0
 Vsel4 sel4 0 0
@@ -31,7 +27,8 @@ Vrst5 rst5 0 {vddd}
 Vrst6 rst6 0 {vddd}
 Vrst7 rst7 0 {vddd}
 Vbhold bhold 0 PWL(0 0 2u 0 2.002u {vddd})
-Vshr shr 0 PWL(0 0 3u 0 3.002u {vddd} 6u {vddd} 6.002u 0)
+Vshr shr 0 PWL(0 0 3u 0 3.002u {vddd} 6u {vddd} 6.002u 0)   $ row 1 reset sample 3-6 us
+* SHS: HS preset dark 6-9 us; rising step 10-13, final 15-25; falling step 26-29, final 31-41
 Vshs shs 0 PWL(0 0 6u 0 6.002u {vddd} 9u {vddd} 9.002u 0 10u 0 10.002u {vddd} 13u {vddd} 13.002u 0
 + 15u 0 15.002u {vddd} 25u {vddd} 25.002u 0 26u 0 26.002u {vddd} 29u {vddd} 29.002u 0
 + 31u 0 31.002u {vddd} 41u {vddd} 41.002u 0)
@@ -45,6 +42,7 @@ run
 foreach m vf_rise vf_fall vh_rise vh_fall vhf_rise vhf_fall t_last_rise t_last_fall
   let $m = -1e9
 end
+* final; held after the 3 us window; held after the final window
 meas tran vf_rise find v(outp) at=24.9u
 meas tran vf_fall find v(outp) at=40.9u
 meas tran vh_rise find v(outp) at=14.9u
@@ -57,10 +55,12 @@ let held_err_rise_mv = abs(vh_rise - vhf_rise) * 1e3
 let held_err_fall_mv = abs(vh_fall - vhf_fall) * 1e3
 echo "held_err_rise_mv = $&held_err_rise_mv"
 echo "held_err_fall_mv = $&held_err_fall_mv"
+* the worse step: from the edge until within 1 mV of final, inside the 3 us window (issue 4, case 1)
 let err_rise = abs(v(outp) - vf_rise)
 let err_fall = abs(v(outp) - vf_fall)
 meas tran t_last_rise when err_rise=1m fall=last from=10u to=13u
 meas tran t_last_fall when err_fall=1m fall=last from=26u to=29u
+* A held error above 1 mV has not settled in the window: it counts as 4.9 us plus 1 us a mV.
 if held_err_rise_mv > 1
   let t_rise = 4.9u + held_err_rise_mv * 1u
 else

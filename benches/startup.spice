@@ -1,17 +1,14 @@
 startup: the column's bias nodes from supplies ramped up from 0 V with IBIAS on
-* every node starts at 0 V; supplies and references ramp to their values in 2 us from t = 0; rows idle
-* as under the logic's reset (unselected, in reset, BHOLD low: VBP tracks); t_settle_us from t = 0
-* until the last of VBP, VCP, VCN, ibn, the column load's cascode gate and ibp is within 1% of its value
-* at 50 us
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
+* supplies and references ramp from 0 V in 2 us
 .param pu0=0 tpu=2u
 
-* logic pins, idle, on the ramping logic supply
+* logic pins, idle as under the logic's reset, on the ramping logic supply
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 Vsel2 sel2 0 0
@@ -31,13 +28,15 @@ Brst7 rst7 0 V = v(vddd)
 Vshr shr 0 0
 Vshs shs 0 0
 Vtstep tstep 0 0
-Vbhold bhold 0 0
+Vbhold bhold 0 0   $ VBP tracks
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(vbp) v(vcp) v(vcn) v(xcore.ibn) v(xcore.xload.vcn) v(xcore.ibp)
+* every node from 0 V
 .tran 10n 50u 0 50n uic
 .control
 run
+* t_settle_us: from t = 0 until the last bias node is within 1% of its value at 50 us
 let tmax = 0
 let bad = 0
 foreach nd vbp vcp vcn xcore.ibn xcore.xload.vcn xcore.ibp

@@ -1,9 +1,4 @@
 testmode: test-mode gain (a TREF step across Ct) against gain from a known photocurrent charge, one pixel
-* two reads of row 0, 24 us apart, each true CDS:
-*   photo: 2 RST0 down; 3-6 SHR; 6.3-9.3 SHS zero read (at 12.9); 13-15 charge 6.0 fC; 16-19 SHS (at 21.9)
-*   test: the same + 24 us, TSTEP up at 37 in place of the light (TREF from TREFH to TREFL, DR-1)
-*         and down at 47, after RST0 rose
-* gain_test uses Ct = 10.0 fF, the model's value of the drawn cap, as the tester does (DR-5)
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -11,21 +6,27 @@ testmode: test-mode gain (a TREF step across Ct) against gain from a known photo
 .param vdd=3.3 vddd=1.2
 .include column.spice
 .include rows1to7_idle.spice
+* Ct: the model's value of the drawn cap, as the tester takes it (DR-5)
 .param ct_drawn=10.0f
+* charge 6.0 fC at 13-15 us
 .param iph0=3n ton0=13u tq0=2u
 
-Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 24u)
-Vrst0 rst0 0 PULSE({vddd} 0 2u 2n 2n 20u 24u)
+* row 0, two true-CDS reads 24 us apart: photo, then test
+Vsel0 sel0 0 PULSE(0 {vddd} 0.2u 2n 2n 23.6u 24u)   $ 0.2-23.8 us
+Vrst0 rst0 0 PULSE({vddd} 0 2u 2n 2n 20u 24u)       $ low 2-22 us
 Vbhold bhold 0 PULSE(0 {vddd} 2u 2n 2n 20u 24u)
-Vshr shr 0 PULSE(0 {vddd} 3u 2n 2n 3u 24u)
+Vshr shr 0 PULSE(0 {vddd} 3u 2n 2n 3u 24u)          $ reset sample 3-6 us
 * SHS closes 0.3 us after SHR opens: HS's old charge on COL would move the reset sample
+* SHS: zero read 6.3-9.3 us, signal read 16-19 us; again 24 us later
 Vshs shs 0 PWL(0 0 6.3u 0 6.302u {vddd} 9.3u {vddd} 9.302u 0 16u 0 16.002u {vddd} 19u {vddd} 19.002u 0
 + 30.3u 0 30.302u {vddd} 33.3u {vddd} 33.302u 0 40u 0 40.002u {vddd} 43u {vddd} 43.002u 0)
+* test step 37-47 us in place of the light: TREF from TREFH to TREFL (DR-1); down after RST0 rose
 Vtstep tstep 0 PWL(0 0 37u 0 37.002u {vddd} 47u {vddd} 47.002u 0)
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn)
 .tran 5n 48u
+* photo reads at 12.9 and 21.9 us, test reads at 36.9 and 45.9 us
 .meas tran v_zero_photo find par('v(outp)-v(outn)') at=12.9u
 .meas tran v_signal find par('v(outp)-v(outn)') at=21.9u
 .meas tran v_zero find par('v(outp)-v(outn)') at=36.9u

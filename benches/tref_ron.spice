@@ -1,17 +1,15 @@
 tref_ron: on-resistance of both TREF gates over the TREF range (block bench)
-* Each gate sources 1 uA into its tref node; Ron = (V_level - V_tref) / 1 uA (10 mV at 10 kohm).
-* Gate H (rest, tstep = 0) from trefh; gate L (step, tstep = 1) from trefl; the level swept 0.5..2.5 V.
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3 vddd=1.2
 .include ../design/tref_sw.spice
 Vdd vdd 0 {vdd}
-Vlev lev 0 1.5
-* rest: tstep = 0, tstepb = vdd
+Vlev lev 0 1.5    $ swept 0.5..2.5 V
+* gate H (rest): tstep = 0, tstepb = vdd
 XH lev 0 0 vdd trefa vdd 0 tref_sw
-Ia trefa 0 1u
-* step: tstep = vdd, tstepb = 0
+Ia trefa 0 1u     $ 10 mV at 10 kohm
+* gate L (step): tstep = vdd, tstepb = 0
 XL 0 lev vdd 0 trefb vdd 0 tref_sw
-Ib trefb 0 1u
+Ib trefb 0 1u     $ as gate H
 .control
 dc Vlev 0.5 2.5 0.01
 let ron_h = (v(lev) - v(trefa)) / 1u / 1e3

@@ -7,7 +7,8 @@ The column reads the pixels with true correlated double sampling (CDS) through t
 sample-and-hold branches and two unity-gain buffers, into a differential output loaded with 2 pF.
 The conversion gain is 10 to 16 uV per electron. A charge-injection test mode steps TREF across a
 10 fF test capacitor in every pixel, so that a production tester can measure each pixel's gain
-without light. A SystemVerilog sequencer runs the test mode and raises a done flag.
+without light. A SystemVerilog sequencer runs the test mode and raises a done flag. The eight-pixel
+array is drawn by script from the kit's cells and signed off extracted.
 
 ## Block diagram
 
@@ -15,7 +16,7 @@ without light. A SystemVerilog sequencer runs the test mode and raises a done fl
  bench: PD0..7 (30 fF + Idark + Iph)   VS   TREFH TREFL   IBIAS      SEL[7:0] RST[7:0] SHR SHS TSTEP BHOLD (1.2 V)
           |                            |      |     |       |              |  (kiecol_ctrl drives them in test mode)
  +--------v----------------------------v------|-----|-------|--------------v------------------------------+
- | pixel_array: 8 x pixel                     |     |       |        ls x20 (1.2 V -> 3.3 V)              |
+ | pixel_array (drawn): 8 x pixel             |     |       |        ls x20 (1.2 V -> 3.3 V)              |
  |  pixel = ctia (M1..M4, Cf 10 fF, Mrst,      tref_sw <-----|------------ tstep                            |
  |          Ct 10 fF to TREF) + SF + select                 bias (IBIAS, VS -> VBP held by BHOLD,         |
  | COL: one line, eight follower sources                          VCP, VCN from a replica on VS, ibn, ibp)  |
@@ -27,67 +28,109 @@ without light. A SystemVerilog sequencer runs the test mode and raises a done fl
 
 One block a file in `design/` (hand-written SPICE, the reason for each size beside the device):
 `ctia`, `pixel`, `pixel_array`, `col_load`, `cds`, `buffer`, `bias`, `tref_sw`, `ls`, and the analog
-top `kiecol_core`. The sequencer is `rtl/kiecol_ctrl.sv`. Benches are plain ngspice decks in
-`benches/`; `benches/column.spice` puts the bench photodiodes, references and loads around the core.
+top `kiecol_core` (the array and `kiecol_periph`, the rest). The sequencer is `rtl/kiecol_ctrl.sv`.
+`layout/pixel_array.py` draws the array. Benches are plain ngspice decks in `benches/`;
+`benches/column.spice` puts the bench photodiodes, references, logic drivers and loads around the core.
+
+![pixel array, two of eight pixels](doc/pixel_array.png)
 
 ## Results
 
-Schematic figures (no layout yet: the array is simulated from its SPICE netlist with estimated wire
-loads), from `signoff run signoff/kiecol.toml` in CI's script (`bash .ci/run`) on a clean clone of
-commit 1ec630b, 2026-12-21 (repeated on commit 01a9806 with the same figures): verdict SIGNOFF OPEN, every transistor row met, the model and sequencer
-rows open (not built yet). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
-3.0 V, 85 C), fast_cold (ff, 3.6 V, -20 C); mismatch: 24 fixed-seed samples at tt.
+Sign-off run: `bash .ci/run` on a clean clone of commit ef95748 with shared/ beside it and an empty
+HOME, 2026-12-21, 1233 s on 8 cores (its runs 1.80 h in all). `signoff run signoff/kiecol.toml`:
+SIGNOFF OPEN, every transistor row met at every corner, the model and sequencer rows open (not built
+yet, signoff/pending), the circuit fault caught. `signoff run signoff/kiecol_array.toml`: SIGNOFF PASS
+(DRC 0, LVS match, its row met at four corners, the layout fault caught).
 
-| row (bench.figure) | limit | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 13.13 | 11.97 | 11.79 | 14.72 |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.365 | 0.316 | 0.388 | 0.336 |
-| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.084 | 0.093 | 0.084 | 0.093 |
-| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 25.7 | 23.9 | 29.3 | 23.0 |
-| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 1.78 | 2.06 | 2.14 | 1.42 |
-| test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 0.009 | | | |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 357 | | | |
-| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 76.2 | 80.9 | 77.7 | 73.4 |
-| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 69.0 | 67.8 | 69.4 | 69.0 |
-| whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 |
+Netlist: "array extracted" is the drawn pixel_array as Magic extracts it (devices and wiring
+capacitance), with the periphery (column load, S/H, buffers, bias, TREF switch, level shifters) from
+its schematic and estimated wire loads; signoff's table calls such a row "met on the schematic" since
+the periphery has no layout. "Schematic" rows run blocks that have no drawn view in their bench.
+Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C), slow_hot_low_res
+(ss, 3.0 V, 85 C, resistors low, capacitors high), fast_cold (ff, 3.6 V, -20 C).
 
-| mismatch row, 24 samples at tt | limit | result |
+| row (bench.figure) | limit | tt | slow_cold | slow_hot | slow_hot_low_res | fast_cold | netlist |
+|---|---|---|---|---|---|---|---|
+| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 12.06 | 11.08 | 10.91 | 10.91 | 13.41 | array extracted |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.384 | 0.332 | 0.408 | 0.406 | 0.353 | array extracted |
+| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.176 | 0.174 | 0.180 | 0.180 | 0.180 | array extracted |
+| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 21.66 | 20.36 | 25.21 | 25.82 | 19.02 | array extracted |
+| the same on the schematic (target <= 25.5 e-, LR-2) | | 20.67 | 19.44 | 23.90 | 24.51 | 18.16 | schematic |
+| read noise, stretch row | <= 15 e- rms | missed | missed | missed | missed | missed | array extracted |
+| dark shot noise in 100 us, beside the read noise (noise.dark_shot_e) | stated | 1.12 | 0.15 | 13.78 | 13.78 | 0.15 | bench photodiode |
+| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.06 | 2.41 | 2.51 | 2.10 | 1.69 | array extracted |
+| test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.05 | | | | | array extracted |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 357.9 | | | | | array extracted |
+| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 84.0 | 89.3 | 84.5 | 80.0 | 82.3 | schematic |
+| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.6 | 70.1 | 72.3 | 72.4 | 71.0 | schematic |
+| whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 | 8 | array extracted |
+| bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | array extracted |
+
+The schematic read noise is `signoff sim` of the noise bench with `--schematic` on commit ef95748,
+2026-12-21. The read noise is the readout's own; the bench photodiode's dark current (2 fA at 27 C,
+doubling every 8 C) adds its shot noise beside it: at 85 C, 25.82 e- and 13.78 e- make 29.3 e- in
+all. The start-up figure is the 2 us supply ramp itself: every bias node is within 1% by then.
+Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 21.78 e- (of which the
+holds' kT/C 9.28 e-), the two buffers 13.86 e-; largest devices pixel 0's M1 16.7 e-
+(contrib_arr_pd0_xpix0_n1_e, its two drawn fingers), the hold resistor 8.4 e-, M4 8.0 e-.
+The 15 e- stretch row is out of reach for this topology: three attempts and the
+floor (M1's flicker, the holds' kT/C and the buffers' kT/CL give 17.4 e- alone) are in
+doc/failures.md.
+
+| mismatch row, 24 fixed-seed samples at tt, array extracted | limit | result |
 |---|---|---|
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.037 mV |
-| pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.33 % |
-| relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.11 % (sample 8) |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0012 mV |
+| pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 % |
+| relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 % (sample 2); least 0.35 % |
+| drawn array alone, no mismatch (array.relgain_gap_pct, kiecol_array) | <= 1.5 % | 0.0049 % at most, four corners |
 | conversion gain of the model, model against transistors | 10 to 16 uV/e-, <= 2 % | not built yet (signoff/pending) |
 | sequencer bench, reset test, routed flow and slacks | as locked | not built yet (signoff/pending) |
 
-The stretch row for read noise (15 e-) is missed at every corner. Read noise at slow_hot, by part (noise bench, same run): the pixel chain with CDS 23.6 e-, the two
-buffers 17.5 e-; largest devices CTIA M1 17.4 e-, CTIA M4 12.3 e-, hold resistor (the holds' kT/C)
-8.3 e-. The whole column takes 357 uW at tt: eight CTIAs at 4 uA, one 4 uA column sink, two 25 uA
-buffers and the bias.
+Extraction costs gain: 0.82 fF from each input node to its CTIA output adds to Cf's 10 fF, so the
+conversion gain is 7.8% below the schematic's at tt (13.09 uV/e-, `signoff sim` of cg with
+`--schematic`, commit ef95748); 0.28 fF to TREF adds to Ct, and the test gain reads 3% high at tt
+(doc/failures.md).
 
-`make sim` at tt (benches/readout.spice, run 2026-12-21 on the tree of commit c6682af, same circuit):
-pixels 1 to 7 read 12.98 to 13.23 uV/e- against the dark pixel 0, over outputs of 0.11 to 0.81 V; the
-sequencer's run reads 13.24 uV/e- in every pixel and raises DONE at 200 us.
+**Layout.** `make layout` draws eight pixels at a 20.0 um pitch, 23.41 x 160.00 um (signoff's
+pixel_array.area_um2 = 3860.8), Cf and Ct side by side in one orientation in every pixel, COL, TREF,
+VS, the biases and the supplies on straight lines. Each input node carries 1.86 fF of extracted wiring
+beyond its devices (limit 2 fF, LR-4): 0.51 to VSS, 0.59 to OUT, 0.08 to TREF, 0.69 to others
+(`make input-wiring`, in CI). The picture above is two of the eight pixels (`make layout-plot`).
 
-Block benches (signoff sim, 2026-12-21, not sign-off rows): the level shifter's slowest edge is
-2.68 ns at slow_cold and 2.45 ns at VDD 3.6 V against VDDD 1.08 V (DR-13), with no static current;
-the TREF switch's Ron is at most 1.9 kohm at tt over 0.5 to 2.5 V; the bias block settles 0.40 us
-after IBIAS steps on, and the held VBP steps 0.25 mV when the hold closes.
+**References and pins (LR-8).** The benches feed VS through 20 ohm with 100 pF on chip, TREFH and
+TREFL through 200 ohm with 10 pF each, IBIAS from a source of 200 Mohm with 0.3 V of compliance and
+1 pF of line, and each logic pin through 3 kohm into 50 fF. For 1 e- rms of read noise each (added in
+quadrature to the figures above), at slow_hot_low_res with the array extracted (`make refnoise`,
+commit ef95748): VS may carry 1.53 nV/rtHz of white noise, TREFH 11 nV/rtHz, IBIAS 0.28 pA/rtHz. VS
+reaches the hold with a gain of about 5 (the input node's 40 fF to ground and TREF over Cf), so it
+needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5 uA carries about
+1 pA/rtHz, which would add 3.5 e- in quadrature).
+
+**Main job.** `make sim` at tt (the array extracted, run 2026-12-21 on the tree of commit ef95748):
+pixels 1 to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V;
+58 s. `make testmode` runs the sequencer's test mode: 12.45 uV/e- in every pixel, DONE at 200 us
+(sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md): every figure met at the
+eleven crossings.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all
-that failed is on the list of open items, `signoff/pending`.
+Verilog, KLayout with the kit's PCells, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that all that failed is on the list of open items, `signoff/pending`.
 
     bash .ci/run          # what CI runs: installs what it uses, then make check
-    make check            # builds the sequencer from source, then signoff run on each configuration in signoff/
+    make check            # builds the sequencer and the layout, signoff run on each configuration in signoff/,
+                          # then the input node's wiring
 
-Other targets: `make sim` (the main job at tt: a normal read of all eight pixels with a light pattern,
-about 15 minutes, then the test mode run by the sequencer; prints each pixel's output and gain),
-`make corners` (every bench at every corner of its rows), `make testmode`, `make bench B=cg CORNER=tt`.
-The targets `make layout` and `make model` come with the layout and the model.
+Other targets: `make sim` (the main job at tt, about 2.5 minutes: a normal read of all eight pixels
+with a light pattern, a line a pixel, beside it the test mode run by the sequencer), `make layout`
+(the GDS under build/layout/), `make input-wiring`, `make layout-plot`, `make corners` (every bench at
+every corner of its rows), `make crossings` (doc/crossings.md), `make refnoise`, `make testmode`,
+`make bench B=cg CORNER=tt`, `make blocks`, `make powerup`, `make ls-weak`. The targets `make model`
+and the tester come with the model's issue.
 
 ## Documents
-- `doc/review.md`: the review table, each finding of the plan's review with the run that shows it.
+- `doc/design_review.rst`: the review table, each finding of the reviews with the run that shows it.
 - `doc/failures.md`: each design failure met, with its cause and fix, and the attempts on missed limits.
+- `doc/crossings.md`: each block's shortest bench at the crossings the locked corners leave out.
 - `signoff/pending`: every unmet figure and every part of the specification not built yet.
