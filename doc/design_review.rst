@@ -3,7 +3,8 @@ kiecol design review table
 
 Each finding of the plan's review (DR-n), the second review's case (R2-1) and the first landing's
 review (LR-n), with its fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a
-clean clone of commit ef95748 (2026-12-21, shared/ beside it, HOME empty): ``signoff run`` on
+clean clone of commit 14c47e0 (2026-12-21, shared/ beside it, HOME empty; commit ef95748 gave the same
+figures): ``signoff run`` on
 signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted) and on
 signoff/kiecol_array.toml. Block benches (schematic) were run by ``signoff sim`` on commit ef95748 the
 same day; each such figure names its bench. "Later" names the issue that will show a finding.
@@ -71,7 +72,7 @@ same day; each such figure names its bench. "Later" names the issue that will sh
      - mismatch run too long for CI
      - short reads (22 us a pixel slot); transient steps of at most 200 ns (benches/mismatch.spice)
      - CI log: each bench's time
-     - sign-off run: mismatch 24 runs, 3212 s in all, at most 151 s each; all runs 6463 s (1.80 h) in all
+     - sign-off run: mismatch 24 runs, 2680 s in all, at most 144 s each; all runs 4917 s (1.37 h) in all
    * - DR-10
      - bright light reads dark (eclipse)
      - stated in the datasheet from a sweep

@@ -36,8 +36,9 @@ top `kiecol_core` (the array and `kiecol_periph`, the rest). The sequencer is `r
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit ef95748 with shared/ beside it and an empty
-HOME, 2026-12-21, 1233 s on 8 cores (its runs 1.80 h in all). `signoff run signoff/kiecol.toml`:
+Sign-off run: `bash .ci/run` on a clean clone of commit 14c47e0 with shared/ beside it and an empty
+HOME, 2026-12-21, 932 s on 8 cores (its runs 1.37 h in all); the same script on commit ef95748 gave
+the same figures to the last digit (1233 s, with `make crossings` running beside it). `signoff run signoff/kiecol.toml`:
 SIGNOFF OPEN, every transistor row met at every corner, the model and sequencer rows open (not built
 yet, signoff/pending), the circuit fault caught. `signoff run signoff/kiecol_array.toml`: SIGNOFF PASS
 (DRC 0, LVS match, its row met at four corners, the layout fault caught).
@@ -106,9 +107,8 @@ reaches the hold with a gain of about 5 (the input node's 40 fF to ground and TR
 needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5 uA carries about
 1 pA/rtHz, which would add 3.5 e- in quadrature).
 
-**Main job.** `make sim` at tt (the array extracted, run 2026-12-21 on the tree of commit ef95748):
-pixels 1 to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V;
-58 s. `make testmode` runs the sequencer's test mode: 12.45 uV/e- in every pixel, DONE at 200 us
+**Main job.** `make sim` at tt (the array extracted, run 2026-12-21 on commit 14c47e0): pixels 1
+to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V; 66 s. `make testmode` runs the sequencer's test mode: 12.45 uV/e- in every pixel, DONE at 200 us
 (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md): every figure met at the
 eleven crossings.
 
@@ -122,8 +122,8 @@ the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PA
     make check            # builds the sequencer and the layout, signoff run on each configuration in signoff/,
                           # then the input node's wiring
 
-Other targets: `make sim` (the main job at tt, about 2.5 minutes: a normal read of all eight pixels
-with a light pattern, a line a pixel, beside it the test mode run by the sequencer), `make layout`
+Other targets: `make sim` (the main job at tt, about a minute: a normal read of all eight pixels
+with a light pattern and the array extracted, a line a pixel), `make layout`
 (the GDS under build/layout/), `make input-wiring`, `make layout-plot`, `make corners` (every bench at
 every corner of its rows), `make crossings` (doc/crossings.md), `make refnoise`, `make testmode`,
 `make bench B=cg CORNER=tt`, `make blocks`, `make powerup`, `make ls-weak`. The targets `make model`
