@@ -85,8 +85,7 @@ echo "noise_buffers_e = $&buf_e"
 echo "ktc_two_holds_e = $&ktc_e"
 echo "read_noise_e = $&read_noise_e"
 echo "read_noise_e = $&read_noise_e" >> noise_devices.txt
-* dark shot noise in 100 us, printed apart: Idark x2 per 8 C, a junction generation law, the dependence
-* that "Characterization of a Sigma-Delta-based CMOS monolithic detector" measures in section 4.3
+* dark shot noise in 100 us, printed apart (LR-3), by the bench photodiode's dark-current law
 let dark_e = sqrt($idk * 100e-6 / 1.602176634e-19)
 echo "dark_shot_e = $&dark_e"
 .endc

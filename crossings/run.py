@@ -68,7 +68,7 @@ def bench_rows(bench, corners):
 
 def main():
     benches = sys.argv[1:] or list(LIMITS)
-    corners = [c for c in tomllib.loads(pathlib.Path(CONFIG).read_text())["corner"]]
+    corners = tomllib.loads(pathlib.Path(CONFIG).read_text())["corner"]
     names = [c["name"] for c in corners if c["name"] not in LOCKED]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda b: bench_rows(b, names), benches))
