@@ -3,8 +3,8 @@ kiecol design review table
 
 Each finding of the plan's review (DR-n), the second review's case (R2-1) and the first landing's
 review (LR-n), with its fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a
-clean clone of commit 14c47e0 (2026-12-21, shared/ beside it, HOME empty; commit ef95748 gave the same
-figures): ``signoff run`` on
+clean clone of commit 14c47e0 (2026-12-21, shared/ beside it, HOME empty; commits ef95748 and 567112e
+gave the same figures): ``signoff run`` on
 signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted) and on
 signoff/kiecol_array.toml. Block benches (schematic) were run by ``signoff sim`` on commit ef95748 the
 same day; each such figure names its bench. "Later" names the issue that will show a finding.

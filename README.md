@@ -38,7 +38,8 @@ top `kiecol_core` (the array and `kiecol_periph`, the rest). The sequencer is `r
 
 Sign-off run: `bash .ci/run` on a clean clone of commit 14c47e0 with shared/ beside it and an empty
 HOME, 2026-12-21, 932 s on 8 cores (its runs 1.37 h in all); the same script on commit ef95748 gave
-the same figures to the last digit (1233 s, with `make crossings` running beside it). `signoff run signoff/kiecol.toml`:
+the same figures to the last digit (1233 s, with `make crossings` running beside it), and so did
+commit 567112e, the last change to a bench (912 s, its runs 1.35 h). `signoff run signoff/kiecol.toml`:
 SIGNOFF OPEN, every transistor row met at every corner, the model and sequencer rows open (not built
 yet, signoff/pending), the circuit fault caught. `signoff run signoff/kiecol_array.toml`: SIGNOFF PASS
 (DRC 0, LVS match, its row met at four corners, the layout fault caught).
