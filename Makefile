@@ -3,7 +3,7 @@
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := cg ramp noise settle testmode loop mismatch seqrun startup
+BENCHES := cg ramp noise settle testmode loop mismatch seqrun startup model
 BLOCKS := ctia_op col_settle tref_ron ls_delay
 CORNER ?= tt
 B ?= cg
@@ -12,7 +12,7 @@ B ?= cg
 SPICEINIT := build/spiceinit/.spiceinit
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 ngspice -b
 
-.PHONY: all rtl sim corners crossings testmode bench blocks powerup refnoise ls-weak check clean
+.PHONY: all rtl sim corners crossings testmode model linearity bright seq flow plots test bench blocks powerup refnoise ls-weak check clean
 all: rtl
 
 $(SPICEINIT): $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -43,10 +43,50 @@ corners: rtl layout
 crossings: rtl layout
 	python3 crossings/run.py
 
-# the test-mode benches at tt
+# the test mode at tt: one pixel against a known charge, then the sequencer's whole column and the
+# tester's gains from its record
+SEQRUN_TT := build/signoff/kiecol.sim.seqrun/spec/seqrun/tt
 testmode: rtl layout
 	signoff sim signoff/kiecol.toml testmode --corner tt
 	signoff sim signoff/kiecol.toml seqrun --corner tt
+	@echo "== the tester on the sequencer's record ($(SEQRUN_TT)/testmode.rec)"
+	python3 -m tester $(SEQRUN_TT)/testmode.rec
+
+# the real-number model at tt, each parameter with the block simulation it came from
+MODEL_TT := build/signoff/kiecol.sim.model/spec/model/tt
+model: rtl layout
+	signoff sim signoff/kiecol.toml model --corner tt
+	@grep '^param' $(MODEL_TT)/command.log
+
+# the whole swing by the model at tt, with the noise bench's read noise (too long for CI)
+linearity: rtl layout
+	signoff sim signoff/kiecol.toml model --corner tt
+	signoff sim signoff/kiecol.toml noise --corner tt
+	python3 benches/linearity.py $(MODEL_TT)/model.params build/signoff/kiecol.sim.noise/spec/noise/tt/run.log build/linearity
+
+# a read under steady light up to 100 times the full-scale rate, on the transistors at tt (DR-10)
+bright: layout
+	signoff sim signoff/kiecol.toml bright --corner tt
+	@grep -E '^(bright |turn_back|out_)' build/signoff/kiecol.sim.bright/spec/bright/tt/run.log
+
+# the sequencer's logic: reset test and the self-checking bench around the model (Icarus)
+seq:
+	signoff sim signoff/kiecol.toml seqreset
+	signoff sim signoff/kiecol.toml seqbench
+
+# the sequencer through the kit's OpenROAD flow
+flow:
+	signoff sim signoff/kiecol.toml flow
+
+# the datasheet's curves (doc/*.png) from the runs in build/: after make check, make linearity and make bright
+plots:
+	python3 -m pip install -q matplotlib
+	python3 doc/plots.py
+
+# the tester's gain extraction: pytest from PyPI
+test:
+	python3 -m pip install -q pytest
+	python3 -m pytest -q -p no:cacheprovider tests
 
 # one bench at one corner: make bench B=cg CORNER=tt
 bench: rtl layout
@@ -75,6 +115,7 @@ check: rtl layout
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
 	done
 	@echo "== input node wiring of the drawn array (LR-4)"; $(MAKE) --no-print-directory input-wiring
+	@echo "== pytest: the tester's gain extraction"; $(MAKE) --no-print-directory test
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 # the pixel array from the kit's PCells, its input node's wiring (LR-4) and its picture

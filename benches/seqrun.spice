@@ -30,8 +30,8 @@ Apins [clk_a rstn_a test_a lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo
 + v(xarr.xpix4.out) v(xarr.xpix5.out) v(xarr.xpix6.out) v(xarr.xpix7.out)
 
 .control
-* pixels 0..7, 24 us each
-tran 10n 205u 0 50n
+* pixels 0..7, 25 us each from 9 us; DONE at 209 us
+tran 10n 215u 0 50n
 let thr = mean(v(vddd)) / 2
 let thh = mean(v(vdd)) / 2
 let dv = mean(v(trefh)) - mean(v(trefl))
@@ -62,6 +62,12 @@ if done_max > thr
   end
   let t_done_us = t_done * 1e6
   echo "t_done_us = $&t_done_us"
+  * the test-mode record for the tester, in the run folder; echo gives 6 significant digits
+  let nrec = 0
+  echo "# kiecol test-mode record: differential reads OUTP - OUTN in volts, dV in volts, Ct in farads" > testmode.rec
+  echo "format kiecol-testmode 1" >> testmode.rec
+  echo "dv $&dv" >> testmode.rec
+  echo "ct $&ct" >> testmode.rec
   foreach k 0 1 2 3 4 5 6 7
     let nz1 = 2 * $k + 1
     let nz2 = 2 * $k + 2
@@ -69,7 +75,7 @@ if done_max > thr
     set z1 = "$&nz1"
     set z2 = "$&nz2"
     set k1 = "$&nk1"
-    foreach m tz ts tr t1 t2 tsel trr ttf vzp vzn vsp vsn oz os s0 s1 s2 n0 n1 n2
+    foreach m tz ts tr t1 t2 tsel trr ttf vzd vsd oz os s0 s1 s2 n0 n1 n2
       let $m = -1e9
     end
     * valid windows: the zero read and the step read
@@ -86,10 +92,9 @@ if done_max > thr
     * reads 100 ns before each valid window ends
     let tzr = tz - 100n
     let tsr = ts - 100n
-    meas tran vzp find v(outp) at=$&tzr
-    meas tran vzn find v(outn) at=$&tzr
-    meas tran vsp find v(outp) at=$&tsr
-    meas tran vsn find v(outn) at=$&tsr
+    * meas keeps 7 digits: read the difference itself, not OUTP and OUTN apart
+    meas tran vzd find vd at=$&tzr
+    meas tran vsd find vd at=$&tsr
     meas tran oz find o{$k} at=$&tzr
     meas tran os find o{$k} at=$&tsr
     meas tran s0 find v(sel{$k}_h) at=$&tr
@@ -99,7 +104,7 @@ if done_max > thr
     meas tran n1 find nsel at=$&t1
     meas tran n2 find nsel at=$&t2
     let fail = 0
-    foreach m tz ts tr t1 t2 tsel trr ttf vzp vzn vsp vsn oz os s0 s1 s2 n0 n1 n2
+    foreach m tz ts tr t1 t2 tsel trr ttf vzd vsd oz os s0 s1 s2 n0 n1 n2
       if $m < -1e8
         let fail = 1
       end
@@ -108,7 +113,11 @@ if done_max > thr
       let bad = 1
       echo "pixel $k: a measure failed"
     else
-      let g = ((vsp - vsn) - (vzp - vzn)) * qe / (dv * ct) * 1e6
+      let v_zero = vzd
+      let v_step = vsd
+      echo "pixel $k $&v_zero $&v_step" >> testmode.rec
+      let nrec = nrec + 1
+      let g = (v_step - v_zero) * qe / (dv * ct) * 1e6
       let alone = (s0 gt thh) and (s1 gt thh) and (s2 gt thh) and (n0 lt 1.5) and (n1 lt 1.5) and (n2 lt 1.5)
       let stepped = (os - oz) gt dv / 2
       let order = ((tsel - t2) ge 100n) and (trr lt ttf)
@@ -125,6 +134,7 @@ if done_max > thr
       end
     end
   end
+  echo "end $&nrec" >> testmode.rec
 else
   echo "done never rose"
 end

@@ -39,6 +39,8 @@ Vtstep tstep 0 0
 .tran 5n 42.5u
 .control
 run
+* the step for the datasheet's plot (doc/plots.py), in the run folder
+wrdata settle_outp.txt v(outp)
 foreach m vf_rise vf_fall vh_rise vh_fall vhf_rise vhf_fall t_last_rise t_last_fall
   let $m = -1e9
 end

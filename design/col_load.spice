@@ -1,18 +1,5 @@
-* col_load: cascoded NMOS current sink of the kiecol column line, 4 uA, compliance <= 0.2 V.
-* Ports: col ibn vdd vss.
-*   col  the column line (the selected pixel's follower source)
-*   ibn  bias input: the bias block sources 4 uA into this pin (PMOS mirror on vdd); it flows into
-*        the reference diode below to vss. The pin sits at Vgs(M3), about 0.65 V.
-*   vdd  3.0 to 3.6 V; vss 0 V.
-* Wide-swing cascode (Sooch): the reference M3 is cascoded by Mc3 and its gate is taken from the
-* top drain (ibn), so M3 and M1 both sit at Vds ~ 0.14 V and mirror 1:1. The cascode gate vcn comes
-* from the diode M5, run at ~10x Mc1's current per W/L, so vcn = Vgs(Mc1) + ~0.14 V. The sink loses 1%
-* of its current only below col ~ 0.19 V (tt). vcn's ~1.2 uA is copied from the reference by M6 and
-* turned round by the PMOS pair M7/M8. With vcn at 0 V, Mc3 is off, the pin rises, M6 conducts
-* harder and M8 lifts vcn: the bias has no stable off state.
-* Sizes: weak to moderate inversion (gm/ID ~ 17: 0.25 uA per unit W/L in the hv NMOS) keeps each
-* Vdsat near 0.1 V; L = 2 um for output resistance and for less flicker noise of the sink on col.
-* Current: 4 uA (pin) + 4 uA (sink) + 2 x 1.2 uA (vcn) = 10.4 uA.
+* kiecol column load: cascoded NMOS sink of 4 uA, compliance <= 0.2 V, with its wide-swing cascode bias.
+* With vcn at 0 V, Mc3 is off, ibn rises, M6 conducts harder and M8 lifts vcn: the bias has no stable off state.
 .subckt col_load col ibn vdd vss
 * output branch, 4 uA
 XM1  n1  ibn vss vss sg13_hv_nmos w=24u l=2u ng=4  $ W/L 12 at 4 uA: gm/ID ~ 16, Vdsat ~ 0.09 V

@@ -116,8 +116,49 @@ that are still missed.
    mismatch sample, and testmode's two zero reads 2.1 mV apart. Cause: SHS closed at the instant SHR
    opened, so the hold HS, still at its previous level, pulled COL while the reset sample was taken.
    Fix: SHS closes 0.3 us after SHR opens (cg, testmode, mismatch): read-to-read offsets within 30 uV,
-   pixel offsets within 15 uV. The sequencer's test mode still closes SHS on the clock edge that opens
-   SHR: its zero reads carry the same error (3.4 mV spread in seqrun), which cancels in each gain.
+   pixel offsets within 15 uV. The sequencer's test mode closed SHS on the clock edge that opened SHR
+   (3.4 mV spread of its zero reads in seqrun, cancelled in each gain) until its own fix below.
+
+## Sequencer, its benches and flow (rtl/kiecol_ctrl.sv, benches/seqbench.sv, benches/seqreset.sv, flow/)
+1. SHS closed on the clock edge that opened SHR in the test mode: a 2 to 3 mV first-read error (see the
+   second round above). Fix: one cycle between SHR's fall and SHS's rise; a pixel takes 25 cycles, the
+   column 200 (DONE at 209 us in seqrun).
+2. Mode decisions on asynchronous pins changed several flops, and the pass-through mux was decoded from
+   two state flops (LR-5). Fix: the pass-through inputs' idle condition through a two-flop synchroniser
+   like TEST; states {p, a, b} with an added BACK state so that each decision on test_s or idle_s
+   changes one flop; p alone selects the pass-through; the pixel and cycle counters held at zero
+   outside a run. Before the fix seqbench counted 1566 failures.
+3. A hand-back hazard found while writing seqbench: QUIT's first cycle still shows the row's last cycle
+   (SEL_k high), so the mux could switch on the edge on which sel_q changes. Fix: QUIT hands back only
+   once sel_q is idle. An RTL simulation cannot show this glitch; the structure carries it.
+4. seqrun's record held v_zero to two digits: ngspice's meas keeps seven digits, and OUTP and OUTN read
+   apart and subtracted lost the rest. Fix: the difference is measured directly (six digits, echo's).
+5. With RSTN low from time 0 and no CLK edge, every output is unknown in Icarus from the release to the
+   first CLK edge: a flop with an asynchronous reset clears only on RSTN's falling edge, which a reset
+   low from time 0 never gives. Fix: a reset-release synchroniser whose hold clears every flop at the
+   first edge; seqreset counts from that edge (and prints the window before it as
+   unknown_before_settling, uncounted), and the benches give CLK edges during reset.
+6. The flow gave ABC a clock target of 0 ps: the platform's config finds the period with a sed that
+   reads only `set clk_period N` or a literal `-period N`, not a Tcl variable. Fix: a literal number.
+7. The flow's first floorplan (80.6 x 79.4 um, 66%) gave GPL-0302 at a placement density of 0.6. Fix: a
+   90.24 x 90.72 um core (49%).
+8. The parasitics check in flow/flow.sh failed on the clock tree's dummy loads, which drive no net.
+   Fix: a driver listed as unannotated is accepted only when its pin has no net.
+
+## Model (rtl/kiecol_model.sv, benches/model.py)
+1. Every parameter read from the model's file fell through: Icarus compares strings in an if but not
+   in a case (VVP's "%cmp/u operand width mismatch"), and the model ran on its defaults (40.8 uV/e-).
+   Fix: an if chain; benches/model.py fails on any VVP error.
+2. A block deck named ctia.spice in the run folder was read as the kit cell's `.include ctia.spice`
+   (relative includes resolve against the including file's folder). Fix: the decks are model_*.spice.
+3. The amplifier's input capacitance read 26 fF with 10 pF on its output at 100 kHz; unloaded, it reads
+   about 200 fF, the Miller share of M1's gate-drain capacitance as the CTIA sees it at DC (CTIA
+   failure 3). Kept unloaded. The conversion gain does not move: Cf_eff is taken with the same loop
+   loss that the model applies.
+4. A first circuit fault for the model, VCN's triode resistor Mn1r drawn 0.72 um long for 7.2 um, cut
+   A0 at the read's middle from 7420 to 579 but the conversion gain at slow_hot by only 1.0% (10.905 to
+   10.791 uV/e- on the transistors, 10.785 by the model): no row missed. Not planted; the hold
+   capacitor's decimal slip is (tests/faults/hold_cap_decimal_slip.patch).
 
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row): 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
