@@ -20,10 +20,10 @@ Vtstep tstep 0 0
 
 .options method=gear reltol=1e-4
 .control
-let xs = vector(9)
-let outs = vector(9)
+let xs = vector(11)
+let outs = vector(11)
 let k = 0
-foreach x 0 0.5 1 2 4 8 16 37 100
+foreach x 0 0.5 1 2 3 4 6 8 16 37 100
   alterparam x = $x
   reset
   tran 20n 109u
@@ -39,7 +39,7 @@ end
 let sig = outs - outs[0]
 let best = 0
 let i = 1
-while i < 9
+while i < 11
   if sig[i] > sig[best]
     let best = i
   end
@@ -47,7 +47,7 @@ while i < 9
 end
 let turn_back_x = xs[best]
 let out_peak_v = sig[best]
-let out_at_100x_v = sig[8]
+let out_at_100x_v = sig[10]
 echo "turn_back_x = $&turn_back_x"
 echo "out_peak_v = $&out_peak_v"
 echo "out_at_100x_v = $&out_at_100x_v"

@@ -178,7 +178,8 @@ def main():
     vvp = RUN / "kiecol_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "kiecol_ctrl", "-o", str(vvp),
                     str(ROOT / "rtl/kiecol_ctrl.sv")], check=True)
-    cg = [l.replace("$ROOT/build/rtl/kiecol_ctrl.vvp", str(vvp)) for l in cg[1:]
+    # a relative path: ngspice lower-cases the deck's text, and the run folder's path may have capitals
+    cg = [l.replace("$ROOT/build/rtl/kiecol_ctrl.vvp", f"./{vvp.name}") for l in cg[1:]
           if not re.match(r"\s*\.lib\s|\s*\.param\s+vdd=", l, re.I)]
     cg_tr = figure(ngspice("transistors", cg), "cg_uv_per_e")
 

@@ -75,18 +75,22 @@ same day; each such figure names its bench. "Later" names the issue that will sh
      - sign-off run: mismatch 24 runs, 2680 s in all, at most 144 s each; all runs 4917 s (1.37 h) in all
    * - DR-10
      - bright light reads dark (eclipse)
-     - stated in the datasheet from a sweep
-     - make target, output against photocurrent to 100x
-     - later (issue 7)
+     - stated in doc/datasheet.md from a sweep (benches/bright.spice)
+     - make bright: a read of pixel 0 under steady light, 0 to 100x the full-scale rate, extracted
+     - make bright at tt on the sign-off clone: 1.79 V at 2x (the CTIA's swing), falling from 4x
+       (1.75 V), 0.67 V at 37x, 0.004 V (black) at 100x
    * - DR-11
      - asynchronous TEST can wedge the sequencer
      - two-flop synchroniser; modes change only between rows (rtl/kiecol_ctrl.sv)
-     - seqbench and the reset test
-     - later (issue 7); seqrun runs the mode change once
+     - seqbench: TEST falling at every cycle of a row, TEST pulses mid-row and from pass-through,
+       TEST rising and falling during pass-through reads, random pass-through pins, each at 28 phases
+       of CLK; seqreset: 72 reset cases
+     - sign-off run: seqbench 0 failures of 57243 checks; seqreset 0 unknown outputs; the planted
+       pass-through fault caught (seqbench failures > 0)
    * - DR-12
      - SEL falling before SHS turns skew into offset
      - SHS falls >= 100 ns before SEL in the bench clocks and the sequencer
-     - seqrun checks the order for every pixel (LR-7); seqbench later
+     - seqrun checks the order for every pixel (LR-7); seqbench checks it at every read
      - sign-off run: seqrun counts a pixel only with SHS >= 100 ns ahead of SEL: 8 pixels at every
        corner (6000 ns ahead in the sequencer)
    * - DR-13
@@ -125,9 +129,13 @@ same day; each such figure names its bench. "Later" names the issue that will sh
        kiecol.toml ran extracted
    * - LR-5
      - the sequencer decides on unsynchronised pass-through pins
-     - later (issue 7)
-     - seqbench
-     - later (issue 7)
+     - the idle condition through a two-flop synchroniser; states {p, a, b} with an added BACK state,
+       one flop changing for each decision on a synchronised pin; p alone selects the pass-through;
+       the pixel and cycle counts held at zero outside a run; a one-cycle gap after SHR
+       (rtl/kiecol_ctrl.sv)
+     - seqbench: TEST and the pass-through inputs changing at 28 phases of CLK and mid-row
+     - sign-off run: 0 failures of 57243 checks (the RTL before the fix: 1566 failures, by the same
+       bench on a scratch copy); flow: routed clean, slack >= 0.117 ns (hold, fast)
    * - LR-6
      - no CI bench runs the logic in normal read
      - cg reads through kiecol_ctrl in d_cosim in pass-through, BHOLD from the logic
@@ -168,7 +176,7 @@ same day; each such figure names its bench. "Later" names the issue that will sh
 Also found in this round
 ------------------------
 - The first read after the operating point was 2 to 3 mV off: SHS closed at the instant SHR opened.
-  The benches close SHS 0.3 us later; the sequencer's test mode still does not (issue 7).
+  The benches close SHS 0.3 us later; the sequencer's test mode leaves one cycle since LR-5's fix.
 - The crossing ff, 3.0 V, 85 C left M2 0.083 V of margin at the reset end (budget 0.1 V, ctia_op).
   Mended in the VCN replica: 0.146 V.
 

@@ -8,7 +8,9 @@ sample-and-hold branches and two unity-gain buffers, into a differential output 
 The conversion gain is 10 to 16 uV per electron. A charge-injection test mode steps TREF across a
 10 fF test capacitor in every pixel, so that a production tester can measure each pixel's gain
 without light. A SystemVerilog sequencer runs the test mode and raises a done flag. The eight-pixel
-array is drawn by script from the kit's cells and signed off extracted.
+array is drawn by script from the kit's cells and signed off extracted. A real-number model of the
+column, fed by block simulations at each corner, and the tester's gain extraction in Python come with
+it. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -28,7 +30,9 @@ array is drawn by script from the kit's cells and signed off extracted.
 
 One block a file in `design/` (hand-written SPICE, the reason for each size beside the device):
 `ctia`, `pixel`, `pixel_array`, `col_load`, `cds`, `buffer`, `bias`, `tref_sw`, `ls`, and the analog
-top `kiecol_core` (the array and `kiecol_periph`, the rest). The sequencer is `rtl/kiecol_ctrl.sv`.
+top `kiecol_core` (the array and `kiecol_periph`, the rest). The sequencer is `rtl/kiecol_ctrl.sv`,
+the model `rtl/kiecol_model.sv`, the tester's gain extraction `tester/` (its record format in
+tester/README.md), the sequencer's flow script `flow/flow.sh`.
 `layout/pixel_array.py` draws the array. Benches are plain ngspice decks in `benches/`;
 `benches/column.spice` puts the bench photodiodes, references, logic drivers and loads around the core.
 
@@ -85,8 +89,18 @@ doc/failures.md.
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 % |
 | relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 % (sample 2); least 0.35 % |
 | drawn array alone, no mismatch (array.relgain_gap_pct, kiecol_array) | <= 1.5 % | 0.0049 % at most, four corners |
-| conversion gain of the model, model against transistors | 10 to 16 uV/e-, <= 2 % | not built yet (signoff/pending) |
-| sequencer bench, reset test, routed flow and slacks | as locked | not built yet (signoff/pending) |
+
+
+| model and logic row (bench.figure), sign-off run | limit | result |
+|---|---|---|
+| model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 12.07 tt, 11.08 slow_cold, 10.90 slow_hot, 10.90 slow_hot_low_res, 13.42 fast_cold |
+| model against the transistors' read, array extracted (model.cg_gap_pct) | <= 2 % | 0.054 % at worst (fast_cold) |
+| sequencer bench around the model (seqbench.failures, seqbench.checks) | 0, >= 8 | 0 failures, 57243 checks |
+| unknown outputs after reset, Icarus (seqreset.unknown_outputs) | 0 | 0 (72 cases) |
+| kit's OpenROAD flow: routing violations (flow.route_violations) | 0 | 0 |
+| setup and hold slack at 10 MHz, 5% derate, slow Liberty (1.08 V, 125 C) | >= 0 ns | 58.63 ns, 0.343 ns |
+| setup and hold slack, fast Liberty (1.32 V, -40 C) | >= 0 ns | 59.31 ns, 0.117 ns |
+| tester's pytest cases (tests/test_tester.py, make test) | pass | 16 passed (the five of the specification among them) |
 
 Extraction costs gain: 0.82 fF from each input node to its CTIA output adds to Cf's 10 fF, so the
 conversion gain is 7.8% below the schematic's at tt (13.09 uV/e-, `signoff sim` of cg with
@@ -109,28 +123,35 @@ needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5
 1 pA/rtHz, which would add 3.5 e- in quadrature).
 
 **Main job.** `make sim` at tt (the array extracted, run 2026-12-21 on commit 14c47e0): pixels 1
-to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V; 66 s. `make testmode` runs the sequencer's test mode: 12.45 uV/e- in every pixel, DONE at 200 us
-(sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md): every figure met at the
+to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V; 66 s. `make testmode` runs the sequencer's test mode and the tester on its
+record: 12.45 uV/e- in every pixel, DONE at 209 us (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md): every figure met at the
 eleven crossings.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
-Verilog, KLayout with the kit's PCells, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
-the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
+Verilog, KLayout with the kit's PCells, Magic, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts
+under `$FLOW_HOME` (its ihp-sg13g2 platform), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+pytest and matplotlib from PyPI (the make targets that use them install them), and `signoff`, the
+project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that all that failed is on the list of open items, `signoff/pending`.
 
     bash .ci/run          # what CI runs: installs what it uses, then make check
     make check            # builds the sequencer and the layout, signoff run on each configuration in signoff/,
-                          # then the input node's wiring
+                          # then the input node's wiring and the tester's pytest cases
 
 Other targets: `make sim` (the main job at tt, about a minute: a normal read of all eight pixels
 with a light pattern and the array extracted, a line a pixel), `make layout`
 (the GDS under build/layout/), `make input-wiring`, `make layout-plot`, `make corners` (every bench at
 every corner of its rows), `make crossings` (doc/crossings.md), `make refnoise`, `make testmode`,
-`make bench B=cg CORNER=tt`, `make blocks`, `make powerup`, `make ls-weak`. The targets `make model`
-and the tester come with the model's issue.
+`make bench B=cg CORNER=tt`, `make blocks`, `make powerup`, `make ls-weak`, `make model` (the model
+bench at tt, each parameter with the block simulation it came from), `make linearity` (the whole swing
+by the model, with its read noise), `make bright` (steady light to 100x the full-scale rate), `make seq`
+(the sequencer's reset test and bench), `make flow` (the sequencer through the kit's OpenROAD flow),
+`make test` (the tester's pytest cases), `make plots` (the datasheet's curves from the runs in build/).
 
 ## Documents
+- `doc/datasheet.md`: pins, modes and timing, every row with its figure and run, the curves, what the
+  references must provide, the bright-light limit, the model and the tester.
 - `doc/design_review.rst`: the review table, each finding of the reviews with the run that shows it.
 - `doc/failures.md`: each design failure met, with its cause and fix, and the attempts on missed limits.
 - `doc/crossings.md`: each block's shortest bench at the crossings the locked corners leave out.

@@ -1,0 +1,231 @@
+# kiecol datasheet
+
+kiecol is one readout column of a visible-light image sensor on IHP SG13G2 (sg13_hv devices, 3.0 to
+3.6 V, -20 to 85 C): eight pixels, each a capacitive trans-impedance amplifier (CTIA) on its
+photodiode with a source follower and a row select, read with true correlated double sampling (CDS)
+into a differential output. A charge-injection test mode lets a production tester measure every
+pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
+a real-number model of itself and the tester's gain extraction in Python.
+
+Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 9d5af92, 2026-12-22,
+shared/ beside it and HOME empty: `signoff run` on signoff/kiecol.toml (five corners, 24 mismatch
+samples, the pixel array extracted) and on signoff/kiecol_array.toml. **make linearity**, **make
+bright**: run on the same clone after it. Each figure and curve names its run; the curves are drawn
+by `doc/plots.py` (`make plots`) from those runs' folders.
+
+## The column
+
+```
+ PD0..7 (30 fF each)        VS  TREFH TREFL  IBIAS      kiecol_ctrl (VDDD): CLK RSTN TEST, SEL_IN RST_IN SHR_IN SHS_IN
+   |                         |    |     |      |           | SEL[7:0] RST[7:0] SHR SHS TSTEP BHOLD (1.2 V)   DONE VALID
+ +-v-------------------------v----|-----|------|-----------v-------------------------------------+
+ | pixel_array (drawn): 8 x (CTIA: M1..M4, Cf, Ct, Mrst; follower; select)   ls x20 (to VDD)    |
+ |   Ct's bottom plates on TREF <-- tref_sw (TREFH, or TREFL while TSTEP)                        |
+ |   bias: IBIAS 5 uA -> VBP (held by BHOLD), VCP, VCN (on VS), the column load's and buffers'   |
+ +--+--------------------------------------------------------------------------------------------+
+    COL -- col_load (cascoded sink, 4 uA)
+    COL -- SHS -- 272 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF
+    COL -- SHR -- 272 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
+                                                          Vout = OUTP - OUTN, rising with light
+```
+
+Each CTIA integrates its photocurrent on Cf = 10.0 fF (a cap_cmim, the kit model's value) with its
+input held at VS plus a threshold; the follower copies its output onto COL. CDS samples COL once just
+after the reset is released (SHR, onto HR) and once at the end of the integration (SHS, onto HS),
+with no reset between: the CTIA's kT/C, the held VBP and every offset of the pixel cancel in OUTP -
+OUTN. Conversion gain = q / Cf_eff x (1 - 1/(A0 beta)) x follower x hold x buffer, 12.06 uV/e- at tt.
+
+## Pins
+
+| pin | direction | domain | level | function |
+|---|---|---|---|---|
+| PD0..PD7 | in | analog | about 1.0 V (VS plus M1's gate-source voltage), held within 0.18 mV | photodiode cathodes (CTIA inputs); 30 fF each in the benches |
+| VS | in | reference | 0.28 V, one value at every corner | CTIA input pair's source; VCN follows it |
+| TREFH, TREFL | in | reference | 1.5 V, 0.9 V (dV = 0.6 V) | test step across Ct; TREF rests at TREFH |
+| IBIAS | in | bias | 5 uA sourced into the pin, 0.3 V of compliance | the column's only current reference |
+| SEL0..7, RST0..7, SHR, SHS, TSTEP, BHOLD | in | VDDD logic | 0 / 1.2 V | row select, CTIA reset, the two sample switches, test step, VBP hold; from kiecol_ctrl |
+| OUTP, OUTN | out | analog | 0.2 to 1.8 V, 2 pF each | the two held samples; Vout = OUTP - OUTN |
+| VDD | supply | | 3.0 to 3.6 V | analog |
+| VDDD | supply | | 1.08 to 1.32 V | level shifters' input side and kiecol_ctrl |
+| VSS | supply | | 0 V | |
+| CLK | in (kiecol_ctrl) | VDDD | 1 MHz in use, timed at 10 MHz | the test sequencer's clock |
+| RSTN | in (kiecol_ctrl) | VDDD | active low, asynchronous | clears the sequencer; give CLK edges while it is low |
+| TEST | in (kiecol_ctrl) | VDDD | asynchronous | 0: pass-through; 1: the test sequence |
+| SEL_IN[7:0], RST_IN[7:0], SHR_IN, SHS_IN | in (kiecol_ctrl) | VDDD | | the normal read's controls, passed through when TEST = 0 |
+| DONE, VALID | out (kiecol_ctrl) | VDDD | | test run complete; OUTP - OUTN may be read |
+
+## Operating modes and timing
+
+**Normal read (TEST = 0, pass-through).** kiecol_ctrl passes SEL_IN, RST_IN, SHR_IN and SHS_IN to the
+column and makes BHOLD = OR over i of (SEL_i and not RST_i). One row at a time; the other rows stay in
+reset. For row i: SEL_i and RST_i high; RST_i falls at t0 (BHOLD rises and freezes VBP); SHR high for
+3 us from t0 + 1 us; SHS closes at least 0.3 us after SHR opens (it must not close on the same edge:
+HS's old charge on COL moves the reset sample by 2 to 3 mV); SHS high for 3 us, ending the integration
+time after SHR fell (100 us in the read-noise row; 13 us in the cg bench); SHS falls at least 100 ns
+before SEL_i (DR-12); OUTP - OUTN is valid from 4 us after SHS falls until the next SHR (settling
+<= 2.51 us at every corner).
+
+**Test mode (TEST = 1).** TEST passes a two-flop synchroniser; the mode changes only between rows,
+when the pass-through inputs hold no row out of reset and no sample switch closed (that condition
+is synchronised too). The sequencer then reads pixels 0 to 7, 25 CLK cycles each (25 us at 1 MHz,
+200 us a column), and raises DONE until TEST falls. Cycles of pixel k as the outputs show them:
+
+| cycles | outputs |
+|---|---|
+| 0-1 | SEL_k and RST_k high: select and reset |
+| 2 | RST_k falls (BHOLD rises) |
+| 3-5 | SHR: reset sample |
+| 6 | gap |
+| 7-9 | SHS: zero read |
+| 10-13 | VALID: read V_zero = OUTP - OUTN |
+| 14-23 | TSTEP: TREF steps from TREFH to TREFL, injecting dV Ct of the photocharge's sign |
+| 16-18 | SHS: step read |
+| 19-22 | VALID: read V_step |
+| 23 | RST_k rises, before TSTEP falls |
+| 24 | TSTEP low; SEL_k falls after this cycle, 6 us after SHS |
+
+The tester takes gain_k = (V_step - V_zero) q / (dV Ct) with Ct = 10.0 fF (the kit model's value of
+the drawn cap) and dV = TREFH - TREFL. TEST falling mid-run ends the run after the current pixel; the
+rows stay idle until the pass-through inputs are idle.
+
+**Reset and power-up.** While RSTN is low every output of kiecol_ctrl is idle: no row selected, every
+row in reset, SHR = SHS = TSTEP = BHOLD = DONE = VALID = 0. A release synchroniser holds every flop
+until the second CLK edge after RSTN rises. The bias has no start-up circuit and no zero-current
+state: every bias node is within 1% of its final value 1.99 us after the supplies ramp up with IBIAS
+on (the 2 us ramp itself, startup bench).
+
+## Characteristics
+
+Every row of the specification (signoff/kiecol.limits.toml), at 3.0 to 3.6 V and -20 to 85 C.
+Netlist: "extracted" is the drawn pixel array as extracted (devices and wiring capacitance) with the
+periphery from its schematic and estimated wire loads; "schematic" has no drawn block in its bench;
+"model" is the real-number model; "logic" is the sequencer's RTL or routed netlist.
+
+| row (bench.figure) | limit | figure, worst | corner | netlist | run |
+|---|---|---|---|---|---|
+| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 10.91 (12.06 at tt, 13.41 at fast_cold) | slow_hot | extracted | sign-off |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.408 | slow_hot | extracted | sign-off |
+| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.180 | slow_hot | extracted | sign-off |
+| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 25.82 (21.66 at tt) | slow_hot_low_res | extracted | sign-off |
+| read noise, stretch | <= 15 e- rms | missed: 19.02 at best (fast_cold) | every corner | extracted | sign-off |
+| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.51 | slow_hot | extracted | sign-off |
+| test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.05 | tt | extracted | sign-off |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 357.9 | tt | extracted | sign-off |
+| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 80.0 | slow_hot_low_res | schematic | sign-off |
+| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.1 | slow_cold | schematic | sign-off |
+| whole column in test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | every corner | extracted, logic in d_cosim | sign-off |
+| bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | every corner | extracted | sign-off |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0012 | tt, 24 samples | extracted | sign-off |
+| pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 | tt, 24 samples | extracted | sign-off |
+| relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 (sample 2) | tt, 24 samples | extracted | sign-off |
+| drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.005 | four corners | extracted | sign-off (kiecol_array) |
+| model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 10.90 (12.07 at tt) | slow_hot | model | sign-off |
+| model against transistors (model.cg_gap_pct) | <= 2 % | 0.054 | fast_cold | model and extracted | sign-off |
+| sequencer bench (seqbench.failures) | 0 | 0 | | logic | sign-off |
+| its checks (seqbench.checks) | >= 8 | 57243 | | logic | sign-off |
+| unknown outputs after reset (seqreset.unknown_outputs) | 0 | 0 | | logic | sign-off |
+| routing violations (flow.route_violations) | 0 | 0 | | routed | sign-off |
+| setup and hold slack, slow Liberty, 5% derate | >= 0 ns | 58.63, 0.343 | 1.08 V, 125 C | routed | sign-off |
+| setup and hold slack, fast Liberty, 5% derate | >= 0 ns | 59.31, 0.117 | 1.32 V, -40 C | routed | sign-off |
+
+Also stated, not limits: the dark shot noise beside the read noise (below); extraction costs 7.8% of
+gain at tt against the schematic (13.09 uV/e-), from 0.82 fF between each input node and its CTIA
+output; the test gain reads 3% high at tt from 0.28 fF of extracted input-to-TREF coupling.
+
+## Curves
+
+![output against charge](output_vs_charge.png)
+
+Output against charge by the model at tt (make linearity), with its parameters from the model bench's
+block simulations and the noise bench's read noise drawn on each read: 12.20 uV/e- over 0 to 1.0 V,
+full scale (1.0 V) at 82 ke-, nonlinearity 0.36% of 1.0 V by the model (0.384% on the transistors,
+ramp at tt); the output tops out at 1.73 V, where the CTIA's amplifier runs out of swing.
+
+![conversion gain over the corners](gain_corners.png)
+
+Conversion gain at each corner, the transistors (cg, array extracted) beside the model (model), from
+the sign-off run.
+
+![read-noise contributors](noise_contributors.png)
+
+The ten largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
+sign-off run). Pixel 0's input transistor M1 leads (its flicker noise), then the hold resistors' and
+capacitors' kT/C and the CTIA's load M4.
+
+![settling](settling.png)
+
+OUTP through the settle bench at tt (sign-off run): full-scale steps from the row-select edge, each
+held on 2 pF; within 0.1% in 2.06 us at tt, 2.51 us at worst.
+
+![test-mode record](testmode_record.png)
+
+One test-mode record: the sequencer's run of all eight pixels at tt (seqrun, sign-off run), its
+record read by `python3 -m tester`. Each pixel reads 12.45 uV/e- against 12.06 from a photocharge:
+the extracted coupling from each input node to TREF adds to Ct.
+
+![bright light](bright.png)
+
+The output under steady light (make bright, below).
+
+![pixel array](pixel_array.png)
+
+Two of the eight drawn pixels (`make layout-plot`): 23.41 x 160.00 um for the eight at a 20.0 um
+pitch, Cf and Ct side by side in one orientation in every pixel.
+
+## What the references and bias must provide
+
+The benches feed the references through stated source impedances (benches/column.spice): VS through
+20 ohm with 100 pF on chip, TREFH and TREFL through 200 ohm with 10 pF each, IBIAS from a source of
+200 Mohm with 0.3 V of compliance and 1 pF of line, each logic pin through 3 kohm into 50 fF. For 1 e-
+rms of added read noise each (in quadrature), at slow_hot_low_res with the array extracted (make
+refnoise, commit ef95748): VS may carry 1.53 nV/rtHz of white noise, TREFH 11 nV/rtHz, IBIAS
+0.28 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet, filtered reference; a
+plain 5 uA mirror for IBIAS carries about 1 pA/rtHz, which would add 3.5 e-: filter it. TREFH and TREFL
+set the test gain through dV: the tester's record carries the dV it applied.
+
+## Bright light (DR-10)
+
+A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, array
+extracted): the full-scale rate is 133 pA (1.0 V in 100 us). The output rises with light up to 1.79 V
+at 2x that rate, where the CTIA runs out of swing; from 4x on the charge gathered before the reset
+sample eats the signal and the output falls (1.75 V at 4x, 1.36 V at 16x, 0.67 V at 37x), and at
+100x it reads black (0.004 V): a very bright pixel reads dark (eclipse). Anti-eclipse is a later mode.
+
+## Dark current (LR-3)
+
+The read noise above is the readout's own. The bench photodiode carries a dark current of 2 fA at
+27 C, doubling every 8 C; its shot noise over 100 us adds beside the read noise: 1.12 e- at tt, 0.15 e-
+at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 25.82 e- and
+13.78 e- make 29.3 e- in all. A real photodiode's dark current sets its own figure.
+
+## The model
+
+`rtl/kiecol_model.sv` is the column in real numbers, one pixel chain a pixel: charge over Cf_eff with
+the loop's loss (1 - 1/(A0 beta)), clipped where the amplifier runs out of swing; each pixel's offset;
+the follower and column load as a table over the swing; each hold as a gain and a pedestal; each buffer
+as a gain and an offset; noise drawn from a seeded generator with the read noise's sigma. The model
+bench (`benches/model.py`, `make model` at tt) takes its parameters at each corner from block
+simulations through the sign-off netlists: the CTIA amplifier open loop on the bias block (A0 and its
+input capacitance over the swing), the drawn array's pixel 0 with a known charge and a TREF step
+(Cf_eff, Ct_eff, each pixel's reset level), the follower with the column load (its curve), both holds
+through a level shifter, and one buffer. It then runs the cg bench's transistor read and the same read
+on the model in Icarus. At tt: Cf_eff 10.85 fF, A0 7540, beta 0.046, follower 0.820, hold 1.0002,
+buffer 0.99996; 12.067 against 12.064 uV/e- on the transistors. The model's hold assumes complete
+settling in its window, which the settling row ensures; its noise is off in the gain comparison.
+
+## The test-mode record and the tester
+
+`seqrun` writes the record that the tester reads; its format is in tester/README.md (`format
+kiecol-testmode 1`: dv, ct, one line a pixel with V_zero and V_step, and an end line with the count).
+`python3 -m tester RECORD` prints each pixel's gain, judges it against 10 to 16 uV/e-, names the worst
+pixel, checks dv against the programmed 0.6 V step within 5%, and refuses a garbled or truncated
+record, naming the line. `make testmode` runs the test mode by the sequencer and the tester on its
+record; `make test` runs the tester's pytest cases.
+
+## The sequencer
+
+`rtl/kiecol_ctrl.sv`, 39 flops. Through the kit's OpenROAD flow (flow/flow.sh): 274 cells on a
+90.24 x 90.72 um core, 128.64 x 128.52 um die, routed with no violation; timed at 10 MHz with a 5%
+derate on cells and nets, one Liberty at a time. Its asynchronous pins (TEST, the pass-through inputs,
+RSTN) are synchronised where the logic decides on them, and each decision on a synchronised pin changes
+one state flop.
