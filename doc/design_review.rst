@@ -3,11 +3,12 @@ kiecol design review table
 
 Each finding of the plan's review (DR-n), the second review's case (R2-1) and the first landing's
 review (LR-n), with its fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a
-clean clone of commit 14c47e0 (2026-12-21, shared/ beside it, HOME empty; commits ef95748 and 567112e
-gave the same figures): ``signoff run`` on
-signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted) and on
-signoff/kiecol_array.toml. Block benches (schematic) were run by ``signoff sim`` on commit ef95748 the
-same day; each such figure names its bench. "Later" names the issue that will show a finding.
+clean clone of commit 6ad2f49 (2026-12-22, shared/ beside it, HOME empty): ``signoff run`` on
+signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted; SIGNOFF PASS) and
+on signoff/kiecol_array.toml (SIGNOFF PASS). Its transistor figures equal, to the last digit, those of
+the same script on commits 14c47e0, ef95748 and 567112e (2026-12-21). Block benches (schematic) were
+run by ``signoff sim`` on commit ef95748 that day; each such figure names its bench. ``make bright``
+ran on the sign-off run's clone after it.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +73,14 @@ same day; each such figure names its bench. "Later" names the issue that will sh
      - mismatch run too long for CI
      - short reads (22 us a pixel slot); transient steps of at most 200 ns (benches/mismatch.spice)
      - CI log: each bench's time
-     - sign-off run: mismatch 24 runs, 2680 s in all, at most 144 s each; all runs 4917 s (1.37 h) in all
+     - sign-off run: mismatch 24 runs, 2531 s in all, at most 116 s each; all runs 5019 s (1.39 h) in
+       all; CI 1001 s on 8 cores
    * - DR-10
      - bright light reads dark (eclipse)
      - stated in doc/datasheet.md from a sweep (benches/bright.spice)
      - make bright: a read of pixel 0 under steady light, 0 to 100x the full-scale rate, extracted
-     - make bright at tt on the sign-off clone: 1.79 V at 2x (the CTIA's swing), falling from 4x
-       (1.75 V), 0.67 V at 37x, 0.004 V (black) at 100x
+     - make bright at tt on the sign-off run's clone, above the dark read: 1.74 V at 2x (the CTIA's
+       swing), turning back from there (1.70 V at 4x, 0.62 V at 37x), -0.04 V (black) at 100x
    * - DR-11
      - asynchronous TEST can wedge the sequencer
      - two-flop synchroniser; modes change only between rows (rtl/kiecol_ctrl.sv)

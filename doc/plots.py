@@ -39,12 +39,28 @@ def linearity():
     rows = list(csv.reader(line for line in need(ROOT / "build/linearity/linearity.csv").open()
                            if not line.startswith("#")))[1:]
     q = [float(r[0]) / 1e3 for r in rows]
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.plot(q, [float(r[2]) for r in rows], ".", ms=3, color="0.6", label="with read noise")
-    ax.plot(q, [float(r[1]) for r in rows], "-", color="C0", label="noiseless")
-    ax.set(xlabel="charge (ke-)", ylabel="OUTP - OUTN, CDS (V)", title="Output against charge, model at tt")
+    clean = [float(r[1]) for r in rows]
+    noisy = [float(r[2]) for r in rows]
+    # the straight line over 0 to 1.0 V, as the nonlinearity row takes it
+    span = [(x, y) for x, y in zip(q, clean) if y <= 1.0]
+    mx = sum(x for x, _ in span) / len(span)
+    my = sum(y for _, y in span) / len(span)
+    g = sum((x - mx) * (y - my) for x, y in span) / sum((x - mx) ** 2 for x, _ in span)
+    line = [my + g * (x - mx) for x in q]
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(5, 4.4), sharex=True, height_ratios=(3, 2))
+    ax.plot(q, clean, "-", color="C0")
+    ax.set(ylabel="OUTP - OUTN, CDS (V)", title="Output against charge, model at tt")
     ax.grid(alpha=0.3)
-    ax.legend()
+    # below the clip only
+    keep = [i for i, c in enumerate(clean) if c < 0.98 * max(clean)]
+    bx.plot([q[i] for i in keep], [(noisy[i] - line[i]) * 1e3 for i in keep], ".", ms=3, color="0.6",
+            label="with read noise")
+    bx.plot([q[i] for i in keep], [(clean[i] - line[i]) * 1e3 for i in keep], "-", color="C0",
+            label="noiseless")
+    bx.axvspan(0, (1.0 - line[0]) / g, color="C2", alpha=0.08, label="the 1.0 V of the row")
+    bx.set(xlabel="charge (ke-)", ylabel="from the line (mV)")
+    bx.grid(alpha=0.3)
+    bx.legend(fontsize=7)
     save(fig, "output_vs_charge.png", "make linearity")
 
 
@@ -65,17 +81,29 @@ def gain_corners():
     save(fig, "gain_corners.png", "signoff run signoff/kiecol.toml")
 
 
+def label(name):
+    """A contributor's name as the noise bench prints it, in words."""
+    words = {"arr_pd0_xpix0_n1": "pixel 0 M1 (input)", "arr_vbp_xpix0_n3": "pixel 0 M4 (load)",
+             "xcds_rs": "signal hold R", "xcds_rr": "reset hold R"}
+    for k, v in (("xbufs_", "OUTP buffer "), ("xbufn_", "OUTN buffer "), ("xbias_", "bias "),
+                 ("xload_", "column load ")):
+        if name.startswith(k):
+            return v + name[len(k):].upper()
+    return words.get(name, name)
+
+
 def noise():
     corner = "slow_hot_low_res"
     text = need(SIGNOFF / "noise" / corner / "run.log").read_text()
     text += need(SIGNOFF / "noise" / corner / "post.log").read_text()
-    got = re.findall(r"^contrib_(\w+)_e = (\S+)$", text, re.M)
-    got = sorted(((n, float(v)) for n, v in got), key=lambda p: -p[1])[:10]
+    got = dict(re.findall(r"^contrib_(\w+)_e = (\S+)$", text, re.M))
+    got.pop("sum", None)
+    got = sorted(((label(n), float(v)) for n, v in got.items()), key=lambda p: -p[1])[:10]
     total = re.search(r"^read_noise_e = (\S+)$", text, re.M).group(1)
     fig, ax = plt.subplots(figsize=(5, 3.4))
     ax.barh([n for n, _ in got][::-1], [v for _, v in got][::-1], color="C1")
-    ax.set(xlabel="e- rms", title=f"Read-noise contributors at {corner} (total {float(total):.1f} e-)")
-    ax.tick_params(axis="y", labelsize=6)
+    ax.set(xlabel="e- rms", title=f"Read noise at {corner}: {float(total):.1f} e- in all")
+    ax.tick_params(axis="y", labelsize=7)
     save(fig, "noise_contributors.png", "signoff run signoff/kiecol.toml, noise bench")
 
 
@@ -94,6 +122,8 @@ def testmode():
     g = gains(rec)
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.bar(list(g), list(g.values()), color="C0")
+    for k, v in g.items():
+        ax.text(k, v + 0.2, f"{v:.2f}", ha="center", fontsize=7)
     ax.axhspan(10, 16, color="C2", alpha=0.08, label="row: 10 to 16")
     ax.set(xlabel="pixel", ylabel="gain (uV/e-)", ylim=(0, 17),
            title="Test mode by the sequencer, the tester's gains, tt")

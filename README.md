@@ -40,13 +40,14 @@ tester/README.md), the sequencer's flow script `flow/flow.sh`.
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit 14c47e0 with shared/ beside it and an empty
-HOME, 2026-12-21, 932 s on 8 cores (its runs 1.37 h in all); the same script on commit ef95748 gave
-the same figures to the last digit (1233 s, with `make crossings` running beside it), and so did
-commit 567112e, the last change to a bench (912 s, its runs 1.35 h). `signoff run signoff/kiecol.toml`:
-SIGNOFF OPEN, every transistor row met at every corner, the model and sequencer rows open (not built
-yet, signoff/pending), the circuit fault caught. `signoff run signoff/kiecol_array.toml`: SIGNOFF PASS
-(DRC 0, LVS match, its row met at four corners, the layout fault caught).
+Sign-off run: `bash .ci/run` on a clean clone of commit 6ad2f49 with shared/ beside it and an empty
+HOME, 2026-12-22, 1001 s on 8 cores (its runs 1.39 h in all, the faults' runs besides). `signoff run
+signoff/kiecol.toml`: SIGNOFF PASS, every row met at every corner (the stretch row missed, printed, and
+on signoff/pending), the model's and the sequencer's rows met, the three faults caught (the hold
+resistor's and the hold capacitor's decimal slips, the pass-through's swapped sample switches).
+`signoff run signoff/kiecol_array.toml`: SIGNOFF PASS (DRC 0, LVS match, its row met at four corners,
+the layout fault caught). The transistor figures are those of the runs on commits 14c47e0, ef95748
+and 567112e of the previous issue, to the last digit. pytest: 16 passed.
 
 Netlist: "array extracted" is the drawn pixel_array as Magic extracts it (devices and wiring
 capacitance), with the periphery (column load, S/H, buffers, bias, TREF switch, level shifters) from
@@ -73,7 +74,7 @@ Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | array extracted |
 
 The schematic read noise is `signoff sim` of the noise bench with `--schematic` on commit ef95748,
-2026-12-21. The read noise is the readout's own; the bench photodiode's dark current (2 fA at 27 C,
+2026-12-21 (no block of the noise path has changed since). The read noise is the readout's own; the bench photodiode's dark current (2 fA at 27 C,
 doubling every 8 C) adds its shot noise beside it: at 85 C, 25.82 e- and 13.78 e- make 29.3 e- in
 all. The start-up figure is the 2 us supply ramp itself: every bias node is within 1% by then.
 Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 21.78 e- (of which the
@@ -155,4 +156,5 @@ by the model, with its read noise), `make bright` (steady light to 100x the full
 - `doc/design_review.rst`: the review table, each finding of the reviews with the run that shows it.
 - `doc/failures.md`: each design failure met, with its cause and fix, and the attempts on missed limits.
 - `doc/crossings.md`: each block's shortest bench at the crossings the locked corners leave out.
-- `signoff/pending`: every unmet figure and every part of the specification not built yet.
+- `signoff/pending`: every unmet figure (now the stretch row alone; every part of the specification
+  is built).

@@ -7,11 +7,12 @@ into a differential output. A charge-injection test mode lets a production teste
 pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
 a real-number model of itself and the tester's gain extraction in Python.
 
-Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 9d5af92, 2026-12-22,
+Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 6ad2f49, 2026-12-22,
 shared/ beside it and HOME empty: `signoff run` on signoff/kiecol.toml (five corners, 24 mismatch
-samples, the pixel array extracted) and on signoff/kiecol_array.toml. **make linearity**, **make
-bright**: run on the same clone after it. Each figure and curve names its run; the curves are drawn
-by `doc/plots.py` (`make plots`) from those runs' folders.
+samples, the pixel array extracted; SIGNOFF PASS) and on signoff/kiecol_array.toml (SIGNOFF PASS).
+**make linearity**, **make bright**: run on the same clone after it. Each figure and curve names its
+run; the curves are drawn by `doc/plots.py` (`make plots`) from those runs' folders, and each PNG
+carries its run and commit in its corner. Figures cited from earlier runs name their commit.
 
 ## The column
 
@@ -40,11 +41,11 @@ OUTN. Conversion gain = q / Cf_eff x (1 - 1/(A0 beta)) x follower x hold x buffe
 | pin | direction | domain | level | function |
 |---|---|---|---|---|
 | PD0..PD7 | in | analog | about 1.0 V (VS plus M1's gate-source voltage), held within 0.18 mV | photodiode cathodes (CTIA inputs); 30 fF each in the benches |
-| VS | in | reference | 0.28 V, one value at every corner | CTIA input pair's source; VCN follows it |
+| VS | in | reference | 0.28 V, one value at every corner | sources of the CTIAs' input transistors M1; VCN follows it |
 | TREFH, TREFL | in | reference | 1.5 V, 0.9 V (dV = 0.6 V) | test step across Ct; TREF rests at TREFH |
 | IBIAS | in | bias | 5 uA sourced into the pin, 0.3 V of compliance | the column's only current reference |
 | SEL0..7, RST0..7, SHR, SHS, TSTEP, BHOLD | in | VDDD logic | 0 / 1.2 V | row select, CTIA reset, the two sample switches, test step, VBP hold; from kiecol_ctrl |
-| OUTP, OUTN | out | analog | 0.2 to 1.8 V, 2 pF each | the two held samples; Vout = OUTP - OUTN |
+| OUTP, OUTN | out | analog | 2 pF each; OUTP - OUTN 0 to 1.0 V at full scale, 1.74 V at the top of the swing (tt) | the two held samples, buffered; Vout = OUTP - OUTN |
 | VDD | supply | | 3.0 to 3.6 V | analog |
 | VDDD | supply | | 1.08 to 1.32 V | level shifters' input side and kiecol_ctrl |
 | VSS | supply | | 0 V | |
@@ -129,17 +130,20 @@ periphery from its schematic and estimated wire loads; "schematic" has no drawn 
 | setup and hold slack, fast Liberty, 5% derate | >= 0 ns | 59.31, 0.117 | 1.32 V, -40 C | routed | sign-off |
 
 Also stated, not limits: the dark shot noise beside the read noise (below); extraction costs 7.8% of
-gain at tt against the schematic (13.09 uV/e-), from 0.82 fF between each input node and its CTIA
-output; the test gain reads 3% high at tt from 0.28 fF of extracted input-to-TREF coupling.
+gain at tt against the schematic (13.09 uV/e-, `signoff sim` of cg with `--schematic`, commit
+ef95748), from 0.82 fF between each input node and its CTIA output; the test gain reads 3% high at tt
+from 0.28 fF of extracted input-to-TREF coupling.
 
 ## Curves
 
 ![output against charge](output_vs_charge.png)
 
 Output against charge by the model at tt (make linearity), with its parameters from the model bench's
-block simulations and the noise bench's read noise drawn on each read: 12.20 uV/e- over 0 to 1.0 V,
-full scale (1.0 V) at 82 ke-, nonlinearity 0.36% of 1.0 V by the model (0.384% on the transistors,
-ramp at tt); the output tops out at 1.73 V, where the CTIA's amplifier runs out of swing.
+block simulations and the noise bench's read noise (21.66 e-) drawn on each read (seed 1): 12.20
+uV/e- over 0 to 1.0 V, full scale (1.0 V) at 82 ke-; below, each read's distance from the straight
+line over that 1.0 V, 0.36% of 1.0 V at most by the model (0.384% on the transistors, ramp at tt).
+The curve is the follower's (its body effect); the model tops out at 1.73 V, where its table of the
+CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.74 V above dark, make bright).
 
 ![conversion gain over the corners](gain_corners.png)
 
@@ -149,8 +153,9 @@ the sign-off run.
 ![read-noise contributors](noise_contributors.png)
 
 The ten largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
-sign-off run). Pixel 0's input transistor M1 leads (its flicker noise), then the hold resistors' and
-capacitors' kT/C and the CTIA's load M4.
+sign-off run): 25.82 e- in all. Pixel 0's input transistor M1 leads (16.7 e-, mostly its flicker
+noise), then the signal hold's resistor (8.4 e-, the hold's kT/C as .noise sees it), the CTIA's load
+M4 (8.0 e-), and the signal buffer's nulling resistor and output stage (6.5 and 6.1 e-).
 
 ![settling](settling.png)
 
@@ -186,10 +191,12 @@ set the test gain through dV: the tester's record carries the dV it applied.
 ## Bright light (DR-10)
 
 A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, array
-extracted): the full-scale rate is 133 pA (1.0 V in 100 us). The output rises with light up to 1.79 V
-at 2x that rate, where the CTIA runs out of swing; from 4x on the charge gathered before the reset
-sample eats the signal and the output falls (1.75 V at 4x, 1.36 V at 16x, 0.67 V at 37x), and at
-100x it reads black (0.004 V): a very bright pixel reads dark (eclipse). Anti-eclipse is a later mode.
+extracted): the full-scale rate is 133 pA (1.0 V in 100 us). Above the dark read (0.048 V), the
+output rises with light to 1.74 V at 2x that rate, where the CTIA runs out of swing, and turns back
+from there: the charge gathered before the reset sample eats the signal (1.73 V at 3x, 1.70 V at 4x,
+1.57 V at 8x, 1.31 V at 16x, 0.62 V at 37x), and at 100x the CTIA is already at its top at the reset
+sample and the pixel reads black (-0.04 V): a very bright pixel reads dark (eclipse). Anti-eclipse is
+a later mode.
 
 ## Dark current (LR-3)
 
@@ -224,8 +231,9 @@ record; `make test` runs the tester's pytest cases.
 
 ## The sequencer
 
-`rtl/kiecol_ctrl.sv`, 39 flops. Through the kit's OpenROAD flow (flow/flow.sh): 274 cells on a
-90.24 x 90.72 um core, 128.64 x 128.52 um die, routed with no violation; timed at 10 MHz with a 5%
+`rtl/kiecol_ctrl.sv`, 39 flops. Through the kit's OpenROAD flow (flow/flow.sh, the sign-off run's
+flow bench): 274 cells (fill cells besides, 49.5% of a 90.24 x 90.72 um core), 128.64 x 128.52 um
+die, routed with no violation; timed at 10 MHz with a 5%
 derate on cells and nets, one Liberty at a time. Its asynchronous pins (TEST, the pass-through inputs,
 RSTN) are synchronised where the logic decides on them, and each decision on a synchronised pin changes
 one state flop.

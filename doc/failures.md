@@ -155,7 +155,11 @@ that are still missed.
    about 200 fF, the Miller share of M1's gate-drain capacitance as the CTIA sees it at DC (CTIA
    failure 3). Kept unloaded. The conversion gain does not move: Cf_eff is taken with the same loop
    loss that the model applies.
-4. A first circuit fault for the model, VCN's triode resistor Mn1r drawn 0.72 um long for 7.2 um, cut
+4. The first CI run of the model bench failed at every corner on a clean clone: its transistor read
+   named the compiled sequencer by an absolute path, ngspice lower-cased the deck's text, and the
+   clone's folder had capitals (d_cosim: "Unable to open input file"; the read printed no gain and
+   the bench exited 1). Fix: a path relative to the run folder.
+5. A first circuit fault for the model, VCN's triode resistor Mn1r drawn 0.72 um long for 7.2 um, cut
    A0 at the read's middle from 7420 to 579 but the conversion gain at slow_hot by only 1.0% (10.905 to
    10.791 uV/e- on the transistors, 10.785 by the model): no row missed. Not planted; the hold
    capacitor's decimal slip is (tests/faults/hold_cap_decimal_slip.patch).
