@@ -59,8 +59,7 @@ model: rtl layout
 	@grep '^param' $(MODEL_TT)/command.log
 
 # the whole swing by the model at tt, with the noise bench's read noise (too long for CI)
-linearity: rtl layout
-	signoff sim signoff/kiecol.toml model --corner tt
+linearity: model
 	signoff sim signoff/kiecol.toml noise --corner tt
 	python3 benches/linearity.py $(MODEL_TT)/model.params build/signoff/kiecol.sim.noise/spec/noise/tt/run.log build/linearity
 

@@ -2,6 +2,7 @@
 """linearity: the model's output against charge over the whole swing, without and with its read noise."""
 import pathlib
 import re
+import statistics
 import subprocess
 import sys
 
@@ -23,14 +24,6 @@ def sweep(params, out, sigma_v):
     return reads
 
 
-def fit(pts):
-    n = len(pts)
-    mx = sum(x for x, _ in pts) / n
-    my = sum(y for _, y in pts) / n
-    g = sum((x - mx) * (y - my) for x, y in pts) / sum((x - mx) ** 2 for x, _ in pts)
-    return g, my - g * mx
-
-
 def main():
     params, noise_log, out = map(pathlib.Path, sys.argv[1:4])
     out.mkdir(parents=True, exist_ok=True)
@@ -44,7 +37,7 @@ def main():
     clean = sweep(params, out, 0.0)
     # the straight line over a 1.0 V output swing, as the ramp row takes it
     span = [(q, v) for q, v in clean if v <= 1.0]
-    g, c = fit(span)
+    g, c = statistics.linear_regression([q for q, _ in span], [v for _, v in span])
     nl = max(abs(v - g * q - c) for q, v in span) / 1.0 * 100
     top = max(v for _, v in clean)
     q_top = min(q for q, v in clean if v >= top - 1e-4)
@@ -53,9 +46,10 @@ def main():
 
     with open(out / "linearity.csv", "w") as f:
         f.write("# the model's output against charge (benches/linearity.py); volts, OUTP - OUTN, CDS\n")
-        f.write("electrons,v_out,v_out_with_noise\n")
+        f.write(f"# v_line: the straight line over 0 to 1.0 V out, {g * 1e6:.4f} uV/e-\n")
+        f.write("electrons,v_out,v_out_with_noise,v_line\n")
         for (q, vc), (_, vn) in zip(clean, noisy):
-            f.write(f"{q:.1f},{vc:.9f},{vn:.9f}\n")
+            f.write(f"{q:.1f},{vc:.9f},{vn:.9f},{g * q + c:.9f}\n")
     print(f"gain over 0 to 1.0 V: {g * 1e6:.4f} uV/e-; full scale (1.0 V): {(1.0 - c) / g:.0f} e-")
     print(f"nonlinearity over 1.0 V: {nl:.4f} % FS (the model's follower curve and clip; the ramp row"
           " measures the transistors)")

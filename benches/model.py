@@ -3,7 +3,7 @@
 import os
 import pathlib
 import re
-import shutil
+import statistics
 import subprocess
 import sys
 
@@ -81,11 +81,7 @@ def interp(x, pts):
 
 def fit(pts):
     """Straight line through (x, y): slope, intercept, largest residual."""
-    n = len(pts)
-    mx = sum(p[0] for p in pts) / n
-    my = sum(p[1] for p in pts) / n
-    g = sum((x - mx) * (y - my) for x, y in pts) / sum((x - mx) ** 2 for x, _ in pts)
-    c = my - g * mx
+    g, c = statistics.linear_regression([x for x, _ in pts], [y for _, y in pts])
     return g, c, max(abs(y - g * x - c) for x, y in pts)
 
 
@@ -158,21 +154,21 @@ def main():
     for l in lines:
         print("param " + l)
 
-    # the model's read of pixel 0, in Icarus
+    # the model's read of pixel 0 in Icarus, with the cg bench's charge
     cg = flatten(BENCH / "cg.spice")
-    q = dict(re.findall(r"(iph0|ton0|tq0)=(\S+)", [l for l in cg if l.startswith(".param iph0")][-1]))
+    q = dict(re.findall(r"(iph0|tq0)=(\S+)", [l for l in cg if l.startswith(".param iph0")][-1]))
     unit = {"n": 1e-9, "u": 1e-6}
-    val = {k: float(v[:-1]) * unit[v[-1]] for k, v in q.items()}
-    sim = RUN / "read.vvp"
+    electrons = float(q["iph0"][:-1]) * unit[q["iph0"][-1]] * float(q["tq0"][:-1]) * unit[q["tq0"][-1]] / Q_E
+    sim = RUN / "sweep.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(ROOT / "rtl/kiecol_model.sv"),
-                    str(BENCH / "model/read.sv")], check=True)
-    r = subprocess.run(["vvp", "-n", str(sim), f"+model_params={RUN / 'model.params'}",
-                        f"+iph={val['iph0']}", f"+ton={val['ton0']}", f"+tq={val['tq0']}"],
-                       capture_output=True, text=True)
+                    str(BENCH / "model/sweep.sv")], check=True)
+    r = subprocess.run(["vvp", "-n", str(sim), f"+model_params={RUN / 'model.params'}", "+n=1",
+                        f"+qmax={electrons}"], capture_output=True, text=True)
     (RUN / "read.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or "ERROR" in r.stdout + r.stderr:
+    reads = [l.split() for l in r.stdout.splitlines() if l.startswith("read ")]
+    if r.returncode != 0 or "ERROR" in r.stdout + r.stderr or len(reads) != 2:
         fail("the model's read failed, see read.log")
-    cg_model = figure(r.stdout, "cg_model_uv_per_e")
+    cg_model = float(reads[1][2]) / electrons * 1e6
 
     # the transistors' read: the cg bench's deck at this corner, the sequencer compiled here
     vvp = RUN / "kiecol_ctrl.vvp"

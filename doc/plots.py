@@ -41,12 +41,8 @@ def linearity():
     q = [float(r[0]) / 1e3 for r in rows]
     clean = [float(r[1]) for r in rows]
     noisy = [float(r[2]) for r in rows]
-    # the straight line over 0 to 1.0 V, as the nonlinearity row takes it
-    span = [(x, y) for x, y in zip(q, clean) if y <= 1.0]
-    mx = sum(x for x, _ in span) / len(span)
-    my = sum(y for _, y in span) / len(span)
-    g = sum((x - mx) * (y - my) for x, y in span) / sum((x - mx) ** 2 for x, _ in span)
-    line = [my + g * (x - mx) for x in q]
+    line = [float(r[3]) for r in rows]   # the straight line over 0 to 1.0 V out
+    g = (line[-1] - line[0]) / (q[-1] - q[0])
     fig, (ax, bx) = plt.subplots(2, 1, figsize=(5, 4.4), sharex=True, height_ratios=(3, 2))
     ax.plot(q, clean, "-", color="C0")
     ax.set(ylabel="OUTP - OUTN, CDS (V)", title="Output against charge, model at tt")

@@ -1,4 +1,5 @@
-# kiecol_ctrl on ihp-sg13g2 through the stock ORFS flow; flow/flow.sh sets WORK_HOME and writes the two Tcl hooks there.
+# kiecol_ctrl on ihp-sg13g2 through the stock ORFS flow.
+# flow/flow.sh sets WORK_HOME and writes the two Tcl hooks named below there.
 KIECOL_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME     = kiecol_ctrl

@@ -1,6 +1,7 @@
 """The test-mode record of one kiecol column: read it, each pixel's gain, the column's verdict."""
 import math
 import re
+import statistics
 import sys
 
 Q = 1.602176634e-19                # elementary charge, C
@@ -165,11 +166,6 @@ def dv_fault(dv):
             f"(held within {DV_TOLERANCE:.0%}){hint}")
 
 
-def median(values):
-    v = sorted(values)
-    return (v[(len(v) - 1) // 2] + v[len(v) // 2]) / 2
-
-
 def outside(g):
     return max(GAIN_MIN - g, g - GAIN_MAX, 0.0)
 
@@ -181,7 +177,7 @@ def worst_pixel(g):
     if any(outside(v) > 0 for v in g.values()):
         k = max(order, key=lambda k: outside(g[k]))
         return k, f"{outside(g[k]):.3f} uV/e- outside the window"
-    m = median(g.values())
+    m = statistics.median(g.values())
     k = max(order, key=lambda k: abs(g[k] - m))
     return k, f"{abs(g[k] - m):.3f} uV/e- from the column median {m:.3f} (every pixel inside the window)"
 
@@ -201,8 +197,9 @@ def report(rec):
                 f"{GAIN_MIN:g} to {GAIN_MAX:g} uV/e-"] if any(faults.values()) else []
     if all(v < 0 for v in g.values()):
         problems.append("every gain negative: zero and step reads swapped?")
-    if dv_fault(rec["dv"]):
-        problems.append(f"line {rec['dv_line']}: {dv_fault(rec['dv'])}")
+    dv = dv_fault(rec["dv"])
+    if dv:
+        problems.append(f"line {rec['dv_line']}: {dv}")
     lines.append("column FAIL: " + "; ".join(problems) if problems else
                  f"column PASS: {PIXELS} of {PIXELS} pixels inside {GAIN_MIN:g} to {GAIN_MAX:g} uV/e-")
     return lines, 1 if problems else 0

@@ -1,4 +1,4 @@
-// model sweep: reads of pixel 0 over the whole swing, output against charge.
+// model sweep: reads of pixel 0 as the cg bench's, output against charge.
 `timescale 1ns / 1ps
 
 module sweep;
@@ -11,17 +11,18 @@ module sweep;
 
   kiecol_model u_model (.*);
 
-  // one read as the cg bench's, the light's charge q electrons
+  // one read, the light's charge q electrons: RST0 low from 2 us, SHR 3-6 us, SHS 6.3-9.3 us,
+  // light 13-15 us, SHS 16-19 us, reads at 12.9 and 21.9 us
   task automatic read(input real q);
-    #1000 rst[0] = 0; bhold = 1;
+    #2000 rst[0] = 0; bhold = 1;
     #1000 shr = 1;
     #3000 shr = 0;
     #300 shs = 1;
     #3000 shs = 0;
     #3600 v_zero = outp - outn;
-    u_model.set_light(0, q * Q_E / TQ);
+    #100 u_model.set_light(0, q * Q_E / TQ);
     #(TQ * 1e9) u_model.set_light(0, 0.0);
-    #1100 shs = 1;
+    #1000 shs = 1;
     #3000 shs = 0;
     #2900 $display("read %.3f %.9f", q, outp - outn - v_zero);
     rst[0] = 1; bhold = 0;

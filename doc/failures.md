@@ -147,7 +147,7 @@ that are still missed.
 
 ## Model (rtl/kiecol_model.sv, benches/model.py)
 1. Every parameter read from the model's file fell through: Icarus compares strings in an if but not
-   in a case (VVP's "%cmp/u operand width mismatch"), and the model ran on its defaults (40.8 uV/e-).
+   in a case (VVP's "%cmp/u operand width mismatch"), and the model ran on its first defaults (40.8 uV/e-).
    Fix: an if chain; benches/model.py fails on any VVP error.
 2. A block deck named ctia.spice in the run folder was read as the kit cell's `.include ctia.spice`
    (relative includes resolve against the including file's folder). Fix: the decks are model_*.spice.
