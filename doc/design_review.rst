@@ -3,10 +3,10 @@ kiecol design review table
 
 Each finding of the plan's review (DR-n), the second review's case (R2-1) and the first landing's
 review (LR-n), with its fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a
-clean clone of commit 6ad2f49 (2026-12-22, shared/ beside it, HOME empty): ``signoff run`` on
+clean clone of commit 5c6804f (2026-12-22, shared/ beside it, HOME empty): ``signoff run`` on
 signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted; SIGNOFF PASS) and
 on signoff/kiecol_array.toml (SIGNOFF PASS). Its transistor figures equal, to the last digit, those of
-the same script on commits 14c47e0, ef95748 and 567112e (2026-12-21). Block benches (schematic) were
+the same script on commits 6ad2f49 (2026-12-22) and 14c47e0, ef95748 and 567112e (2026-12-21). Block benches (schematic) were
 run by ``signoff sim`` on commit ef95748 that day; each such figure names its bench. ``make bright``
 ran on the sign-off run's clone after it.
 
@@ -73,8 +73,8 @@ ran on the sign-off run's clone after it.
      - mismatch run too long for CI
      - short reads (22 us a pixel slot); transient steps of at most 200 ns (benches/mismatch.spice)
      - CI log: each bench's time
-     - sign-off run: mismatch 24 runs, 2531 s in all, at most 116 s each; all runs 5019 s (1.39 h) in
-       all; CI 1001 s on 8 cores
+     - sign-off run: mismatch 24 runs, 2720 s in all, at most 121 s each; all runs 5457 s (1.52 h) in
+       all; CI 1098 s on 8 cores
    * - DR-10
      - bright light reads dark (eclipse)
      - stated in doc/datasheet.md from a sweep (benches/bright.spice)

@@ -40,8 +40,9 @@ tester/README.md), the sequencer's flow script `flow/flow.sh`.
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit 6ad2f49 with shared/ beside it and an empty
-HOME, 2026-12-22, 1001 s on 8 cores (its runs 1.39 h in all, the faults' runs besides). `signoff run
+Sign-off run: `bash .ci/run` on a clean clone of commit 5c6804f with shared/ beside it and an empty
+HOME, 2026-12-22, 1098 s on 8 cores (its runs 1.52 h in all, the faults' runs besides); commit 6ad2f49
+gave the same figures (1001 s). `signoff run
 signoff/kiecol.toml`: SIGNOFF PASS, every row met at every corner (the stretch row missed, printed, and
 on signoff/pending), the model's and the sequencer's rows met, the three faults caught (the hold
 resistor's and the hold capacitor's decimal slips, the pass-through's swapped sample switches).

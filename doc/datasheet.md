@@ -7,7 +7,7 @@ into a differential output. A charge-injection test mode lets a production teste
 pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
 a real-number model of itself and the tester's gain extraction in Python.
 
-Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 6ad2f49, 2026-12-22,
+Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 5c6804f, 2026-12-22,
 shared/ beside it and HOME empty: `signoff run` on signoff/kiecol.toml (five corners, 24 mismatch
 samples, the pixel array extracted; SIGNOFF PASS) and on signoff/kiecol_array.toml (SIGNOFF PASS).
 **make linearity**, **make bright**: run on the same clone after it. Each figure and curve names its
