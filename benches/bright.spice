@@ -18,7 +18,7 @@ Vshs shs 0 PULSE(0 {vddd} 102u 2n 2n 3u 1)
 Vtstep tstep 0 0
 .save v(outp) v(outn) v(xarr.xpix0.out)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 let xs = vector(11)
 let outs = vector(11)

@@ -24,7 +24,7 @@ Apins [clk_a rstn_a lo lo lo lo lo lo lo lo si0_a hi hi hi hi hi hi hi ri0_a shr
 * kiecol_ctrl in pass-through, BHOLD from the logic
 .include ctrl.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 * the charge in fC, carried into the control section as a voltage
 Vqpar qpar 0 {iph0 * tq0 / 1f}
 .save v(outp) v(outn) v(ptot) v(bhold_p) v(vddd) v(qpar)

@@ -40,7 +40,7 @@ Iibp  ibp 0 5u
 Xbuf  hs outp outp ibp vddb vss buffer
 CL    outp 0 2p                                     $ 2 pF output load
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 set noaskquit
 save v(col) v(hs) v(outp) v(g) v(colc) i(Vddl) i(Vddb) i(Vdd) i(Vcolc)

@@ -12,7 +12,7 @@ Xls in out outb vddd vdd 0 ls
 Cout out 0 50f     $ a switch gate and its wire
 Coutb outb 0 50f   $ as out
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(in) v(out) v(outb) v(vdd) v(vddd) i(Vdd) i(Vddd)
 
 .control

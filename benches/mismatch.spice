@@ -45,7 +45,7 @@ Vtstep tstep 0 PULSE(0 {vddd} 15.5u 2n 2n 6.1u 22u)   $ 15.5-21.6 us: dV Ct = 6 
 Vqpar qpar 0 {qph / 1f}
 Vqtpar qtpar 0 {(trefh - trefl) * 10}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(outp) v(outn) v(qpar) v(qtpar)
 * steps of at most 200 ns: against 5 ns the figures moved < 0.03 mV and 0.005 % (two samples)
 .tran 5n 176u 0 200n

@@ -18,7 +18,7 @@ Vshs shs 0 PWL(0 0 6.5u 0 6.502u {vddd})                   $ closed from 6.5 us:
 Vtstep tstep 0 0
 
 * The drawn array's devices are renumbered, so the CTIA's saturation margins are ctia_op's (schematic).
-.options method=gear reltol=1e-4 interp
+.options method=gear reltol=1e-4 gmin=1e-15 interp
 .save v(outp) v(outn) v(pd0)
 .tran 10n 75u
 .control

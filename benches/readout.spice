@@ -34,7 +34,7 @@ Vtstep tstep 0 0
 * the electrons of one unit of light, carried into the control section as a voltage
 Vnepar nepar 0 {iunit * tint / 1.602176634e-19}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(outp) v(outn) v(nepar)
 .control
 * one line a pixel as the run goes: the run stops after each slot

@@ -19,7 +19,7 @@ Apins [clk_a rstn_a test_a lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo
 + [clk rstn test si7 si6 si5 si4 si3 si2 si1 si0 ri7 ri6 ri5 ri4 ri3 ri2 ri1 ri0 shri shsi] pin_in
 .include ctrl.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(outp) v(outn) v(valid) v(done) v(trefh) v(trefl) v(vdd) v(vddd) v(ctpar)
 + v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
 + v(sel4_h) v(sel5_h) v(sel6_h) v(sel7_h)

@@ -34,7 +34,7 @@ Vshs shs 0 PWL(0 0 6u 0 6.002u {vddd} 9u {vddd} 9.002u 0 10u 0 10.002u {vddd} 13
 + 31u 0 31.002u {vddd} 41u {vddd} 41.002u 0)
 Vtstep tstep 0 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(outp) v(outn)
 .tran 5n 42.5u
 .control

@@ -30,7 +30,7 @@ Vshs shs 0 0
 Vtstep tstep 0 0
 Vbhold bhold 0 0   $ VBP tracks
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(vdd) v(vbp) v(vcp) v(vcn) v(xcore.ibn) v(xcore.xload.vcn) v(xcore.ibp)
 * every node from 0 V
 .tran 10n 50u 0 50n uic

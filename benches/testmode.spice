@@ -23,7 +23,7 @@ Vshs shs 0 PWL(0 0 6.3u 0 6.302u {vddd} 9.3u {vddd} 9.302u 0 16u 0 16.002u {vddd
 * test step 37-47 us in place of the light: TREF from TREFH to TREFL (DR-1); down after RST0 rose
 Vtstep tstep 0 PWL(0 0 37u 0 37.002u {vddd} 47u {vddd} 47.002u 0)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .save v(outp) v(outn)
 .tran 5n 48u
 * photo reads at 12.9 and 21.9 us, test reads at 36.9 and 45.9 us
