@@ -96,25 +96,33 @@ def main():
     # CTIA amplifier: open-loop gain and input capacitance against its output level
     amp = [(t, a, c) for t, a, c in rows(block("amp"), "amp", 3)]
 
-    # CTIA in the array: a known charge, then the TREF step, on pixel 0; every pixel's reset level
+    # the cg bench's charge, which the model reads
+    cg = flatten(BENCH / "cg.spice")
+    q = dict(re.findall(r"(iph0|tq0)=(\S+)", [l for l in cg if l.startswith(".param iph0")][-1]))
+    unit = {"n": 1e-9, "u": 1e-6}
+    electrons = float(q["iph0"][:-1]) * unit[q["iph0"][-1]] * float(q["tq0"][:-1]) * unit[q["tq0"][-1]] / Q_E
+
+    # every pixel's reset level in the array
     body = (BENCH / "model" / "ctia.spice").read_text().splitlines()[1:]
     body = [re.sub(r"OUT(\d)", lambda m: f"v({node.format(m.group(1))})", l) for l in body]
-    out = ngspice("ctia", body)
-    v_rst_k = dict(rows(out, "ctia_rst", 2))
+    v_rst_k = dict(rows(ngspice("ctia", body), "ctia_rst", 2))
     if sorted(v_rst_k) != list(range(8)):
         fail("not every pixel's reset level")
     v_rst = sum(v_rst_k.values()) / 8
-    dvq, dvt, qc = (figure(out, n) for n in ("ctia_dv_charge", "ctia_dv_tref", "ctia_charge"))
-    v_mid = v_rst + dvq / 2
+
+    # Cf and Ct as capacitance: pixel 0's input held at its reset level, its output at the read's
+    # middle; the kit's caps with the drawn wiring and devices between the input and OUT or TREF
+    v_mid = v_rst + electrons * Q_E / 10e-15 / 2
+    body = (BENCH / "model" / "cap.spice").read_text().splitlines()[1:]
+    body = [re.sub(r"OUT(\d)", lambda m: node.format(m.group(1)), l) for l in body]
+    out = ngspice("cap", [f".param vin={v_rst_k[0]:.6f} vout={v_mid:.6f}"] + body)
+    cf_eff, ct_eff = figure(out, "cap_cf"), figure(out, "cap_ct")
+    v_mid = v_rst + electrons * Q_E / cf_eff / 2
+
+    # the loop's gain at the read's middle, from the amplifier's open loop and input capacitance
     a0 = interp(v_mid, [(t, a) for t, a, _ in amp])
     cin = interp(v_mid, [(t, c) for t, _, c in amp])
-    # top of the swing: where the loop's gain A0 beta falls to 20 (5% of gain lost)
-    beta = 0.2
-    for _ in range(4):
-        loss = 1 - 1 / (a0 * beta)
-        cf_eff = qc * loss / dvq
-        ct_eff = cf_eff * dvt / (DV * loss)
-        beta = cf_eff / (cf_eff + ct_eff + CPD + cin)
+    beta = cf_eff / (cf_eff + ct_eff + CPD + cin)
     above = [(t, a) for t, a, _ in amp if t > v_mid]
     v_top = next((t for t, a in above if a * beta < 20), above[-1][0] if above else v_mid)
 
@@ -125,14 +133,16 @@ def main():
     hold = rows(block("hold"), "hold", 3)
     g_hold_r, ped_r, res_r = fit([(c, r) for c, r, _ in hold])
     g_hold_s, ped_s, res_s = fit([(c, s) for c, _, s in hold])
-    g_buf, off_buf, res_b = fit(rows(block("buf"), "buf", 2))
+    buf = rows(block("buf"), "buf", 3)
+    g_buf, off_p, res_p = fit([(a, b) for a, b, _ in buf])
+    g_buf_n, off_n, res_n = fit([(a, c) for a, _, c in buf])
 
     params = {
-        "cf_eff": (cf_eff, "ctia: drawn pixel 0, charge step at its output, less the loop's loss"),
-        "ct_eff": (ct_eff, "ctia: drawn pixel 0, TREF step at its output"),
+        "cf_eff": (cf_eff, "cap: pixel 0, current into its held input per volt on OUT at 10 kHz"),
+        "ct_eff": (ct_eff, "cap: pixel 0, current into its held input per volt on TREF at 10 kHz"),
         "ct_drawn": (CT_DRAWN, "the kit model's value of the drawn Ct (DR-5)"),
         "a0": (a0, f"amp: open-loop gain at {v_mid:.3f} V, the read's middle"),
-        "beta": (beta, "cf_eff / (cf_eff + ct_eff + 30 fF photodiode + the amplifier's input)"),
+        "beta": (beta, f"cf_eff / (cf_eff + ct_eff + 30 fF photodiode + the amplifier's input, {cin * 1e15:.1f} fF)"),
         "v_rst": (v_rst, "ctia: mean of the eight drawn pixels' outputs after release"),
         "v_top": (v_top, "amp: output level where A0 beta falls to 20"),
         "dv": (DV, "TREFH - TREFL"),
@@ -141,9 +151,10 @@ def main():
         "ped_s": (ped_s, "hold: HS's pedestal"),
         "g_hold_r": (g_hold_r, f"hold: HR against COL, 0.2 to 1.8 V (residue {res_r * 1e6:.0f} uV)"),
         "ped_r": (ped_r, "hold: HR's pedestal"),
-        "g_buf": (g_buf, f"buf: output against input, 0.2 to 1.8 V (residue {res_b * 1e6:.0f} uV)"),
-        "off_p": (off_buf, "buf: offset; both buffers are one schematic"),
-        "off_n": (off_buf, "buf: as off_p"),
+        "g_buf_p": (g_buf, f"buf: OUTP against its input, 0.2 to 1.8 V (residue {res_p * 1e6:.0f} uV)"),
+        "off_p": (off_p, "buf: OUTP's buffer, offset"),
+        "g_buf_n": (g_buf_n, f"buf: OUTN against its input, 0.2 to 1.8 V (residue {res_n * 1e6:.0f} uV)"),
+        "off_n": (off_n, "buf: OUTN's buffer, offset"),
         "sigma_v": (0.0, "noise off: the gain is compared on a noiseless read"),
     }
     lines = [f"{k} {v:.9g}  # {why}" for k, (v, why) in params.items()]
@@ -155,10 +166,6 @@ def main():
         print("param " + l)
 
     # the model's read of pixel 0 in Icarus, with the cg bench's charge
-    cg = flatten(BENCH / "cg.spice")
-    q = dict(re.findall(r"(iph0|tq0)=(\S+)", [l for l in cg if l.startswith(".param iph0")][-1]))
-    unit = {"n": 1e-9, "u": 1e-6}
-    electrons = float(q["iph0"][:-1]) * unit[q["iph0"][-1]] * float(q["tq0"][:-1]) * unit[q["tq0"][-1]] / Q_E
     sim = RUN / "sweep.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(ROOT / "rtl/kiecol_model.sv"),
                     str(BENCH / "model/sweep.sv")], check=True)

@@ -28,8 +28,9 @@ module kiecol_model (
   real ped_s    = -1.2e-3;
   real g_hold_r = 1.0002;     // reset hold: HR = g_hold_r COL + ped_r
   real ped_r    = -1.2e-3;
-  real g_buf    = 1.0;        // buffers: OUT = g_buf H + off
+  real g_buf_p  = 1.0;        // OUTP's buffer: OUTP = g_buf_p HS + off_p
   real off_p    = 4.0e-5;
+  real g_buf_n  = 1.0;        // OUTN's buffer: OUTN = g_buf_n HR + off_n
   real off_n    = 4.0e-5;
   real sigma_v  = 0.0;        // read noise of one CDS read at the output, V rms (noise bench)
   real off_pix[8];            // each pixel's offset at its CTIA output (V)
@@ -110,7 +111,8 @@ module kiecol_model (
         else if (name == "ped_s") ped_s = v;
         else if (name == "g_hold_r") g_hold_r = v;
         else if (name == "ped_r") ped_r = v;
-        else if (name == "g_buf") g_buf = v;
+        else if (name == "g_buf_p") g_buf_p = v;
+        else if (name == "g_buf_n") g_buf_n = v;
         else if (name == "off_p") off_p = v;
         else if (name == "off_n") off_n = v;
         else if (name == "sigma_v") sigma_v = v;
@@ -176,8 +178,8 @@ module kiecol_model (
 
   // buffers
   always @* begin
-    outp = g_buf * hs + off_p;
-    outn = g_buf * hr + off_n;
+    outp = g_buf_p * hs + off_p;
+    outn = g_buf_n * hr + off_n;
   end
 
 endmodule

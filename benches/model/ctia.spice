@@ -1,6 +1,5 @@
-model ctia: the drawn array's pixel 0 integrates a known charge, then takes the TREF step
-.param vsv=0.28 trefh=1.5 trefl=0.9 idark=2f
-.param iph=3.1n ton=5u tq=2u
+model ctia: every pixel's reset level in the drawn array
+.param vsv=0.28 trefh=1.5 idark=2f
 Vvdd vdd 0 {vdd}
 Vvs vs 0 {vsv}
 Ibias vdd ibias 5u
@@ -11,9 +10,8 @@ Vbhold bhold 0 PWL(0 0 1.9u 0 1.905u {vdd})
 Vrst rst 0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
 Vsel sel0 0 {vdd}
 Vnsel nsel 0 0
-* TREF steps from TREFH to TREFL at 10 us
-Vtref tref 0 PWL(0 {trefh} 10u {trefh} 10.01u {trefl})
-Xpd0 pd0 0 photodiode iph={iph} ton={ton} tq={tq} idark={idark}
+Vtref tref 0 {trefh}
+Xpd0 pd0 0 photodiode iph=0 idark={idark}
 Xpd1 pd1 0 photodiode iph=0 idark={idark}
 Xpd2 pd2 0 photodiode iph=0 idark={idark}
 Xpd3 pd3 0 photodiode iph=0 idark={idark}
@@ -23,10 +21,8 @@ Xpd6 pd6 0 photodiode iph=0 idark={idark}
 Xpd7 pd7 0 photodiode iph=0 idark={idark}
 Xarr pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 col rst rst rst rst rst rst rst rst
 + sel0 nsel nsel nsel nsel nsel nsel nsel tref vs vbp vcp vcn vdd 0 pixel_array
-* the charge in fC, carried into the control section as a voltage
-Vqpar qpar 0 {iph * tq / 1f}
-.save v(qpar) OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
-.tran 10n 14u
+.save OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
+.tran 10n 5u
 .control
 run
 let o0 = OUT0
@@ -37,19 +33,9 @@ let o4 = OUT4
 let o5 = OUT5
 let o6 = OUT6
 let o7 = OUT7
-* before the light, after it, after the TREF step
 foreach k 0 1 2 3 4 5 6 7
   meas tran v0 find o{$k} at=4.9u
   echo "ctia_rst $k $&v0"
 end
-meas tran va find o0 at=4.9u
-meas tran vb find o0 at=9.9u
-meas tran vc find o0 at=14u
-let dvq = vb - va
-let dvt = vc - vb
-let qc = v(qpar)[0] * 1e-15
-echo "ctia_dv_charge = $&dvq"
-echo "ctia_dv_tref = $&dvt"
-echo "ctia_charge = $&qc"
 .endc
 .end
