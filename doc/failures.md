@@ -164,6 +164,17 @@ that are still missed.
    10.791 uV/e- on the transistors, 10.785 by the model): no row missed. Not planted; the hold
    capacitor's decimal slip is (tests/faults/hold_cap_decimal_slip.patch).
 
+6. The model's agreement was partly copied (LR-16): Cf_eff came from pixel 0's own charge step at the
+   cg bench's charge, less the loop's loss that the model then applied again, so the CTIA stage handed
+   back the transistors' dV/Q whatever A0 was (7540, 500 and 40 gave the same 12.2141 uV/e-). Fix:
+   Cf and Ct are measured as capacitance on the drawn pixel 0 (its input held at its reset level by a
+   source, OUT or TREF driven at 10 kHz, the current into the input source per volt), and the gain
+   comes from Q / Cf_eff (1 - 1 / (A0 beta)) with A0 and the input capacitance from the amplifier
+   bench. At tt, Cf_eff reads 10.868 fF (10.85 fF from the old gain fit) and the gap is 0.14%.
+7. The capacitance run's operating point first failed every gmin and source step and fell back to a
+   transient one: the seven other pixels were out of reset, so their inputs had no DC path. Fix: they
+   are held in reset and pixel 0's input is held by its source.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row): 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
   noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
@@ -176,6 +187,14 @@ that are still missed.
   Attempt 3: M1 towards its flicker optimum (gate capacitance equal to the other ~51 fF on the input):
   W 16 and 20 um at L 0.6 um gave 25.16 and 25.55 e- against 25.11 e- for 12 um. Stops: flicker falls
   as the area grows, but the thermal share grows with the input capacitance squared.
-  Floor at slow_hot_low_res with Cf = 10 fF, 1 pF holds and 2 pF loads (all set by the specification):
-  M1's flicker 13.8 e-, kT/C 8.6 e- and the buffers' kT/CL about 6 e- give 17.4 e- before any thermal
-  noise of the CTIA: 15 e- is out of reach for this topology at that corner.
+  Floor at slow_hot_low_res, corrected. The floor first given here (M1's flicker 13.8 e-, kT/C
+  8.6 e-, the buffers' kT/CL about 6 e-, 17.4 e- in all) mixed a flicker figure that is not at M1's
+  optimum with a buffer figure that the output stage exceeds: the buffers gave 13.86 e- at that
+  corner, 9.75 e- of it from Rz, M6 and M7, which no Cc changes. The floor is now taken from the best
+  plausible part of each contributor, with Cf = 10 fF, 1 pF holds and 2 pF loads as specified:
+  M1 at its flicker optimum 12.4 e- (a .noise cell at ss, 85 C, 4 uA put a 24/0.6 um NMOS at 9.5 e- of
+  flicker and a 12/0.6 um PMOS at 8.7 e-, plus its thermal share), the column load 5.5 e-, the rest of
+  the CTIA 5 e-, the holds' kT/C 7.3 e- at the highest gain that the cap corners allow, the two buffers
+  at their loads' kT/C 6.45 e-. In quadrature:
+  sqrt(12.4^2 + 5.5^2 + 5^2 + 7.3^2 + 6.45^2) = sqrt(153.8 + 30.3 + 25.0 + 53.3 + 41.6) = 17.4 e-.
+  15 e- is out of reach for this topology at that corner, and the lock records the row so.
