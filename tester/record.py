@@ -10,10 +10,14 @@ GAIN_MIN, GAIN_MAX = 10.0, 16.0    # uV/e-, the specification's row
 DV_PROGRAMMED = 0.6                # V, the tester's TREF step (TREFH - TREFL)
 # catches a halved or doubled dv and unit slips; it is not a calibration
 DV_TOLERANCE = 0.05
+CT_DRAWN = 10.0e-15                # F, the test cap as drawn (cap_cmim, the kit model's value)
+# the record's ct is checked against it the same way; the gain never uses the record's value
+CT_TOLERANCE = 0.05
 READ_LIMIT = 3.6                   # V, the highest supply: no OUTP - OUTN read can exceed it
 FORMAT = ["kiecol-testmode", "1"]
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?\Z")
-INTEGER = re.compile(r"\d+\Z")
+# ASCII digits only: Python's \d and float() also take other scripts' digits
+NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?\Z")
+INTEGER = re.compile(r"[0-9]+\Z")
 
 
 class RecordError(ValueError):
@@ -21,11 +25,14 @@ class RecordError(ValueError):
 
 
 def number(text, what, n):
-    if not NUMBER.match(text):
-        raise RecordError(f"line {n}: {what} {text!r} is not a number")
+    match = NUMBER.match(text)
+    if not match:
+        raise RecordError(f"line {n}: {what} {text!a} is not a number")
     value = float(text)
     if not math.isfinite(value):
-        raise RecordError(f"line {n}: {what} {text!r} is out of range")
+        raise RecordError(f"line {n}: {what} {text!a} is out of range")
+    if 0 < abs(value) < sys.float_info.min or (value == 0 and match.group(1).strip("0.")):
+        raise RecordError(f"line {n}: {what} {text!a} underflows: too small to be a reading")
     return value
 
 
@@ -43,9 +50,9 @@ def missing(pixels):
 def read_format(words, n):
     fields(words, 3, "format kiecol-testmode 1", n)
     if words[1] != FORMAT[0]:
-        raise RecordError(f"line {n}: format {words[1]!r}: not a kiecol test-mode record")
+        raise RecordError(f"line {n}: format {words[1]!a}: not a kiecol test-mode record")
     if words[2] != FORMAT[1]:
-        raise RecordError(f"line {n}: format version {words[2]!r}; "
+        raise RecordError(f"line {n}: format version {words[2]!a}; "
                           f"this tester reads version {FORMAT[1]}")
 
 
@@ -57,13 +64,19 @@ def read_positive(rec, words, n):
     value = number(words[1], key, n)
     if value <= 0:
         raise RecordError(f"line {n}: {key} {words[1]} {unit} is not positive")
+    # dv Ct is the divisor of every gain: refuse it here rather than divide by zero later
+    if key == "dv" and value * CT_DRAWN < sys.float_info.min:
+        raise RecordError(f"line {n}: dv {words[1]} V times Ct {CT_DRAWN * 1e15:g} fF underflows: "
+                          "not a step in volts")
+    if key == "ct" and ct_fault(value):
+        raise RecordError(f"line {n}: {ct_fault(value)}")
     rec[key], rec[key + "_line"] = value, n
 
 
 def read_pixel(rec, words, n):
     fields(words, 4, "pixel K V_ZERO V_STEP", n)
     if not INTEGER.match(words[1]):
-        raise RecordError(f"line {n}: pixel index {words[1]!r} is not an integer 0..{PIXELS - 1}")
+        raise RecordError(f"line {n}: pixel index {words[1]!a} is not an integer 0..{PIXELS - 1}")
     k = int(words[1])
     if k >= PIXELS:
         raise RecordError(f"line {n}: pixel index {k} out of range 0..{PIXELS - 1}")
@@ -82,7 +95,7 @@ def read_pixel(rec, words, n):
 def read_end(rec, words, n):
     fields(words, 2, "end N", n)
     if not INTEGER.match(words[1]):
-        raise RecordError(f"line {n}: end count {words[1]!r} is not an integer")
+        raise RecordError(f"line {n}: end count {words[1]!a} is not an integer")
     count, held = int(words[1]), len(rec["pixels"])
     if count != held:
         raise RecordError(f"line {n}: end says {count} pixels, the record holds {held}: "
@@ -98,9 +111,9 @@ def read_end(rec, words, n):
 def read_line(rec, words, n):
     key = words[0]
     if "end" in rec:
-        raise RecordError(f"line {n}: {' '.join(words)!r} after the end line (line {rec['end']})")
+        raise RecordError(f"line {n}: {' '.join(words)!a} after the end line (line {rec['end']})")
     if "format" not in rec and key != "format":
-        raise RecordError(f"line {n}: {key!r} before the format line: "
+        raise RecordError(f"line {n}: {key!a} before the format line: "
                           "the record opens with 'format kiecol-testmode 1'")
     if key == "format":
         if "format" in rec:
@@ -115,7 +128,7 @@ def read_line(rec, words, n):
         read_end(rec, words, n)
         rec["end"] = n
     else:
-        raise RecordError(f"line {n}: unknown keyword {key!r}")
+        raise RecordError(f"line {n}: unknown keyword {key!a}")
 
 
 def read_record(text):
@@ -140,8 +153,8 @@ def read_record(text):
 
 
 def gains(rec):
-    """Each pixel's conversion gain in uV/e-: (V_step - V_zero) q / (dV Ct)."""
-    return {k: (vs - vz) * Q / (rec["dv"] * rec["ct"]) * 1e6
+    """Each pixel's conversion gain in uV/e-: (V_step - V_zero) q / (dV Ct), Ct as drawn."""
+    return {k: (vs - vz) * Q / (rec["dv"] * CT_DRAWN) * 1e6
             for k, (vz, vs, _) in sorted(rec["pixels"].items())}
 
 
@@ -157,13 +170,54 @@ def pixel_fault(g):
     return None
 
 
+def slip(ratio, tolerance):
+    """The slip that a ratio to the right value looks like: halved, doubled or a decimal point."""
+    if abs(ratio - 0.5) <= 0.5 * tolerance:
+        return "halved"
+    if abs(ratio - 2) <= 2 * tolerance:
+        return "doubled"
+    if not 0 < ratio < math.inf:
+        return None
+    # up to a value written in fF where F was meant
+    decades = round(math.log10(ratio))
+    if 0 < abs(decades) <= 15 and abs(ratio / 10.0 ** decades - 1) <= tolerance:
+        return f"a decimal slip, {abs(decades)} {'decade' if abs(decades) == 1 else 'decades'} " \
+               f"{'high' if decades > 0 else 'low'}"
+    return None
+
+
+def times(ratio):
+    if ratio == math.inf:
+        return "over 1e308"
+    return f"{ratio:.2f}" if 0.01 <= ratio < 100 else f"{ratio:.3g}"
+
+
 def dv_fault(dv):
     ratio = dv / DV_PROGRAMMED
     if abs(ratio - 1) <= DV_TOLERANCE:
         return None
-    hint = ": halved dV? every gain reads doubled" if abs(ratio - 0.5) <= 0.5 * DV_TOLERANCE else ""
-    return (f"dv {dv:g} V is {ratio:.2f} x the tester's programmed TREF step {DV_PROGRAMMED:g} V "
+    kind = slip(ratio, DV_TOLERANCE)
+    if kind == "halved":
+        hint = ": halved dV? every gain reads doubled"
+    elif kind == "doubled":
+        hint = ": doubled dV? every gain reads halved"
+    else:
+        hint = f": {kind}?" if kind else ""
+    return (f"dv {dv:g} V is {times(ratio)} x the tester's programmed TREF step {DV_PROGRAMMED:g} V "
             f"(held within {DV_TOLERANCE:.0%}){hint}")
+
+
+def ct_fault(ct):
+    ratio = ct / CT_DRAWN
+    if abs(ratio - 1) <= CT_TOLERANCE:
+        return None
+    kind = slip(ratio, CT_TOLERANCE)
+    if kind in ("halved", "doubled"):
+        hint = f": {kind} Ct?"
+    else:
+        hint = f": {kind}?" if kind else ""
+    return (f"ct {ct:g} F is {times(ratio)} x the drawn Ct {CT_DRAWN * 1e15:g} fF "
+            f"(held within {CT_TOLERANCE:.0%}){hint}")
 
 
 def outside(g):
@@ -179,13 +233,14 @@ def worst_pixel(g):
         return k, f"{outside(g[k]):.3f} uV/e- outside the window"
     m = statistics.median(g.values())
     k = max(order, key=lambda k: abs(g[k] - m))
-    return k, f"{abs(g[k] - m):.3f} uV/e- from the column median {m:.3f} (every pixel inside the window)"
+    side = "below" if g[k] < m else "above"
+    return k, f"{abs(g[k] - m):.3f} uV/e- {side} the column median {m:.3f} (every pixel inside the window)"
 
 
 def report(rec):
     """The tester's report lines and exit code: 0 the column passes, 1 it fails."""
     g = gains(rec)
-    lines = [f"dV {rec['dv']:g} V, Ct {rec['ct'] * 1e15:g} fF, "
+    lines = [f"dV {rec['dv']:g} V, Ct {CT_DRAWN * 1e15:g} fF as drawn, "
              f"window {GAIN_MIN:g} to {GAIN_MAX:g} uV/e-"]
     faults = {k: pixel_fault(v) for k, v in g.items()}
     for k, v in g.items():

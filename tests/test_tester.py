@@ -65,6 +65,35 @@ def test_halved_dv_caught():
     assert "column FAIL: line 4: dv 0.3 V" in out and "halved dV?" in out
 
 
+@pytest.mark.parametrize("case, message", [
+    ("record_ct_decimal_slip.rec",
+     "line 5: ct 1e-15 F is 0.10 x the drawn Ct 10 fF (held within 5%): a decimal slip, 1 decade low?"),
+    ("record_ct_three_decades_low.rec",
+     "line 5: ct 1e-17 F is 0.001 x the drawn Ct 10 fF (held within 5%): a decimal slip, 3 decades low?"),
+], ids=["one_decade", "three_decades"])
+def test_ct_decimal_slip_refused(case, message):
+    assert message in refusal(case)
+    code, out, err = run(case)
+    assert code == 2 and out == ""
+    assert f"{case} refused: {message}" in err
+
+
+def test_halved_ct_inside_window_refused():
+    # a column at 6.1 to 7.6 uV/e- whose ct line says half the drawn Ct: scaled by that line its
+    # gains would read doubled, inside the window
+    message = "line 5: ct 5e-15 F is 0.50 x the drawn Ct 10 fF (held within 5%): halved Ct?"
+    assert message in refusal("record_halved_ct_inside.rec")
+    code, out, err = run("record_halved_ct_inside.rec")
+    assert code == 2 and out == ""
+    assert message in err
+    # the gain takes the drawn Ct: the same reads with the right ct line fail the column
+    text = (CASES / "record_halved_ct_inside.rec").read_text().replace("\nct 5e-15\n", "\nct 1e-14\n")
+    g = tester.gains(tester.read_record(text))
+    assert min(g.values()) > 6.1 - TOLERANCE and max(g.values()) < 7.6 + TOLERANCE
+    assert all(tester.pixel_fault(v) == "below 10 uV/e-" for v in g.values())
+    assert all(10 <= 2 * v <= 16 for v in g.values())
+
+
 def test_swapped_samples_caught():
     g = tester.gains(record("record_swapped_samples.rec"))
     for k, built in enumerate(KNOWN_GAINS):
@@ -75,11 +104,14 @@ def test_swapped_samples_caught():
     assert "every gain negative: zero and step reads swapped?" in out
 
 
-@pytest.mark.parametrize("pair, worst", [
-    (("record_worst_ascending.rec", "record_worst_descending.rec"), 2),
-    (("record_worst_outside_ascending.rec", "record_worst_outside_descending.rec"), 1),
-], ids=["inside_window", "outside_window"])
-def test_worst_pixel_found_with_values_in_both_orders(pair, worst):
+@pytest.mark.parametrize("pair, worst, why", [
+    (("record_worst_ascending.rec", "record_worst_descending.rec"), 2, "above the column median"),
+    (("record_worst_outside_ascending.rec", "record_worst_outside_descending.rec"), 1,
+     "outside the window"),
+    (("record_worst_below_ascending.rec", "record_worst_below_descending.rec"), 5,
+     "below the column median 12.750"),
+], ids=["inside_window", "outside_window", "below_median"])
+def test_worst_pixel_found_with_values_in_both_orders(pair, worst, why):
     up, down = ((CASES / c).read_text() for c in pair)
     lines = [ln for ln in up.splitlines() if ln.startswith("pixel ")]
     assert lines == sorted(lines)
@@ -87,9 +119,10 @@ def test_worst_pixel_found_with_values_in_both_orders(pair, worst):
     for case in pair:
         assert tester.worst_pixel(tester.gains(record(case)))[0] == worst
         code, out, _ = run(case)
-        assert f"worst pixel {worst}:" in out
+        assert f"worst pixel {worst}:" in out and why in out
     # inside the window: pixels 2 and 6 tie (the same reads) and the rule takes the lower index;
-    # outside it: pixel 1 (0.8 outside) over pixel 4 (0.3 outside, but farther from the median)
+    # outside it: pixel 1 (0.8 outside) over pixel 4 (0.3 outside, but farther from the median);
+    # below the median: pixel 5 (2.45 below) over pixel 6, the highest gain (1.15 above)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -115,6 +148,9 @@ GARBLED = [
     ("record_garbled_wrong_version.rec", "line 3: format version '2'; this tester reads version 1"),
     ("record_garbled_read_in_mv.rec", "line 8: pixel 2 V_STEP 529.3069 V is beyond the 3.6 V supply"),
     ("record_garbled_end_count.rec", "line 14: end says 9 pixels, the record holds 8"),
+    ("record_garbled_digit_not_ascii.rec", "line 9: pixel 3 V_ZERO '0.00\\u06612345' is not a number"),
+    ("record_garbled_dv_underflow.rec", "line 4: dv 1e-300 V times Ct 10 fF underflows: not a step in volts"),
+    ("record_garbled_ct_underflow.rec", "line 5: ct 1e-300 F is 1e-286 x the drawn Ct 10 fF"),
 ]
 
 
@@ -124,3 +160,12 @@ def test_garbled_record_refused(case, message):
     code, out, err = run(case)
     assert code == 2 and out == ""
     assert message in err
+
+
+def test_number_underflow_refused():
+    # a read that parses to zero or below the smallest normal float is garbled, not a reading
+    text = (CASES / "record_known_gain.rec").read_text()
+    for small in ("1e-400", "4e-320"):
+        with pytest.raises(tester.RecordError) as e:
+            tester.read_record(text.replace("pixel 0 0.0123456", f"pixel 0 {small}"))
+        assert f"line 6: pixel 0 V_ZERO '{small}' underflows" in str(e.value)
