@@ -169,12 +169,85 @@ module seqbench;
     check(k_row >= 0 && rst[k_row] === 1'b1 && t_rst_rise[k_row] > t_row && t_rst_rise[k_row] < $realtime,
           "RST_k rises before TSTEP falls");
 
+  // The model samples COL the instant SHS opens and has no settling, so the step read's margin is
+  // checked in time: TSTEP high at least 2 us before the step read's SHS closes.
+  realtime t_tstep_rise = -1e12;
+  always @(posedge tstep) t_tstep_rise = $realtime;
+  always @(posedge shs) if (!own_read() && k_row >= 0 && n_shs == 1) begin
+    realtime t;
+    t = $realtime;
+    #0.001;
+    if (tstep === 1'b1 && t_tstep_rise > t_row)
+      check(t - t_tstep_rise >= 2000,
+            $sformatf("pixel %0d: TSTEP rises >= 2 us before the step read's SHS closes, not %0.0f ns",
+                      k_row, t - t_tstep_rise));
+    else
+      check(1'b0, $sformatf("pixel %0d: TSTEP still low as the step read's SHS closes", k_row));
+  end
+
   // DONE: as pixel 7's row of a whole run ends; down only after TEST fell
   always @(posedge done) begin
+    realtime t;
+    t = $realtime;
     #0.001;
-    check(run_rows == 8 && k_last == 7 && $realtime - t_row_end <= 1000.001, "DONE rises as pixel 7's row ends");
+    check(run_rows == 8 && k_last == 7 && t == t_row_end, "DONE rises as pixel 7's row ends, its cycle 25");
   end
   always @(negedge done) if (rst_n) check(test === 1'b0, "DONE stays until TEST falls");
+
+  // timing table: each output's level in cycle c of pixel k's row, c = 0..24
+  function automatic logic [21:0] table_outs(input int k, input int c);
+    logic [7:0] s;
+    s = 8'h01 << k;
+    return {s,
+            ~s | ((c < 2 || c >= 23) ? s : 8'h00),          // RST_k low 2..22
+            1'(c >= 3 && c <= 5),                           // SHR
+            1'((c >= 7 && c <= 9) || (c >= 16 && c <= 18)), // SHS: zero read, step read
+            1'(c >= 14 && c <= 23),                         // TSTEP
+            1'(c >= 2 && c <= 22),                          // BHOLD
+            1'b0,                                           // DONE
+            1'((c >= 10 && c <= 13) || (c >= 19 && c <= 22))};  // VALID
+  endfunction
+
+  function automatic string out_name(input int i);
+    if (i >= 14) return $sformatf("SEL_%0d", i - 14);
+    if (i >= 6) return $sformatf("RST_%0d", i - 6);
+    case (i)
+      5: return "SHR";
+      4: return "SHS";
+      3: return "TSTEP";
+      2: return "BHOLD";
+      1: return "DONE";
+      default: return "VALID";
+    endcase
+  endfunction
+
+  function automatic string differences(input logic [21:0] got, input logic [21:0] want, input string what);
+    string d;
+    d = "";
+    for (int i = 21; i >= 0; i--)
+      if (got[i] !== want[i]) d = {d, $sformatf(" %s %b (%s %b)", out_name(i), got[i], what, want[i])};
+    return d;
+  endfunction
+
+  // Every cycle of a sequencer row against the timing table, so every edge sits at its table cycle;
+  // between rows the outputs are idle (DONE aside) or follow the pass-through inputs. Sampled
+  // 0.25 ns after each rising CLK edge, an instant at which the stimulus never moves.
+  always @(posedge clk) begin
+    int c;
+    #0.25;
+    if (k_row >= 0) begin
+      c = int'(($realtime - 0.25 - t_row) / 1000.0);
+      if (c <= 24)
+        check(outs === table_outs(k_row, c),
+              $sformatf("pixel %0d cycle %0d:%s", k_row, c, differences(outs, table_outs(k_row, c), "table")));
+      else
+        check(1'b0, $sformatf("pixel %0d's row runs past cycle 24", k_row));
+    end else begin
+      check(follow_now || (outs & ~22'b10) === {8'h00, 8'hFF, 6'b0},
+            $sformatf("between rows, outputs neither idle nor following the inputs:%s",
+                      differences(outs & ~22'b10, {8'h00, 8'hFF, 6'b0}, "idle")));
+    end
+  end
 
   // procedures
   // a pass-through read of rows 2 and 5 by the pins, edges at phase o; the outputs must follow

@@ -69,12 +69,14 @@ before SEL_i (DR-12); OUTP - OUTN is valid from 4 us after SHS falls until the n
 **Test mode (TEST = 1).** TEST passes a two-flop synchroniser; the mode changes only between rows,
 when the pass-through inputs hold no row out of reset and no sample switch closed (that condition
 is synchronised too). The sequencer then reads pixels 0 to 7, 25 CLK cycles each (25 us at 1 MHz,
-200 us a column), and raises DONE until TEST falls. Cycles of pixel k as the outputs show them:
+200 us a column), and raises DONE until TEST falls. Cycles of pixel k as the outputs show them, each
+output changing on a rising CLK edge (cycle c starts c CLK periods after SEL_k rises):
 
 | cycles | outputs |
 |---|---|
-| 0-1 | SEL_k and RST_k high: select and reset |
-| 2 | RST_k falls (BHOLD rises) |
+| 0-24 | SEL_k high; at the end of cycle 24 SEL_k falls, and SEL_k+1 rises on the same edge unless the run ends |
+| 0-1 | RST_k high: reset |
+| 2 | RST_k falls, BHOLD rises |
 | 3-5 | SHR: reset sample |
 | 6 | gap |
 | 7-9 | SHS: zero read |
@@ -82,8 +84,14 @@ is synchronised too). The sequencer then reads pixels 0 to 7, 25 CLK cycles each
 | 14-23 | TSTEP: TREF steps from TREFH to TREFL, injecting dV Ct of the photocharge's sign |
 | 16-18 | SHS: step read |
 | 19-22 | VALID: read V_step |
-| 23 | RST_k rises, before TSTEP falls |
+| 23 | RST_k rises and BHOLD falls, before TSTEP falls |
 | 24 | TSTEP low; SEL_k falls after this cycle, 6 us after SHS |
+| 25 of pixel 7 | DONE rises as SEL_7 falls, after a whole run with TEST still high |
+
+The other rows stay deselected and in reset, and an output not listed is low. TSTEP rises two cycles
+(2 us at 1 MHz) before the step read's SHS closes, so the CTIA and COL have settled on the step before
+the hold samples it. This gap must stay at least 2 us: the model samples COL the instant SHS opens and
+would not show a step that comes too late.
 
 The tester takes gain_k = (V_step - V_zero) q / (dV Ct) with Ct = 10.0 fF (the kit model's value of
 the drawn cap) and dV = TREFH - TREFL. TEST falling mid-run ends the run after the current pixel; the
