@@ -145,6 +145,26 @@ that are still missed.
 8. The parasitics check in flow/flow.sh failed on the clock tree's dummy loads, which drive no net.
    Fix: a driver listed as unannotated is accepted only when its pin has no net.
 
+## Tester and sequencer benches, third review (tester/, benches/seqbench.sv, benches/seqreset.sv)
+1. The tester trusted the record's ct (LR-14): `ct 5e-15` lifted a column at 6.1 to 7.6 uV/e- into the
+   window, because the gain divided by a ct that nothing checked. Fix: the gain uses the drawn Ct
+   (10 fF), and the record's ct is checked against it; a mismatch is refused with the slip named.
+2. A record with dv 1e-30 and ct 1e-300 ended in a ZeroDivisionError traceback, because dV times Ct
+   underflowed to zero. Fix: tiny numbers and an underflowing dV Ct are refused with a message.
+3. Digits of other scripts were read as numbers (Python's `\d` and `float()` take them). Fix: the
+   number patterns take `[0-9]` only.
+4. seqbench could not see TSTEP's timing (LR-15): TSTEP moved to cycle 18 gave 0 failures, because the
+   model samples COL the instant SHS opens and the bench checked only widths and order. Fix: every
+   cycle of a test-mode row is compared with the datasheet's timing table, and TSTEP must rise at
+   least 2 us before the step read's SHS closes (tests/faults/tstep_cycle_18.patch: 4620 failures).
+5. seqreset hid a synchronous-reset slip (LR-17): with DONE's flop cleared only on a clock edge it
+   still gave 0 unknown outputs, because RSTN was low from time 0 and the window before the first CLK
+   edge was excused. Fix: RSTN falls at a real edge and every unknown output after it is counted
+   (tests/faults/done_sync_reset.patch: 12 unknown outputs, the cases with no CLK edge while RSTN is
+   low). With CLK running during reset, that slip clears DONE and is not seen.
+6. Icarus refused a string literal in a `?:` beside a string function ("Data types bool and string of
+   ternary do not match"). Workaround: if and else.
+
 ## Model (rtl/kiecol_model.sv, benches/model.py)
 1. Every parameter read from the model's file fell through: Icarus compares strings in an if but not
    in a case (VVP's "%cmp/u operand width mismatch"), and the model ran on its first defaults (40.8 uV/e-).
