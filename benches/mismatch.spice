@@ -1,4 +1,4 @@
-mismatch: pixel-to-pixel offset and gain after CDS, and test against photo relative gain, one sample
+mismatch: pixel-to-pixel offset and gain after CDS, the column's offset, and test against photo relative gain, one sample
 .lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
@@ -86,6 +86,9 @@ if bad = 0
   let gain_dev_pct = (gphoto[0] / mean(gphoto) - 1) * sqrt(8 / 7) * 100
   let relgain_gap_pct = vecmax(abs(gtest / mean(gtest) - gphoto / mean(gphoto))) * 100
   echo "offset_dev_mv = $&offset_dev_mv"
+  * the column's own offset (both buffers and both holds): the mean of its eight zero reads
+  let column_offset_mv = mean(v0) * 1e3
+  echo "column_offset_mv = $&column_offset_mv"
   echo "gain_dev_pct = $&gain_dev_pct"
   echo "relgain_gap_pct = $&relgain_gap_pct"
 end

@@ -5,7 +5,8 @@ settle: output settling from a row-select edge, full-scale step into 2 pF, risin
 .lib cornerRES.lib res_typ
 .param vdd=3.3 vddd=1.2
 .include column.spice
-* row 0: 12.5 fC at 2.5-4.5 us, about 1.0 V out; row 1 dark; no dark current
+* row 0: 12.5 fC at 2.5-4.5 us, then the charge for a 1.01 V step at this corner's gain; row 1 dark;
+* no dark current
 .param idark=0 iph0=6.25n ton0=2.5u tq0=2u
 
 * rows 0 and 1
@@ -35,10 +36,25 @@ Vshs shs 0 PWL(0 0 6u 0 6.002u {vddd} 9u {vddd} 9.002u 0 10u 0 10.002u {vddd} 13
 Vtstep tstep 0 0
 
 .options method=gear reltol=1e-4 gmin=1e-15
-.save v(outp) v(outn)
-.tran 5n 42.5u
+* row 0's light in nA and its charge in fC, carried into the control section as voltages
+Vipar ipar 0 {iph0 / 1n}
+Vqpar qpar 0 {iph0 * tq0 / 1f}
+.save v(outp) v(outn) v(ipar) v(qpar)
 .control
-run
+* first read: row 0's step after its first window, steps of at most 100 ns
+tran 5n 13.5u 0 100n
+let v_dark = -1e9
+let v_first = -1e9
+meas tran v_dark find v(outp) at=9.9u
+meas tran v_first find v(outp) at=13.4u
+* a failed first read leaves row 0 dark, and the step check below fails the run
+let iph_step = 0
+if v_dark > -1e8 & v_first > -1e8 & v_first - v_dark > 0.1
+  let iph_step = mean(v(ipar)) * 1n * 1.01 / (v_first - v_dark)
+end
+alterparam iph0 = $&iph_step
+reset
+tran 5n 42.5u
 * the step for the datasheet's plot (doc/plots.py), in the run folder
 wrdata settle_outp.txt v(outp)
 foreach m vf_rise vf_fall vh_rise vh_fall vhf_rise vhf_fall t_last_rise t_last_fall
@@ -53,6 +69,8 @@ meas tran vhf_rise find v(outp) at=25.9u
 meas tran vhf_fall find v(outp) at=41.9u
 let step_v = vf_rise - vf_fall
 echo "step_v = $&step_v"
+let q_step_fc = mean(v(qpar))
+echo "q_step_fc = $&q_step_fc"
 let held_err_rise_mv = abs(vh_rise - vhf_rise) * 1e3
 let held_err_fall_mv = abs(vh_fall - vhf_fall) * 1e3
 echo "held_err_rise_mv = $&held_err_rise_mv"
@@ -87,6 +105,11 @@ foreach m vf_rise vf_fall vh_rise vh_fall vhf_rise vhf_fall t_rise t_fall
   if $m < -1e8
     let bad = 1
   end
+end
+* the step must reach full scale
+if step_v < 1.0
+  echo "step below 1.0 V"
+  let bad = 1
 end
 if bad = 0
   echo "t_settle_us = $&t_settle_us"
