@@ -145,6 +145,26 @@ that are still missed.
 8. The parasitics check in flow/flow.sh failed on the clock tree's dummy loads, which drive no net.
    Fix: a driver listed as unannotated is accepted only when its pin has no net.
 
+## Held bias, dark read, settle and wire loads, third review (benches/cg.spice, leak.spice, settle.spice)
+1. The review's dark-read drift of 47 mV in 100 us at tt (LR-12) did not show on this tree: a 100 us
+   dark read at tt drifts 0.07 mV with the extracted or the schematic array, with gmin at 1e-15 or at
+   ngspice's default, and cg at tt reads 12.062 uV/e- either way. The kit's MOS models are compiled
+   PSP103 (OSDI), whose junctions take no gmin from ngspice; gmin from 1e-15 to 1e-9 S moved the held
+   VBP's leakage by under 1%. gmin stays at 1e-15 everywhere, and the held node's leakage is stated
+   from the kit's junction models (leak bench).
+2. The first leak bench read 75.7 fA at slow_hot, 30% low. It took the droop over a 10 ms hold, and
+   the cap_cmim's 55 mohm series resistor (18 S) rounds to tens of femtoamperes at 2.2 V in transient
+   and DC alike. Fix: the DC run has that resistor raised to 1 Gohm (it carries no DC current), and C
+   comes from an AC run at 1 kHz with it restored: 107.2 fA, against 107.3 fA from the switch's and
+   dummy's junction currents.
+3. The VBP droop printed exactly 0.003 mV: meas keeps seven digits of 2.505 V. Fix: the change from
+   the first value is measured.
+4. The leak bench lost its DC figure after the AC run (ngspice vectors belong to their plot). Fix: it
+   is carried across in a variable.
+5. The settle bench stepped a fixed 12.5 fC, 0.85 V at slow_hot (LR-19). Fix: a first read at 12.5 fC
+   learns the corner's gain, and the charge is set for a 1.01 V step; a step under 1.0 V gives no
+   settling figure.
+
 ## Tester and sequencer benches, third review (tester/, benches/seqbench.sv, benches/seqreset.sv)
 1. The tester trusted the record's ct (LR-14): `ct 5e-15` lifted a column at 6.1 to 7.6 uV/e- into the
    window, because the gain divided by a ct that nothing checked. Fix: the gain uses the drawn Ct
