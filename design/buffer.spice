@@ -1,16 +1,21 @@
 * kiecol column buffer: two-stage Miller op-amp, PMOS input pair, nulling resistor, unity gain wired at the top
-* ibp is the gate of the bias block's 5 uA PMOS diode (w=4u l=2u); each current source here copies it with l=2u.
+* ibp is the gate of the bias block's 5 uA PMOS diode (w=4u l=2u, gm/ID 4.1); the current sources copy it at l=2u.
+* The output stage sets most of the noise, about 1.6 kT/CL whatever its current: M6 deep in weak inversion
+* keeps M7's share (gm7/gm6) small, and Rz sits where the output noise is least.
 .subckt buffer inp inn out ibp vdd vss
 * first stage
-XM5  tail ibp vdd  vdd  sg13_hv_pmos w=8u  l=2u ng=2  $ 2 x bias diode: 10 uA tail
-XM1  d1   inn tail tail sg13_hv_pmos w=24u l=1u ng=4  $ W/L 24 at 5 uA, near weak inversion: gm1 above gm3 for noise; body on tail for the top of range
-XM2  d2   inp tail tail sg13_hv_pmos w=24u l=1u ng=4  $ matched to M1
-XM3  d1   d1   vss  vss  sg13_hv_nmos w=12u l=2u ng=2  $ mirror diode, W/L 6 at 5 uA: Vgs ~ 0.71 V, low enough for inp = 0.2 V
-XM4  d2   d1   vss  vss  sg13_hv_nmos w=12u l=2u ng=2  $ mirror output
-* second stage
-XM6  out  d2   vss  vss  sg13_hv_nmos w=36u l=2u ng=6  $ 3 x M4 at 3 x its current: no systematic offset; gm6 ~ 179 uS
-XM7  out  ibp  vdd  vdd  sg13_hv_pmos w=12u l=2u ng=3  $ 3 x bias diode: 15 uA
+XM5  tail ibp vdd  vdd  sg13_hv_pmos w=8u  l=2u   ng=2  $ 2 x bias diode: 10 uA tail, slews Cc at 1.2 V/us
+XM1  d1   inn tail vdd  sg13_hv_pmos w=80u l=1.5u ng=8  $ 120 um2: 0.6 mV offset sigma for the pair; W/L 53, gm/ID 15 to 17 at 5 uA
+XM2  d2   inp tail vdd  sg13_hv_pmos w=80u l=1.5u ng=8  $ matched to M1
+XM3  d1   d1   vss  vss  sg13_hv_nmos w=10u l=10u  ng=2  $ W/L 1, gm/ID 5: gm3/gm1 0.36 for noise and offset; 100 um2, 0.38 mV at the input
+XM4  d2   d1   vss  vss  sg13_hv_nmos w=10u l=10u  ng=2  $ mirror output
+* The pair's body is on vdd, not on the tail: its body effect lifts the tail by 0.6 V at 0.2 V in (0.2 V
+* at 1.7 V in), so the pair stays saturated over the mirror's 0.94 V, and M5 keeps 0.09 V of margin at
+* 1.7 V in, slow and cold at 3.0 V. Its gate-to-body capacitance (~155 fF) then loads the hold capacitor.
+* second stage: Vgs6 sits 0.3 V under M4's Vds, a systematic -0.45 mV that is the same in both buffers
+XM6  out  d2   vss  vss  sg13_hv_nmos w=96u l=0.5u ng=8  $ W/L 190, gm/ID 25: gm6 ~ 310 uS, gm7/gm6 0.19 (at W/L 60 the output read 4 uV more)
+XM7  out  ibp  vdd  vdd  sg13_hv_pmos w=10u l=2u   ng=2  $ 2.5 x bias diode: 12.5 uA slews Cc and CL at 1.2 V/us; gm/ID is the diode's at any length
 * compensation
-XRz  d2   cz   vss  rppd w=1u l=30u b=0                $ Rz ~ 7.8 kohm: least output noise (15 and 45 squares read higher)
-XCc  cz   out  cap_cmim w=51.6u l=51.6u                 $ Cc = 4.0 pF: halves the first stage's kT/Cc noise (DR-8); GBW ~ 2.5 MHz
+XRz  d2   cz   vss  rppd w=1u l=10u b=0                  $ Rz ~ 2.6 kohm, 0.6 to 0.8/gm6: noise flat from 8 to 12 squares, 10 keeps >= 72 deg
+XCc  cz   out  cap_cmim w=21u l=267u                     $ Cc = 8.43 pF: the largest single cmim (MIM.g 5625 um2), 22.2 um wide with its plate
 .ends buffer

@@ -1,0 +1,75 @@
+# Column buffer floorplan
+
+Each column carries two buffers (design/buffer.spice, Xbufp on HS and Xbufn on HR), stacked one above
+the other along the column at its pitch of 24.0 um. Most of a buffer's height is its Miller capacitor.
+At 8.43 pF it is the largest single cmim the kit allows (MIM.g limits one MIM to 5625 um2), and at this
+pitch it becomes a strip 21 um wide and 267 um tall. The transistors and Rz take about 65 um at one
+end of it, so one buffer is about 335 um tall.
+
+## Device footprint
+
+The boxes are those of the kit's PCells (library SG13_dev, made in KLayout from Python), with the
+NWell that each PMOS cell draws. The MOS PCells run their gates along the column, so a finger's width
+is vertical and the fingers line up across the pitch.
+
+| device | size | fingers | PCell box (um) | area (um2) |
+|---|---|---|---|---|
+| M1, M2 (input pair, PMOS) | W/L 80/1.5 each | 8 x 10 um | 16.6 x 11.2 each | 373 |
+| M3, M4 (mirror, NMOS) | W/L 10/10 each | 2 x 5 um | 21.6 x 6.0 each | 261 |
+| M5 (tail, PMOS) | W/L 8/2 | 2 x 4 um | 6.3 x 5.2 | 33 |
+| M6 (second stage, NMOS) | W/L 96/0.5 | 8 x 12 um | 7.9 x 13.0 | 103 |
+| M7 (current source, PMOS) | W/L 10/2 | 2 x 5 um | 6.3 x 6.2 | 39 |
+| Rz (rppd) | 1 x 10 um, 10 squares | | 1.4 x 11.2 | 16 |
+| Cc (cmim) | 21 x 267 um | | 22.2 x 268.2 | 5954 |
+
+The transistors and Rz alone come to about 830 um2 of PCell boxes, against the cap's 5954 um2.
+
+## Floorplan of one buffer
+
+The rows run from the end nearest the holds down to the far end of the cap. Every row fits within
+the pitch: the widest is the mirror at 21.6 um, and the cap with its Metal5 margin is 22.2 um.
+
+| row | contents | width (um) | height (um) |
+|---|---|---|---|
+| 1 | n-tap strip, then M5 and M7 side by side | 13.6 | 8 |
+| 2 | input pair: two rows of ten 10 um fingers (eight active, two dummies) | 20.3 | 24 |
+| 3 | NWell edge (0.62 um to N+ active) and p-tap strip | 24.0 | 2.5 |
+| 4 | mirror: two rows of two 5 um fingers | 21.6 | 14 |
+| 5 | p-tap strip | 24.0 | 1.5 |
+| 6 | M6, with Rz lying across the column beside it | 20.6 | 13.5 |
+| 7 | via stacks to the cap's two plates | 22.2 | 3 |
+| 8 | Cc | 22.2 | 268.2 |
+| | one buffer | 24.0 | about 335 |
+
+One buffer is about 24.0 x 335 um, or 8000 um2, so the two buffers take about 670 um of the column.
+The estimate allows 1.5 um between device rows for gate straps and the Metal1 and Metal2 wiring; the
+drawn rows will move by a few micrometres.
+
+## Matching
+
+The input pair sets most of the offset (0.6 mV sigma for the pair's threshold at 120 um2 a device),
+so its layout must not add a gradient term. Each of its two rows holds A B B A A B B A between dummies,
+and the second row holds the complement, B A A B B A A B. Both devices then share one centroid and
+have the same neighbours. The pair's body is vdd, so the pair, M5 and M7 sit in one NWell at vdd.
+That well runs across the whole pitch and merges with the next column's well (same net, NW.b), which
+avoids the 1.8 um PWell gap that two wells on different nets would need.
+
+The mirror's threshold mismatch reaches the input scaled by gm3/gm1 (0.36), 0.38 mV sigma. M3 and M4
+are each split into two 5 um fingers and placed as a cross-coupled quad: M3 then M4 in the first row
+with their sources shared, M4 then M3 in the second. M5, M6 and M7 need no matching, because their
+mismatch reaches the input divided by the first stage's gain.
+
+## Cc and Rz
+
+The cap's bottom plate (Metal5) is OUT and its top plate is the node between Cc and Rz. The plate
+nearer the substrate thus loads the driven output and not the high-impedance gate of M6. The top plate
+is reached by a TopMetal1 strip at least 1.64 um wide (TM1.a) to a via stack just past the cap's end,
+and the bottom plate by a via stack in its 0.6 um Metal5 margin, both in row 7.
+
+At 10 squares Rz is short enough to lie straight across the column next to M6 (11.2 um with its
+heads), between M6's gate and the cap's top-plate via. It needs no folding. Placed beside the cap
+instead, it would take 3 um of the cap's width, and the cap would grow 29 um taller to keep its area.
+
+The transistors are kept out from under the cap. Its bottom plate swings with OUT and leaves only
+Metal1 to Metal4 for wiring below it. Placing the first stage there would save about 65 um a buffer,
+but only with a Metal4 shield between the plate and the pair and mirror.
