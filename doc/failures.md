@@ -145,6 +145,26 @@ that are still missed.
 8. The parasitics check in flow/flow.sh failed on the clock tree's dummy loads, which drive no net.
    Fix: a driver listed as unannotated is accepted only when its pin has no net.
 
+## Buffer redesign for noise and offset (design/buffer.spice, benches/buffer_offset.spice)
+1. With the pair's body on its tail and a low-gm mirror, the pair went into triode at 0.2 V in and the
+   loop bench read no phase margin (DC loop gain -53 dB). Cause: the mirror's Vgs (0.89 V) sat above
+   the tail (0.82 V), since a weak-inversion pair with its body on the tail has only about 0.62 V of
+   Vsg. Fix: the pair's body on VDD, whose body effect lifts the tail 0.6 V at 0.2 V in; M5 keeps
+   0.09 V of margin at 1.7 V in at slow_cold.
+2. Body on the tail with a moderate-inversion pair (40/3 um) instead: the input range worked, but the
+   pair's gm/ID (8.9) fell below the mirror's (10.2); 87.8 uV of output noise and 1.33 mV of offset
+   sigma. Rejected for the body on VDD.
+3. The body on VDD puts about 155 fF of gate-to-body capacitance on each 1 pF hold, so the hold's RC
+   is slower: settling went from 2.51 to 2.86 us at slow_hot. Accepted; the limit is 4 us.
+4. Rz well below 1/gm6 (4 squares) read more noise (88.0 against 83.4 uV): the phase margin fell to
+   64 deg and the peaking outweighed Rz's own noise. 45 squares read 109 uV. The optimum is about 0.6 to
+   0.8/gm6 (10 squares, 2.6 kohm).
+5. The output stage from 15 to 10 uA gave no noise gain (81.0 against 80.0 uV) and less margin: M7's
+   share is set by gm7/gm6, the ratio of the two gm/IDs, not by the current.
+6. "M7 long with low gm" cannot work as planned: M7 shares the bias diode's gate, so its gm/ID is the
+   diode's 4.1 to 4.6 /V at any length. gm7/gm6 was lowered instead by putting M6 in weak inversion
+   (W/L 60 to 190: 79.0 to 74.7 uV at slow_hot_low_res).
+
 ## Held bias, dark read, settle and wire loads, third review (benches/cg.spice, leak.spice, settle.spice)
 1. The review's dark-read drift of 47 mV in 100 us at tt (LR-12) did not show on this tree: a 100 us
    dark read at tt drifts 0.07 mV with the extracted or the schematic array, with gmin at 1e-15 or at
