@@ -17,5 +17,5 @@ XM6  out  d2   vss  vss  sg13_hv_nmos w=96u l=0.5u ng=8  $ W/L 190, gm/ID 25: gm
 XM7  out  ibp  vdd  vdd  sg13_hv_pmos w=10u l=2u   ng=2  $ 2.5 x bias diode: 12.5 uA slews Cc and CL at 1.2 V/us; gm/ID is the diode's at any length
 * compensation
 XRz  d2   cz   vss  rppd w=1u l=10u b=0                  $ Rz ~ 2.6 kohm, 0.6 to 0.8/gm6: noise flat from 8 to 12 squares, 10 keeps >= 72 deg
-XCc  cz   out  cap_cmim w=21u l=267u                     $ Cc = 8.43 pF: the largest single cmim (MIM.g 5625 um2), 22.2 um wide with its plate
+XCc  cz   out  cap_cmim w=21u l=253u                     $ Cc = 7.99 pF: the cmim PCell's own limit of 8 pF (cmim_maxC), 22.2 um wide with its plate
 .ends buffer

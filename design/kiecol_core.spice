@@ -44,40 +44,43 @@ Xls_tstep tstep tstep_h tstep_hb vddd vdd vss ls
 Xls_bhold bhold bhold_h bhold_hb vddd vdd vss ls
 
 * wire estimates until the periphery is drawn: the length along the column at 0.15 fF/um (Metal2 or
-* Metal3 between neighbours; the array's COL extracts at 0.12). Blocks below the array's edge: column
-* load 0-40 um, holds 40-160, buffers 160-460, bias 460-540, TREF switch 540-560, level shifters
-* 560-680. The array's own lines are in its extracted netlist.
-Cw_col col vss 15f              $ to the column load and both hold switches, ~100 um
-Cw_tref tref vss 82f            $ TREF switch to the array, ~550 um
-Cw_vbp vbp vss 70f              $ bias to the array, ~470 um
-Cw_vcp vcp vss 70f              $ as VBP
-Cw_vcn vcn vss 70f              $ as VBP
-Cw_ibn ibn vss 68f              $ bias to the column load, ~450 um
-Cw_ibp ibp vss 30f              $ bias to both buffers, ~200 um
-Cw_hs hs vss 15f                $ hold to its buffer's input, ~100 um
-Cw_hr hr vss 15f                $ as HS
-Cw_shr shr_h vss 86f            $ level shifter to the hold switch, ~575 um
-Cw_shs shs_h vss 86f            $ as SHR
-Cw_bhold bhold_h vss 18f        $ level shifter to the bias, ~120 um
-Cw_tstep tstep_h vss 9f         $ level shifter to the TREF switch, ~60 um
-Cw_tstepb tstep_hb vss 9f       $ as TSTEP
+* Metal3 between neighbours; the array's COL extracts at 0.12). Blocks below the array's edge (doc/floorplan.md):
+* level shifters 0-120 um, bias 120-200, TREF switch 200-220, column load 220-260, holds 260-380, the two
+* buffers' transistors 380-510, their Miller caps 510-1050. The array's own lines are in its extracted netlist.
+Cw_col col vss 40f              $ to the column load and both hold switches, ~270 um
+Cw_tref tref vss 32f            $ TREF switch to the array, ~210 um
+Cw_vbp vbp vss 24f              $ bias to the array, ~160 um
+Cw_vcp vcp vss 24f              $ as VBP
+Cw_vcn vcn vss 24f              $ as VBP
+Cw_ibn ibn vss 12f              $ bias to the column load, ~80 um
+Cw_ibp ibp vss 50f              $ bias to both buffers, ~330 um
+Cw_hs hs vss 12f                $ hold to its buffer's input, ~80 um
+Cw_hr hr vss 20f                $ hold to the second buffer's input, ~130 um
+Cw_shr shr_h vss 32f            $ level shifter to the hold switch, ~210 um
+Cw_shs shs_h vss 32f            $ as SHR
+Cw_bhold bhold_h vss 12f        $ level shifter to the bias, ~80 um
+Cw_tstep tstep_h vss 18f        $ level shifter to the TREF switch, ~120 um
+Cw_tstepb tstep_hb vss 18f      $ as TSTEP
+* outputs to the column's bottom edge; OUTP passes OUTN's cap
+Cw_outp outp vss 90f            $ ~600 um
+Cw_outn outn vss 80f            $ ~540 um
 * row lines: level shifters to the array's edge, then up its side to the row (pixel 0 nearest)
-Cw_sel0 sel0_h vss 95f            $ ~630 um; 20 um more a row
-Cw_sel1 sel1_h vss 98f
-Cw_sel2 sel2_h vss 101f
-Cw_sel3 sel3_h vss 104f
-Cw_sel4 sel4_h vss 107f
-Cw_sel5 sel5_h vss 110f
-Cw_sel6 sel6_h vss 113f
-Cw_sel7 sel7_h vss 116f
-Cw_rst0 rst0_h vss 95f            $ as SEL
-Cw_rst1 rst1_h vss 98f
-Cw_rst2 rst2_h vss 101f
-Cw_rst3 rst3_h vss 104f
-Cw_rst4 rst4_h vss 107f
-Cw_rst5 rst5_h vss 110f
-Cw_rst6 rst6_h vss 113f
-Cw_rst7 rst7_h vss 116f
+Cw_sel0 sel0_h vss 9f             $ ~60 um; 20 um more a row
+Cw_sel1 sel1_h vss 12f
+Cw_sel2 sel2_h vss 15f
+Cw_sel3 sel3_h vss 18f
+Cw_sel4 sel4_h vss 21f
+Cw_sel5 sel5_h vss 24f
+Cw_sel6 sel6_h vss 27f
+Cw_sel7 sel7_h vss 30f
+Cw_rst0 rst0_h vss 9f             $ as SEL
+Cw_rst1 rst1_h vss 12f
+Cw_rst2 rst2_h vss 15f
+Cw_rst3 rst3_h vss 18f
+Cw_rst4 rst4_h vss 21f
+Cw_rst5 rst5_h vss 24f
+Cw_rst6 rst6_h vss 27f
+Cw_rst7 rst7_h vss 30f
 
 Xload col ibn vdd vss col_load
 Xcds col shr_h shs_h hr hs vdd vss cds

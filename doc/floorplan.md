@@ -1,10 +1,36 @@
-# Column buffer floorplan
+# Column floorplan
 
-Each column carries two buffers (design/buffer.spice, Xbufp on HS and Xbufn on HR), stacked one above
-the other along the column at its pitch of 24.0 um. Most of a buffer's height is its Miller capacitor.
-At 8.43 pF it is the largest single cmim the kit allows (MIM.g limits one MIM to 5625 um2), and at this
-pitch it becomes a strip 21 um wide and 267 um tall. The transistors and Rz take about 65 um at one
-end of it, so one buffer is about 335 um tall.
+A column is 24.0 um wide, so that sixteen columns stand side by side, and its blocks stack along it
+below the pixel array. The order keeps every held node and bias line short and away from the buffers'
+Miller caps, whose bottom plates swing with OUTP and OUTN:
+
+| block | from the array's edge (um) | lines it takes or gives |
+|---|---|---|
+| pixel_array (drawn) | -160 to 0 | COL, TREF, VS, VBP, VCP, VCN, SEL0..7, RST0..7 |
+| level shifters (20) | 0 to 120 | SEL, RST up to the array; SHR, SHS down to the holds; BHOLD, TSTEP |
+| bias | 120 to 200 | VBP, VCP, VCN up; IBN, IBP down |
+| TREF switch | 200 to 220 | TREF up |
+| column load | 220 to 260 | COL |
+| holds, both branches side by side | 260 to 380 | COL in, HS and HR down |
+| two buffers' transistors | 380 to 510 | HS, HR in; IBP |
+| two Miller caps, OUTP's then OUTN's | 510 to 1050 | OUTP, OUTN leave at the bottom |
+
+About 1050 um in all, which the wire estimates in design/kiecol_core.spice follow. VDD and VSS run
+the whole height on both edges and are shared with the neighbours. A strip shares nothing else: VS,
+TREFH, TREFL, IBIAS and the logic lines enter each column at its level shifters.
+
+The level shifters and the bias sit next to the array because they drive it. Nothing held passes a
+Miller cap: below the buffers' transistors run only OUTP, OUTN and the supplies. A line under a cap's
+bottom plate couples about 10 fF per 268 um (Metal2), and 10 fF from OUTP onto HR made a dark row after
+a bright one read 7.85 mV; onto the held VBP, 22 mV (the review's two-row read at tt).
+
+## The buffer
+
+Each column carries two buffers (design/buffer.spice, Xbufp on HS and Xbufn on HR). Their
+transistors sit next to the holds, so that HS and HR stay under about 20 fF, and their caps follow.
+Most of a buffer's height is its Miller capacitor, 7.99 pF: the cmim PCell's own limit is 8 pF, and
+MIM.g allows 5625 um2 for one MIM. At this pitch it is a strip 21 um wide and 253 um tall. The
+transistors and Rz take about 65 um, so one buffer is about 320 um of the column.
 
 ## Device footprint
 
@@ -20,9 +46,9 @@ is vertical and the fingers line up across the pitch.
 | M6 (second stage, NMOS) | W/L 96/0.5 | 8 x 12 um | 7.9 x 13.0 | 103 |
 | M7 (current source, PMOS) | W/L 10/2 | 2 x 5 um | 6.3 x 6.2 | 39 |
 | Rz (rppd) | 1 x 10 um, 10 squares | | 1.4 x 11.2 | 16 |
-| Cc (cmim) | 21 x 267 um | | 22.2 x 268.2 | 5954 |
+| Cc (cmim) | 21 x 253 um, 5313 um2 of MIM | | 22.2 x 254.2 | 5643 |
 
-The transistors and Rz alone come to about 830 um2 of PCell boxes, against the cap's 5954 um2.
+The transistors and Rz alone come to about 830 um2 of PCell boxes, against the cap's 5643 um2.
 
 ## Floorplan of one buffer
 
@@ -32,16 +58,18 @@ the pitch: the widest is the mirror at 21.6 um, and the cap with its Metal5 marg
 | row | contents | width (um) | height (um) |
 |---|---|---|---|
 | 1 | n-tap strip, then M5 and M7 side by side | 13.6 | 8 |
-| 2 | input pair: two rows of ten 10 um fingers (eight active, two dummies) | 20.3 | 24 |
+| 2 | input pair: two rows of ten 10 um fingers (eight active, two dummies), an n-tap strip between them | 20.3 | 25.5 |
 | 3 | NWell edge (0.62 um to N+ active) and p-tap strip | 24.0 | 2.5 |
 | 4 | mirror: two rows of two 5 um fingers | 21.6 | 14 |
 | 5 | p-tap strip | 24.0 | 1.5 |
 | 6 | M6, with Rz lying across the column beside it | 20.6 | 13.5 |
 | 7 | via stacks to the cap's two plates | 22.2 | 3 |
-| 8 | Cc | 22.2 | 268.2 |
-| | one buffer | 24.0 | about 335 |
+| 8 | Cc | 22.2 | 254.2 |
+| | one buffer | 24.0 | about 320 |
 
-One buffer is about 24.0 x 335 um, or 8000 um2, so the two buffers take about 670 um of the column.
+One buffer is about 24.0 x 320 um, or 7700 um2. In the column the two buffers' rows 1 to 7 lie
+together next to the holds and their two caps follow, 670 um of the column in all. The n-tap strip
+between the pair's finger rows keeps every P+ active in the well within LU.a's 20 um of a tap.
 The estimate allows 1.5 um between device rows for gate straps and the Metal1 and Metal2 wiring; the
 drawn rows will move by a few micrometres.
 
@@ -72,4 +100,13 @@ instead, it would take 3 um of the cap's width, and the cap would grow 29 um tal
 
 The transistors are kept out from under the cap. Its bottom plate swings with OUT and leaves only
 Metal1 to Metal4 for wiring below it. Placing the first stage there would save about 65 um a buffer,
-but only with a Metal4 shield between the plate and the pair and mirror.
+but only with a Metal4 shield between the plate and the pair and mirror, which would add about 0.4 pF
+to OUT.
+
+## MIM area of a strip
+
+The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule). A column holds
+two 1 pF holds (664 um2 each), two Miller caps (5313 um2 each) and sixteen 10 fF pixel caps (6.4 um2
+each), about 12,060 um2, so a 16-column strip needs about 193,000 um2, of which the Miller caps are
+170,000. The strip will need the kit's consent
+to that area, or a smaller Cc at the price of the buffers' first-stage noise.
