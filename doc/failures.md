@@ -165,6 +165,19 @@ that are still missed.
    diode's 4.1 to 4.6 /V at any length. gm7/gm6 was lowered instead by putting M6 in weak inversion
    (W/L 60 to 190: 79.0 to 74.7 uV at slow_hot_low_res).
 
+7. The redesign left the sample window almost no room (found by the buffer's review): at slow_hot
+   OUTP came within 1 mV 15 ns before SHS opened and held 0.64 mV off its final value, and with the
+   first floorplan's 60 fF on the far buffer's input the settling row failed. Cause: the hold's RC with
+   the pair's gate-to-body capacitance, not slew (more tail and output current did not help). Fix: the
+   hold resistors 10% shorter (272 to 245 kohm: 0.30 mV left, 2.69 us; read noise 23.29 to 23.64 e- at
+   slow_hot_low_res), and the buffers' transistors next to the holds in the floorplan.
+8. Cc was drawn at 8.43 pF, over the cmim PCell's own 8 pF (cmim_maxC); KLayout draws it without a
+   word. Fix: 21 x 253 um, 7.99 pF.
+9. The first floorplan ran the far buffer's input and the bias lines under a Miller cap's bottom plate,
+   which swings with OUT: 10 fF from OUTP onto HR made a dark row after a bright one read 7.85 mV, onto
+   the held VBP 22 mV (the review's decks at tt). Fix: the level shifters and bias beside the array,
+   the buffers' transistors beside the holds, the caps last (doc/floorplan.md).
+
 ## Held bias, dark read, settle and wire loads, third review (benches/cg.spice, leak.spice, settle.spice)
 1. The review's dark-read drift of 47 mV in 100 us at tt (LR-12) did not show on this tree: a 100 us
    dark read at tt drifts 0.07 mV with the extracted or the schematic array, with gmin at 1e-15 or at
