@@ -50,7 +50,7 @@ OUTN. Conversion gain = q / Cf_eff x (1 - 1/(A0 beta)) x follower x hold x buffe
 | VDDD | supply | | 1.08 to 1.32 V | level shifters' input side and kiecol_ctrl |
 | VSS | supply | | 0 V | |
 | CLK | in (kiecol_ctrl) | VDDD | 1 MHz in use, timed at 10 MHz | the test sequencer's clock |
-| RSTN | in (kiecol_ctrl) | VDDD | active low, asynchronous | clears the sequencer; give CLK edges while it is low |
+| RSTN | in (kiecol_ctrl) | VDDD | active low, asynchronous | clears the sequencer, with or without CLK edges while it is low |
 | TEST | in (kiecol_ctrl) | VDDD | asynchronous | 0: pass-through; 1: the test sequence |
 | SEL_IN[7:0], RST_IN[7:0], SHR_IN, SHS_IN | in (kiecol_ctrl) | VDDD | | the normal read's controls, passed through when TEST = 0 |
 | DONE, VALID | out (kiecol_ctrl) | VDDD | | test run complete; OUTP - OUTN may be read |
@@ -221,10 +221,14 @@ the follower and column load as a table over the swing; each hold as a gain and 
 as a gain and an offset; noise drawn from a seeded generator with the read noise's sigma. The model
 bench (`benches/model.py`, `make model` at tt) takes its parameters at each corner from block
 simulations through the sign-off netlists: the CTIA amplifier open loop on the bias block (A0 and its
-input capacitance over the swing), the drawn array's pixel 0 with a known charge and a TREF step
-(Cf_eff, Ct_eff, each pixel's reset level), the follower with the column load (its curve), both holds
-through a level shifter, and one buffer. It then runs the cg bench's transistor read and the same read
-on the model in Icarus. At tt: Cf_eff 10.85 fF, A0 7540, beta 0.046, follower 0.820, hold 1.0002,
+input capacitance over the swing); the drawn array's eight reset levels; Cf_eff and Ct_eff as
+capacitance, from pixel 0 with its input held at its reset level by a source and its output, then
+TREF, driven at 10 kHz (the current into the input source per volt: the kit's cmim with the drawn
+wiring and devices between the input and OUT or TREF); the follower with the column load (its curve);
+both holds through a level shifter; and both buffers, each with its own gain and offset. The CTIA's
+gain then follows from Q / Cf_eff (1 - 1/(A0 beta)) with beta = Cf_eff / (Cf_eff + Ct_eff + 30 fF +
+the amplifier's input): nothing is taken from a charge read. The bench then runs the cg bench's
+transistor read and the same read on the model in Icarus. At tt: Cf_eff 10.85 fF, A0 7540, beta 0.046, follower 0.820, hold 1.0002,
 buffer 0.99996; 12.067 against 12.064 uV/e- on the transistors. The model's hold assumes complete
 settling in its window, which the settling row ensures; its noise is off in the gain comparison.
 
@@ -234,7 +238,9 @@ settling in its window, which the settling row ensures; its noise is off in the 
 kiecol-testmode 1`: dv, ct, one line a pixel with V_zero and V_step, and an end line with the count).
 `python3 -m tester RECORD` prints each pixel's gain, judges it against 10 to 16 uV/e-, names the worst
 pixel, checks dv against the programmed 0.6 V step within 5%, and refuses a garbled or truncated
-record, naming the line. `make testmode` runs the test mode by the sequencer and the tester on its
+record, naming the line. The gain is scaled by the drawn Ct (10.0 fF), a constant of the product held
+in the tester, not by the record's ct line: that line is checked against the drawn value within 5%
+and a record that states another is refused with the slip named (a halved Ct, a decimal slip). `make testmode` runs the test mode by the sequencer and the tester on its
 record; `make test` runs the tester's pytest cases.
 
 ## The sequencer
