@@ -1,14 +1,14 @@
 kiecol design review table
 ==========================
 
-Each finding of the plan's review (DR-n), the second review's case (R2-1) and the first landing's
-review (LR-n), with its fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a
-clean clone of commit 5c6804f (2026-12-22, shared/ beside it, HOME empty): ``signoff run`` on
+Each finding of the plan's review (DR-n), the second review's case (R2-1), the landings' reviews
+(LR-n), the review of the plan's change (PC-n) and the review of the redesigned buffer (BR-n), with its
+fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a clean clone of commit
+8c1b358 (2026-12-22, shared/ beside it, HOME empty, gmin 1e-15 S in every run): ``signoff run`` on
 signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted; SIGNOFF PASS) and
-on signoff/kiecol_array.toml (SIGNOFF PASS). Its transistor figures equal, to the last digit, those of
-the same script on commits 6ad2f49 (2026-12-22) and 14c47e0, ef95748 and 567112e (2026-12-21). Block benches (schematic) were
-run by ``signoff sim`` on commit ef95748 that day; each such figure names its bench. ``make bright``
-ran on the sign-off run's clone after it.
+on signoff/kiecol_array.toml (SIGNOFF PASS). Rows DR-1 to LR-11 cite that run where their figure is
+in it; their block-bench figures (schematic) are from ``signoff sim`` on commit ef95748 (2026-12-21)
+and name their bench. ``make bright`` and ``make linearity`` ran on the sign-off run's clone after it.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ ran on the sign-off run's clone after it.
      - no band limit before the holds
      - rppd resistor in series with each 1 pF hold, R C ~ 290 ns (design/cds.spice)
      - noise: noise_bw_mhz; settle: t_settle_us at every corner
-     - sign-off run: noise_bw_mhz 0.69 to 1.06 MHz (0.85 at tt); t_settle_us at most 2.51 us (slow_hot)
+     - sign-off run: noise_bw_mhz 0.67 to 0.99 MHz (0.81 at tt); t_settle_us at most 2.69 us (slow_hot)
    * - DR-4
      - the noise figure could not be computed as written
      - benches/noise.spice: Mrst open, no light, noiseless inductors for DC, SHS closed, CDS weight,
@@ -56,7 +56,7 @@ ran on the sign-off run's clone after it.
      - no headroom at the top of the swing at slow_cold
      - half-size dummy on Mrst; VS chosen for margin at both ends
      - ramp at slow_cold: nl_pct, pd_shift_mv; margins as DR-2
-     - sign-off run, slow_cold: nl_pct 0.332, pd_shift_mv 0.174 mV
+     - sign-off run, slow_cold: nl_pct 0.334, pd_shift_mv 0.174 mV
    * - DR-7
      - bias-line noise on VBP reaches the input
      - VBP held on a cap while BHOLD is high (design/bias.spice)
@@ -67,14 +67,14 @@ ran on the sign-off run's clone after it.
      - flicker and buffer noise under-counted
      - M1, M4 and the VCN replica sized for flicker; Cc = 4 pF; buffer input pair 24/1 um
      - noise contributors at every corner; the stretch row printed
-     - sign-off run: contributors printed at every corner; read noise at most 25.82 e-; stretch
+     - sign-off run: contributors printed at every corner; read noise at most 23.64 e-; stretch
        missed (see LR-2)
    * - DR-9
      - mismatch run too long for CI
      - short reads (22 us a pixel slot); transient steps of at most 200 ns (benches/mismatch.spice)
      - CI log: each bench's time
-     - sign-off run: mismatch 24 runs, 2720 s in all, at most 121 s each; all runs 5457 s (1.52 h) in
-       all; CI 1098 s on 8 cores
+     - sign-off run: mismatch 24 runs, 2672 s in all, at most 122 s each; all runs 5658 s (1.57 h) in
+       all; CI 1232 s on 8 cores
    * - DR-10
      - bright light reads dark (eclipse)
      - stated in doc/datasheet.md from a sweep (benches/bright.spice)
@@ -87,7 +87,7 @@ ran on the sign-off run's clone after it.
      - seqbench: TEST falling at every cycle of a row, TEST pulses mid-row and from pass-through,
        TEST rising and falling during pass-through reads, random pass-through pins, each at 28 phases
        of CLK; seqreset: 72 reset cases
-     - sign-off run: seqbench 0 failures of 57243 checks; seqreset 0 unknown outputs; the planted
+     - sign-off run: seqbench 0 failures of 95376 checks; seqreset 0 unknown outputs; the planted
        pass-through fault caught (seqbench failures > 0)
    * - DR-12
      - SEL falling before SHS turns skew into offset
@@ -104,7 +104,7 @@ ran on the sign-off run's clone after it.
      - a 2 us SHS window leaves ~2 mV of the previous row
      - every SHR and SHS window is 3 us
      - settle: Cs preset to the opposite extreme, one 3 us window, held output judged
-     - sign-off run: t_settle_us at most 2.51 us (slow_hot)
+     - sign-off run: t_settle_us at most 2.69 us (slow_hot)
    * - LR-1
      - the CDS weight sampled on a log grid reads the chain 7% low in power
      - the weight on a linear grid of 100 points a period up to 10.05 kHz, at its mean of 2 above
@@ -115,9 +115,9 @@ ran on the sign-off run's clone after it.
      - fifth corner slow_hot_low_res; redesign (doc/failures.md, read noise 4): M1 12/0.6 um, M2
        8/1.4 um, buffers' Cc 4 pF and input pair 24/1 um, 1 pF on ibp, hold resistors +20%
      - noise at five corners, schematic (target <= 25.5 e-) and extracted (row <= 30 e-)
-     - schematic (signoff sim noise --schematic, commit ef95748): 18.2 to 24.5 e-; sign-off run,
-       extracted: 19.02 to 25.82 e-. Stretch 15 e-: three attempts and a floor of 17.4 e-
-       (doc/failures.md)
+     - schematic (signoff sim noise --schematic, commit ef95748): 18.2 to 24.5 e-; extracted on
+       commit 5c6804f 19.02 to 25.82 e-, and in this sign-off run, with the redesigned buffers,
+       17.49 to 23.64 e-. Stretch 15 e-: out of reach, a floor of 17.4 e- (doc/failures.md)
    * - LR-3
      - the photodiode's dark shot noise is silent in .noise
      - read noise stays the readout's; noise prints dark_shot_e apart
@@ -136,7 +136,7 @@ ran on the sign-off run's clone after it.
        the pixel and cycle counts held at zero outside a run; a one-cycle gap after SHR
        (rtl/kiecol_ctrl.sv)
      - seqbench: TEST and the pass-through inputs changing at 28 phases of CLK and mid-row
-     - sign-off run: 0 failures of 57243 checks (the RTL before the fix: 1566 failures, by the same
+     - sign-off run: 0 failures of 95376 checks (the RTL before the fix: 1566 failures, by the same
        bench on a scratch copy); flow: routed clean, slack >= 0.117 ns (hold, fast)
    * - LR-6
      - no CI bench runs the logic in normal read
@@ -162,7 +162,7 @@ ran on the sign-off run's clone after it.
      - loop: the CTIA with follower, select, column line, seven idle pixels, load and S/H; buffer
        at 0.2, 0.9 and 1.7 V, the worst printed
      - loop at every corner
-     - sign-off run: buffer >= 80.0 deg, CTIA >= 70.1 deg
+     - sign-off run: buffer >= 73.8 deg, CTIA >= 70.2 deg
    * - LR-10
      - OUTP's buffer devices read 3.6 to 4.9 e- each at the hold
      - ngspice's summary line for a whole PSP device is 5.8x its own spectrum's integral; the
@@ -174,6 +174,131 @@ ran on the sign-off run's clone after it.
      - startup bench, the row bias_startup
      - startup at every corner
      - sign-off run: 1.99 us (limit 20), the 2 us supply ramp itself
+   * - LR-12
+     - a dark read drifts 47 mV in 100 us at tt through ngspice's default gmin on the held VBP
+     - gmin 1e-15 S in every configuration's options and every deck's options; a 100 us dark read in
+       the cg bench at every corner; the leak bench states the held node's junction leakage
+     - cg: dark_out_mv and vbp_droop_mv at every corner; leak at slow_hot
+     - sign-off run: dark read 0.04 mV at tt, 2.2 mV at 85 C (the photodiode's dark current), VBP
+       within 7.4 uV. The drift did not show on this tree with the default gmin either (0.07 mV at tt):
+       the kit's compiled MOS models give their junctions no gmin. Leak bench (commit 81bd2b8): 107 fA
+       into VBP at 85 C, 113 fA by hand
+   * - LR-13
+     - the column's own offset is never stated; the model sets both buffers' offsets equal
+     - mismatch prints column_offset_mv in every sample, under the project's row column_offset_sigma
+       (at most 1.5 mV); the buffers redesigned for offset; the model takes each buffer's gain and
+       offset from its own instance
+     - mismatch at tt, 24 samples; buffer_offset, 24 samples; datasheet "Offsets"
+     - sign-off run: 1.11 mV sigma (was about 3.3 mV); one buffer 0.656 mV sigma (24 samples),
+       0.752 mV over 200 samples (the review's run)
+   * - LR-14
+     - the tester scales by the record's ct without checking it; an underflow ends in a traceback;
+       non-ASCII digits are read
+     - the gain uses the drawn Ct; ct checked against it and refused with the slip named; ASCII digits;
+       underflow refused
+     - pytest: ct decimal slips, a halved ct inside the window, a worst pixel below the median in both
+       orders, a non-ASCII digit, a dv underflow
+     - sign-off run: 24 passed
+   * - LR-15
+     - seqbench cannot see the time between the TSTEP edge and the step read
+     - every output's cycle of a test-mode row against the datasheet's timing table; TSTEP at least
+       2 us before the step read's SHS closes
+     - seqbench; fault tests/faults/tstep_cycle_18.patch
+     - sign-off run: 0 failures of 95376 checks; the fault caught with 4620 failures
+   * - LR-16
+     - the model's Cf_eff came from pixel 0's own charge step, so its agreement was partly copied
+     - Cf_eff and Ct_eff from a capacitance run on the drawn pixel 0 (input held, OUT or TREF driven at
+       10 kHz); the gain from Q / Cf_eff (1 - 1/(A0 beta)) with A0 and the input capacitance from the
+       amplifier bench; no charge read feeds the model
+     - model at every corner; the hold-capacitor fault
+     - sign-off run: cg_gap_pct 0.108 to 0.155%; Cf_eff 10.87 fF at tt; the fault caught (the model
+       7.28 uV/e- at slow_hot)
+   * - LR-17
+     - seqreset excuses the window before the first CLK edge after release
+     - RSTN falls at a real edge after time 0; every unknown output from then on is counted
+     - seqreset; fault tests/faults/done_sync_reset.patch
+     - sign-off run: 0 unknown outputs in 72 cases; the fault caught with 12
+   * - LR-18
+     - the stretch row's recorded floor is wrong in part (buffers' output stage, M1 off its optimum)
+     - doc/failures.md gives the corrected floor, 17.4 e- at slow_hot_low_res; the lock records the row
+       out of reach; the buffers' output stage taken down (PC-1)
+     - noise contributors at every corner
+     - sign-off run: 17.49 to 23.64 e-; the stretch row printed, out of reach, on signoff/pending
+   * - LR-19
+     - the settle bench steps 0.85 V at slow_hot, not full scale
+     - a first read learns the corner's gain; the charge is set for a 1.01 V step; no figure below 1.0 V
+     - settle prints step_v and q_step_fc
+     - sign-off run: steps 1.009 to 1.014 V; settling 1.75 to 2.69 us
+   * - LR-20
+     - only COL and TREF carry wire loads
+     - an estimate on every net between blocks, from the floorplan's positions (doc/floorplan.md)
+     - design/kiecol_core.spice
+     - in every sign-off bench; a drawn block's extraction replaces its estimates in the next issue
+   * - LR-21
+     - the input node's TopMetal1 strip and Cf's tab cost 7.8% of the gain at tt
+     - next issue: the pixel is redrawn once, with M1 at its flicker optimum
+     - input wiring report; cg at every corner
+     - next issue; today 1.86 fF of input wiring (limit 2 fF), cg 10.91 uV/e- at slow_hot
+   * - PC-1
+     - the pair of buffers cannot reach 7 e-; their output stage sets it
+     - budget about 10 e- for the pair: M6 in weak inversion (96/0.5 um, gm7/gm6 0.19), Rz 0.6 to
+       0.8/gm6 (10 squares), Cc 7.99 pF (one cmim at the PCell's limit), input pair 80/1.5 um
+     - noise contributors at slow_hot_low_res; loop at every corner and crossing
+     - sign-off run: the pair 9.74 e- (was 13.86); phase margin 73.8 deg at worst, 71.4 deg at the
+       crossings (make crossings on 4d6dbd7)
+   * - PC-2
+     - a column target of 22.5 e- does not add up
+     - 24.5 e- extracted at every corner with the buffers' output stage; 23 e- with M1 in the next issue
+     - noise at every corner
+     - sign-off run: 23.64 e- at worst (slow_hot_low_res)
+   * - PC-3
+     - both circuit faults patch design/cds.spice, which a drawn cds would hide
+     - next issue, when cds is drawn; today cds is schematic and both faults reach it
+     - signoff faults
+     - sign-off run: both caught (35.60 e-; the model 7.28 uV/e-)
+   * - PC-4
+     - "held error" read literally includes the hold's pedestal
+     - next issue: kiecol_cds's bench compares a 3 us window with a long one, the pedestal beside it
+     - kiecol_cds's bench
+     - next issue; the pedestal is -1.18 mV at tt (model bench)
+   * - PC-5
+     - three more block configurations in series push CI past its aim
+     - next issue: block configurations side by side
+     - CI log's times
+     - sign-off run: 1232 s on 8 cores, runs 1.57 h in all
+   * - BR-1
+     - the redesigned buffer's input capacitance (gate to body, about 155 fF) left the 3 us window
+       0.36 mV of room at slow_hot, and 60 fF on a far buffer's input failed the settling row
+     - hold resistors 272 to 245 kohm; the buffers' transistors beside the holds (doc/floorplan.md)
+     - settle at every corner with the floorplan's wire loads
+     - sign-off run: 2.69 us at slow_hot, 0.30 mV held error there (signoff sim); read noise 23.64 e-
+   * - BR-2
+     - held and bias lines planned under a Miller cap's bottom plate (OUT): 10 fF onto HR gave a dark
+       row 7.85 mV after a bright one, onto VBP 22 mV
+     - column order with the level shifters and bias beside the array and the caps last; no held line
+       passes a cap
+     - doc/floorplan.md; the extracted two-row read when the periphery is drawn
+     - next issue (drawing)
+   * - BR-3
+     - LU.a: the pair's lower finger row over 20 um from the only n-tap
+     - an n-tap strip between the pair's finger rows
+     - kiecol_buffer's DRC
+     - next issue (drawing)
+   * - BR-4
+     - Cc 8.43 pF over the cmim PCell's own 8 pF limit
+     - Cc 21 x 253 um, 7.99 pF
+     - loop and noise at every corner
+     - sign-off run: 73.8 deg at worst; 9.74 e- for the pair at slow_hot_low_res
+   * - BR-5
+     - a 16-column strip's MIM area (about 193,000 um2) exceeds the kit's recommended 174,800 um2 a chip
+     - stated in doc/floorplan.md; the strip needs the kit's consent or a smaller Cc
+     - doc/floorplan.md
+     - stated; not a rule of this column
+   * - BR-6
+     - wire estimates and documents stale after the buffer changed
+     - estimates moved to the floorplan's positions; README, datasheet, crossings redone
+     - the netlists; the sign-off run
+     - sign-off run on commit 8c1b358
 
 Also found in this round
 ------------------------

@@ -40,74 +40,85 @@ tester/README.md), the sequencer's flow script `flow/flow.sh`.
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit 5c6804f with shared/ beside it and an empty
-HOME, 2026-12-22, 1098 s on 8 cores (its runs 1.52 h in all, the faults' runs besides); commit 6ad2f49
-gave the same figures (1001 s). `signoff run
-signoff/kiecol.toml`: SIGNOFF PASS, every row met at every corner (the stretch row missed, printed, and
-on signoff/pending), the model's and the sequencer's rows met, the three faults caught (the hold
-resistor's and the hold capacitor's decimal slips, the pass-through's swapped sample switches).
+Sign-off run: `bash .ci/run` on a clean clone of commit 8c1b358 with shared/ beside it, an empty HOME
+and no other environment than the tools' paths, 2026-12-22: exit 0 in 1232 s on 8 cores (its runs
+1.57 h in all, the faults' runs besides). `signoff run signoff/kiecol.toml`: SIGNOFF PASS, 25 of 25
+rows met at every corner (the stretch row missed, printed, out of reach and on signoff/pending), the
+five faults caught (the hold resistor's and the hold capacitor's decimal slips, the pass-through's
+swapped sample switches, TSTEP at cycle 18, DONE's flop with a synchronous reset).
 `signoff run signoff/kiecol_array.toml`: SIGNOFF PASS (DRC 0, LVS match, its row met at four corners,
-the layout fault caught). The transistor figures are those of the runs on commits 14c47e0, ef95748
-and 567112e of the previous issue, to the last digit. pytest: 16 passed.
+the layout fault caught). pytest: 24 passed. Every run uses gmin = 1e-15 S.
 
 Netlist: "array extracted" is the drawn pixel_array as Magic extracts it (devices and wiring
-capacitance), with the periphery (column load, S/H, buffers, bias, TREF switch, level shifters) from
-its schematic and estimated wire loads; signoff's table calls such a row "met on the schematic" since
-the periphery has no layout. "Schematic" rows run blocks that have no drawn view in their bench.
-Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C), slow_hot_low_res
-(ss, 3.0 V, 85 C, resistors low, capacitors high), fast_cold (ff, 3.6 V, -20 C).
+capacitance), with the periphery (column load, holds, buffers, bias, TREF switch, level shifters) from
+its schematic and estimated wire loads on every net between blocks (design/kiecol_core.spice, placed by
+doc/floorplan.md); signoff's table calls such a row "met on the schematic" since the periphery has no
+layout. "Schematic" rows run blocks that have no drawn view in their bench. Corners: tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C), slow_hot_low_res (ss, 3.0 V, 85 C,
+resistors low, capacitors high), fast_cold (ff, 3.6 V, -20 C).
 
 | row (bench.figure) | limit | tt | slow_cold | slow_hot | slow_hot_low_res | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
 | conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 12.06 | 11.08 | 10.91 | 10.91 | 13.41 | array extracted |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.384 | 0.332 | 0.408 | 0.406 | 0.353 | array extracted |
-| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.176 | 0.174 | 0.180 | 0.180 | 0.180 | array extracted |
-| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 21.66 | 20.36 | 25.21 | 25.82 | 19.02 | array extracted |
-| the same on the schematic (target <= 25.5 e-, LR-2) | | 20.67 | 19.44 | 23.90 | 24.51 | 18.16 | schematic |
-| read noise, stretch row | <= 15 e- rms | missed | missed | missed | missed | missed | array extracted |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.384 | 0.334 | 0.411 | 0.406 | 0.353 | array extracted |
+| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.175 | 0.174 | 0.179 | 0.179 | 0.179 | array extracted |
+| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 19.83 | 18.54 | 23.03 | 23.64 | 17.49 | array extracted |
+| of which the two buffers (noise.noise_buffers_e) | | 8.18 | 8.15 | 9.82 | 9.74 | 6.85 | array extracted |
+| read noise, stretch row | <= 15 e- rms | missed | missed | missed | missed | missed | out of reach |
+| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.040 | -0.005 | 2.23 | 2.19 | 0.022 | array extracted |
+| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0026 | 0.0019 | -0.0074 | -0.0073 | 0.0030 | array extracted |
 | dark shot noise in 100 us, beside the read noise (noise.dark_shot_e) | stated | 1.12 | 0.15 | 13.78 | 13.78 | 0.15 | bench photodiode |
-| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.06 | 2.41 | 2.51 | 2.10 | 1.69 | array extracted |
+| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.17 | 2.55 | 2.69 | 2.23 | 1.75 | array extracted |
+| its step (settle.step_v) | >= 1.0 V | 1.011 | 1.013 | 1.014 | 1.014 | 1.009 | array extracted |
 | test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.05 | | | | | array extracted |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 357.9 | | | | | array extracted |
-| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 84.0 | 89.3 | 84.5 | 80.0 | 82.3 | schematic |
-| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.6 | 70.1 | 72.3 | 72.4 | 71.0 | schematic |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 340.7 | | | | | array extracted |
+| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 75.8 | 79.6 | 75.9 | 73.8 | 75.0 | schematic |
+| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.7 | 70.2 | 72.4 | 72.5 | 71.2 | schematic |
 | whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 | 8 | array extracted |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | array extracted |
 
-The schematic read noise is `signoff sim` of the noise bench with `--schematic` on commit ef95748,
-2026-12-21 (no block of the noise path has changed since). The read noise is the readout's own; the bench photodiode's dark current (2 fA at 27 C,
-doubling every 8 C) adds its shot noise beside it: at 85 C, 25.82 e- and 13.78 e- make 29.3 e- in
-all. The start-up figure is the 2 us supply ramp itself: every bias node is within 1% by then.
-Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 21.78 e- (of which the
-holds' kT/C 9.28 e-), the two buffers 13.86 e-; largest devices pixel 0's M1 16.7 e-
-(contrib_arr_pd0_xpix0_n1_e, its two drawn fingers), the hold resistor 8.4 e-, M4 8.0 e-.
-The 15 e- stretch row is out of reach for this topology: three attempts and the
-floor (M1's flicker, the holds' kT/C and the buffers' kT/CL give 17.4 e- alone) are in
-doc/failures.md.
+The dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e- in 100 us, about
+2.07 mV) and almost nothing else. The held VBP does not droop: at 85 C its hold switch's and dummy's
+junctions push about 0.11 pA into it (leak bench at slow_hot, and 0.113 pA by hand from the kit's
+junction parameters), so it rises about 9 uV in 100 us, 0.2 mV at the output. The read noise is the
+readout's own; at 85 C the dark current's shot noise adds beside it: 23.64 e- and 13.78 e- make
+27.4 e- in all. Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 21.54 e-
+(of which the holds' kT/C 9.28 e-), the two buffers 9.74 e- (13.86 e- before the buffer's redesign);
+largest devices pixel 0's M1 16.6 e- (contrib_arr_pd0_xpix0_n1_e), M4 7.9 e-, the signal hold's
+resistor 7.8 e-, the buffers' M6 5.4 e- and Rz 4.9 e-. The 15 e- stretch row is out of reach for this
+topology: the floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 
 | mismatch row, 24 fixed-seed samples at tt, array extracted | limit | result |
 |---|---|---|
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0012 mV |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0018 mV |
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 % |
 | relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 % (sample 2); least 0.35 % |
+| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 1.11 mV (samples from -2.63 to 2.26 mV) |
 | drawn array alone, no mismatch (array.relgain_gap_pct, kiecol_array) | <= 1.5 % | 0.0049 % at most, four corners |
 
+The column offset row is the project's own (the lock has no row for it); it is common to a column's
+eight pixels, so in a strip it is a column-to-column offset. One buffer alone gives 0.656 mV sigma
+(buffer_offset, 24 samples at tt, `signoff sim` on commit 8c1b358's tree), 0.93 mV for the pair.
 
 | model and logic row (bench.figure), sign-off run | limit | result |
 |---|---|---|
-| model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 12.07 tt, 11.08 slow_cold, 10.90 slow_hot, 10.90 slow_hot_low_res, 13.42 fast_cold |
-| model against the transistors' read, array extracted (model.cg_gap_pct) | <= 2 % | 0.054 % at worst (fast_cold) |
-| sequencer bench around the model (seqbench.failures, seqbench.checks) | 0, >= 8 | 0 failures, 57243 checks |
-| unknown outputs after reset, Icarus (seqreset.unknown_outputs) | 0 | 0 (72 cases) |
+| model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 12.05 tt, 11.07 slow_cold, 10.89 slow_hot, 10.89 slow_hot_low_res, 13.39 fast_cold |
+| model against the transistors' read, array extracted (model.cg_gap_pct) | <= 2 % | 0.155 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
+| sequencer bench around the model (seqbench.failures, seqbench.checks) | 0, >= 8 | 0 failures, 95376 checks, every output's cycle against the timing table |
+| unknown outputs after reset, Icarus (seqreset.unknown_outputs) | 0 | 0 (72 cases, counted from RSTN's falling edge) |
 | kit's OpenROAD flow: routing violations (flow.route_violations) | 0 | 0 |
 | setup and hold slack at 10 MHz, 5% derate, slow Liberty (1.08 V, 125 C) | >= 0 ns | 58.63 ns, 0.343 ns |
 | setup and hold slack, fast Liberty (1.32 V, -40 C) | >= 0 ns | 59.31 ns, 0.117 ns |
-| tester's pytest cases (tests/test_tester.py, make test) | pass | 16 passed (the five of the specification among them) |
+| tester's pytest cases (tests/test_tester.py, make test) | pass | 24 passed (the five of the specification among them) |
+
+Faults in the sign-off run: the hold resistor's slip read 35.60 e- at slow_hot_low_res, the hold
+capacitor's slip gave the model 7.28 uV/e- at slow_hot, the swapped sample switches 1966 seqbench
+failures, TSTEP at cycle 18 4620 failures, DONE's synchronous reset 12 unknown outputs.
 
 Extraction costs gain: 0.82 fF from each input node to its CTIA output adds to Cf's 10 fF, so the
 conversion gain is 7.8% below the schematic's at tt (13.09 uV/e-, `signoff sim` of cg with
 `--schematic`, commit ef95748); 0.28 fF to TREF adds to Ct, and the test gain reads 3% high at tt
-(doc/failures.md).
+(doc/failures.md). The model's capacitance run reads Cf_eff = 10.87 fF and Ct_eff = 10.29 fF at tt.
 
 **Layout.** `make layout` draws eight pixels at a 20.0 um pitch, 23.41 x 160.00 um (signoff's
 pixel_array.area_um2 = 3860.8), Cf and Ct side by side in one orientation in every pixel, COL, TREF,
@@ -124,10 +135,12 @@ reaches the hold with a gain of about 5 (the input node's 40 fF to ground and TR
 needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5 uA carries about
 1 pA/rtHz, which would add 3.5 e- in quadrature).
 
-**Main job.** `make sim` at tt (the array extracted, run 2026-12-21 on commit 14c47e0): pixels 1
-to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V; 66 s. `make testmode` runs the sequencer's test mode and the tester on its
-record: 12.45 uV/e- in every pixel, DONE at 209 us (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md): every figure met at the
-eleven crossings.
+**Main job.** `make sim` at tt (the array extracted, run 2026-12-22 on commit 8c1b358's tree): pixels
+1 to 7 read 11.95 to 12.22 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V. `make
+testmode` runs the sequencer's test mode and the tester on its record: 12.45 uV/e- in every pixel, DONE
+at 209 us (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md, commit
+4d6dbd7, the same circuits as 8c1b358): every figure met at the eleven crossings, the buffer's phase
+margin 71.4 deg at worst (ff, 3.0 V, 85 C).
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
@@ -157,5 +170,6 @@ by the model, with its read noise), `make bright` (steady light to 100x the full
 - `doc/design_review.rst`: the review table, each finding of the reviews with the run that shows it.
 - `doc/failures.md`: each design failure met, with its cause and fix, and the attempts on missed limits.
 - `doc/crossings.md`: each block's shortest bench at the crossings the locked corners leave out.
-- `signoff/pending`: every unmet figure (now the stretch row alone; every part of the specification
-  is built).
+- `doc/floorplan.md`: the column's blocks along its 24.0 um pitch, and the buffer's rows.
+- `signoff/pending`: every unmet figure (now the stretch row alone, out of reach; every part of the
+  specification is built).

@@ -249,7 +249,9 @@ that are still missed.
    are held in reset and pixel 0's input is held by its source.
 
 ## Limits still missed, and their attempts
-- read_noise_stretch (15 e-, a stretch row): 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
+- read_noise_stretch (15 e-, a stretch row), out of reach: now 23.64 e- at slow_hot_low_res and 17.49 e-
+  at fast_cold, array extracted (sign-off run on commit 8c1b358, with the redesigned buffers). The
+  attempts below were made at 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
   noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
   13.8 e-), the holds' kT/C 8.6 e-, CTIA M4 7.8 e-, the two buffers 12.9 e- together.
   Attempt 1: the buffers' Miller cap from 2 pF to 4 pF: 29.34 to 28.15 e- at slow_hot with the old
