@@ -79,8 +79,8 @@ and name their bench. ``make bright`` and ``make linearity`` ran on the sign-off
      - bright light reads dark (eclipse)
      - stated in doc/datasheet.md from a sweep (benches/bright.spice)
      - make bright: a read of pixel 0 under steady light, 0 to 100x the full-scale rate, extracted
-     - make bright at tt on the sign-off run's clone, above the dark read: 1.74 V at 2x (the CTIA's
-       swing), turning back from there (1.70 V at 4x, 0.62 V at 37x), -0.04 V (black) at 100x
+     - make bright at tt on the sign-off run's clone: 1.79 V at 2x (the CTIA's swing), turning back
+       from there (1.75 V at 4x, 0.67 V at 37x), 0.004 V (black) at 100x
    * - DR-11
      - asynchronous TEST can wedge the sequencer
      - two-flop synchroniser; modes change only between rows (rtl/kiecol_ctrl.sv)
@@ -180,8 +180,9 @@ and name their bench. ``make bright`` and ``make linearity`` ran on the sign-off
        the cg bench at every corner; the leak bench states the held node's junction leakage
      - cg: dark_out_mv and vbp_droop_mv at every corner; leak at slow_hot
      - sign-off run: dark read 0.04 mV at tt, 2.2 mV at 85 C (the photodiode's dark current), VBP
-       within 7.4 uV. The drift did not show on this tree with the default gmin either (0.07 mV at tt):
-       the kit's compiled MOS models give their junctions no gmin. Leak bench (commit 81bd2b8): 107 fA
+       within 7.4 uV. The bright bench's dark read at tt (scratch copy of 8c1b358): 48.0 mV with
+       ngspice's default gmin, VBP falling 3.3 mV in 95 us; 0.15 mV with 1e-15. The cg bench's dark
+       read drifts 0.04 mV with either gmin (cause not found). Leak bench (commit 81bd2b8): 107 fA
        into VBP at 85 C, 113 fA by hand
    * - LR-13
      - the column's own offset is never stated; the model sets both buffers' offsets equal

@@ -80,8 +80,9 @@ def gain_corners():
 def label(name):
     """A contributor's name as the noise bench prints it, in words."""
     words = {"arr_pd0_xpix0_n1": "pixel 0 M1 (input)", "arr_vbp_xpix0_n3": "pixel 0 M4 (load)",
+             "arr_pix0_rstb_pd0_pd0": "pixel 0 reset dummy",
              "xcds_rs": "signal hold R", "xcds_rr": "reset hold R"}
-    for k, v in (("xbufs_", "OUTP buffer "), ("xbufn_", "OUTN buffer "), ("xbias_", "bias "),
+    for k, v in (("xbufs_", "both buffers' "), ("xbias_", "bias "),
                  ("xload_", "column load ")):
         if name.startswith(k):
             return v + name[len(k):].upper()

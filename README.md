@@ -78,7 +78,8 @@ resistors low, capacitors high), fast_cold (ff, 3.6 V, -20 C).
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | array extracted |
 
 The dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e- in 100 us, about
-2.07 mV) and almost nothing else. The held VBP does not droop: at 85 C its hold switch's and dummy's
+2.07 mV) and almost nothing else. With ngspice's default gmin (1e-12 S) the bright bench's dark read
+at tt was 48 mV, through the held VBP; every run now sets 1e-15. The held VBP does not droop: at 85 C its hold switch's and dummy's
 junctions push about 0.11 pA into it (leak bench at slow_hot, and 0.113 pA by hand from the kit's
 junction parameters), so it rises about 9 uV in 100 us, 0.2 mV at the output. The read noise is the
 readout's own; at 85 C the dark current's shot noise adds beside it: 23.64 e- and 13.78 e- make

@@ -45,7 +45,7 @@ OUTN. Conversion gain = q / Cf_eff x (1 - 1/(A0 beta)) x follower x hold x buffe
 | TREFH, TREFL | in | reference | 1.5 V, 0.9 V (dV = 0.6 V) | test step across Ct; TREF rests at TREFH |
 | IBIAS | in | bias | 5 uA sourced into the pin, 0.3 V of compliance | the column's only current reference |
 | SEL0..7, RST0..7, SHR, SHS, TSTEP, BHOLD | in | VDDD logic | 0 / 1.2 V | row select, CTIA reset, the two sample switches, test step, VBP hold; from kiecol_ctrl |
-| OUTP, OUTN | out | analog | 2 pF each; OUTP - OUTN 0 to 1.0 V at full scale, 1.74 V at the top of the swing (tt) | the two held samples, buffered; Vout = OUTP - OUTN |
+| OUTP, OUTN | out | analog | 2 pF each; OUTP - OUTN 0 to 1.0 V at full scale, 1.79 V at the top of the swing (tt) | the two held samples, buffered; Vout = OUTP - OUTN |
 | VDD | supply | | 3.0 to 3.6 V | analog |
 | VDDD | supply | | 1.08 to 1.32 V | level shifters' input side and kiecol_ctrl |
 | VSS | supply | | 0 V | |
@@ -186,7 +186,8 @@ block simulations and the noise bench's read noise (19.83 e-) drawn on each read
 uV/e- over 0 to 1.0 V, full scale (1.0 V) at 82 ke-; below, each read's distance from the straight
 line over that 1.0 V, 0.36% of 1.0 V at most by the model (0.384% on the transistors, ramp at tt).
 The curve is the follower's (its body effect); the model tops out at 1.73 V, where its table of the
-CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.74 V above dark, make bright).
+CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.79 V, make bright): the model
+clips about 60 mV early.
 
 ![conversion gain over the corners](gain_corners.png)
 
@@ -236,11 +237,12 @@ set the test gain through dV: the tester's record carries the dV it applied.
 ## Bright light (DR-10)
 
 A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, array
-extracted): the full-scale rate is 133 pA (1.0 V in 100 us). Above the dark read (0.048 V), the
-output rises with light to 1.74 V at 2x that rate, where the CTIA runs out of swing, and turns back
-from there: the charge gathered before the reset sample eats the signal (1.73 V at 3x, 1.70 V at 4x,
-1.57 V at 8x, 1.31 V at 16x, 0.62 V at 37x), and at 100x the CTIA is already at its top at the reset
-sample and the pixel reads black (-0.04 V): a very bright pixel reads dark (eclipse). Anti-eclipse is
+extracted, on the sign-off run's clone): the full-scale rate is 133 pA (1.0 V in 100 us). From the
+dark read (0.15 mV), the output rises with light to 1.79 V at 2x that rate, where the CTIA runs out
+of swing, and turns back from there: the charge gathered before the reset sample eats the signal
+(1.78 V at 3x, 1.75 V at 4x, 1.62 V at 8x, 1.36 V at 16x, 0.67 V at 37x), and at 100x the CTIA is
+already at its top at the reset sample and the pixel reads black (0.004 V): a very bright pixel reads
+dark (eclipse). With ngspice's default gmin the same deck's dark read was 48 mV (LR-12). Anti-eclipse is
 a later mode.
 
 ## Dark current (LR-3)

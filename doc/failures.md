@@ -179,12 +179,14 @@ that are still missed.
    the buffers' transistors beside the holds, the caps last (doc/floorplan.md).
 
 ## Held bias, dark read, settle and wire loads, third review (benches/cg.spice, leak.spice, settle.spice)
-1. The review's dark-read drift of 47 mV in 100 us at tt (LR-12) did not show on this tree: a 100 us
-   dark read at tt drifts 0.07 mV with the extracted or the schematic array, with gmin at 1e-15 or at
-   ngspice's default, and cg at tt reads 12.062 uV/e- either way. The kit's MOS models are compiled
-   PSP103 (OSDI), whose junctions take no gmin from ngspice; gmin from 1e-15 to 1e-9 S moved the held
-   VBP's leakage by under 1%. gmin stays at 1e-15 everywhere, and the held node's leakage is stated
-   from the kit's junction models (leak bench).
+1. A dark read drifted with ngspice's default gmin (LR-12): the bright bench's dark read at tt read
+   48.0 mV, VBP falling 3.3 mV in 95 us, against 0.15 mV with gmin 1e-15 (a scratch copy of commit
+   8c1b358 with gmin taken out of the deck and the configuration). The cg bench's new dark read (row 1
+   after row 0's read, BHOLD from the sequencer) drifts 0.04 mV with either gmin and VBP moves 2.5 uV,
+   and cg at tt reads 12.063 uV/e- either way; why that hold does not leak with the default gmin was not
+   found. In the leak bench, with VBP held by a source, gmin from 1e-15 to 1e-9 S moved the junction
+   current by under 1%. Fix: gmin 1e-15 everywhere; the held node's real leakage is stated from the
+   kit's junction models (leak bench).
 2. The first leak bench read 75.7 fA at slow_hot, 30% low. It took the droop over a 10 ms hold, and
    the cap_cmim's 55 mohm series resistor (18 S) rounds to tens of femtoamperes at 2.2 V in transient
    and DC alike. Fix: the DC run has that resistor raised to 1 Gohm (it carries no DC current), and C
