@@ -47,7 +47,9 @@ rows met at every corner (the stretch row missed, printed, out of reach and on s
 five faults caught (the hold resistor's and the hold capacitor's decimal slips, the pass-through's
 swapped sample switches, TSTEP at cycle 18, DONE's flop with a synchronous reset).
 `signoff run signoff/kiecol_array.toml`: SIGNOFF PASS (DRC 0, LVS match, its row met at four corners,
-the layout fault caught). pytest: 24 passed. Every run uses gmin = 1e-15 S.
+the layout fault caught). pytest: 24 passed. Every run uses gmin = 1e-15 S. The same script on
+commit 5049c47 (documents, curves and the pending row's text changed since) gave the same figures in
+1414 s (its runs 1.81 h).
 
 Netlist: "array extracted" is the drawn pixel_array as Magic extracts it (devices and wiring
 capacitance), with the periphery (column load, holds, buffers, bias, TREF switch, level shifters) from
