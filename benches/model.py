@@ -11,6 +11,7 @@ Q_E = 1.602176634e-19
 CPD = 30e-15          # the bench photodiode's junction
 DV = 0.6              # TREFH - TREFL of the benches
 CT_DRAWN = 10.0e-15   # the kit model's value of the drawn Ct (DR-5), as the tester takes it
+CF_DRAWN = 10.0e-15   # the same for Cf: only a first guess at the read's middle
 
 ROOT = pathlib.Path.cwd()
 BENCH = ROOT / "benches"
@@ -112,7 +113,7 @@ def main():
 
     # Cf and Ct as capacitance: pixel 0's input held at its reset level, its output at the read's
     # middle; the kit's caps with the drawn wiring and devices between the input and OUT or TREF
-    v_mid = v_rst + electrons * Q_E / 10e-15 / 2
+    v_mid = v_rst + electrons * Q_E / CF_DRAWN / 2
     body = (BENCH / "model" / "cap.spice").read_text().splitlines()[1:]
     body = [re.sub(r"OUT(\d)", lambda m: node.format(m.group(1)), l) for l in body]
     out = ngspice("cap", [f".param vin={v_rst_k[0]:.6f} vout={v_mid:.6f}"] + body)
@@ -134,7 +135,7 @@ def main():
     g_hold_r, ped_r, res_r = fit([(c, r) for c, r, _ in hold])
     g_hold_s, ped_s, res_s = fit([(c, s) for c, _, s in hold])
     buf = rows(block("buf"), "buf", 3)
-    g_buf, off_p, res_p = fit([(a, b) for a, b, _ in buf])
+    g_buf_p, off_p, res_p = fit([(a, b) for a, b, _ in buf])
     g_buf_n, off_n, res_n = fit([(a, c) for a, _, c in buf])
 
     params = {
@@ -151,7 +152,7 @@ def main():
         "ped_s": (ped_s, "hold: HS's pedestal"),
         "g_hold_r": (g_hold_r, f"hold: HR against COL, 0.2 to 1.8 V (residue {res_r * 1e6:.0f} uV)"),
         "ped_r": (ped_r, "hold: HR's pedestal"),
-        "g_buf_p": (g_buf, f"buf: OUTP against its input, 0.2 to 1.8 V (residue {res_p * 1e6:.0f} uV)"),
+        "g_buf_p": (g_buf_p, f"buf: OUTP against its input, 0.2 to 1.8 V (residue {res_p * 1e6:.0f} uV)"),
         "off_p": (off_p, "buf: OUTP's buffer, offset"),
         "g_buf_n": (g_buf_n, f"buf: OUTN against its input, 0.2 to 1.8 V (residue {res_n * 1e6:.0f} uV)"),
         "off_n": (off_n, "buf: OUTN's buffer, offset"),
@@ -191,7 +192,8 @@ def main():
     print(f"a0 = {a0:.1f}")
     print(f"g_sf = {g_sf:.5f}")
     print(f"g_hold = {g_hold_s:.5f}")
-    print(f"g_buf = {g_buf:.5f}")
+    print(f"g_buf_p = {g_buf_p:.5f}")
+    print(f"g_buf_n = {g_buf_n:.5f}")
     print(f"cg_transistor_uv_per_e = {cg_tr:.4f}")
     print(f"cg_uv_per_e = {cg_model:.4f}")
     print(f"cg_gap_pct = {abs(cg_model - cg_tr) / cg_tr * 100:.4f}")

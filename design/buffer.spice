@@ -12,7 +12,7 @@ XM4  d2   d1   vss  vss  sg13_hv_nmos w=10u l=10u  ng=2  $ mirror output
 * The pair's body is on vdd, not on the tail: its body effect lifts the tail by 0.6 V at 0.2 V in (0.2 V
 * at 1.7 V in), so the pair stays saturated over the mirror's 0.94 V, and M5 keeps 0.09 V of margin at
 * 1.7 V in, slow and cold at 3.0 V. Its gate-to-body capacitance (~155 fF) then loads the hold capacitor.
-* second stage: Vgs6 sits 0.3 V under M4's Vds, a systematic -0.45 mV that is the same in both buffers
+* second stage: Vgs6 sits 0.3 V under M4's Vds, a systematic -0.5 mV that is the same in both buffers
 XM6  out  d2   vss  vss  sg13_hv_nmos w=96u l=0.5u ng=8  $ W/L 190, gm/ID 25: gm6 ~ 310 uS, gm7/gm6 0.19 (at W/L 60 the output read 4 uV more)
 XM7  out  ibp  vdd  vdd  sg13_hv_pmos w=10u l=2u   ng=2  $ 2.5 x bias diode: 12.5 uA slews Cc and CL at 1.2 V/us; gm/ID is the diode's at any length
 * compensation

@@ -22,7 +22,9 @@ TREFH, TREFL, IBIAS and the logic lines enter each column at its level shifters.
 The level shifters and the bias sit next to the array because they drive it. Nothing held passes a
 Miller cap: below the buffers' transistors run only OUTP, OUTN and the supplies. A line under a cap's
 bottom plate couples about 10 fF per 268 um (Metal2), and 10 fF from OUTP onto HR made a dark row after
-a bright one read 7.85 mV; onto the held VBP, 22 mV (the review's two-row read at tt).
+a bright one read 7.85 mV; onto the held VBP, 22 mV (the buffer review's two-row read at tt, schematic
+periphery, extracted array, `signoff sim` of a scratch deck on commit ddc586b's tree, before the hold
+resistors were shortened).
 
 ## The buffer
 
