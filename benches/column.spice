@@ -8,9 +8,11 @@
 .param iph4=0 ton4=0 tq4=1 iph5=0 ton5=0 tq5=1 iph6=0 ton6=0 tq6=1 iph7=0 ton7=0 tq7=1
 * supply ramp: every supply and reference starts at pu0 of its value and ramps to it by tpu
 .param pu0=1 tpu=1u
+* a VDD step of dvs at tvs, in 100 ns (the supply bench); by default after every run's end
+.param dvs=0 tvs=1
 
 * supplies
-Vdd vdd 0 PWL(0 {vdd*pu0} {tpu} {vdd})
+Vdd vdd 0 PWL(0 {vdd*pu0} {tpu} {vdd} {tvs} {vdd} {tvs+100n} {vdd+dvs})
 Vddd vddd 0 PWL(0 {vddd*pu0} {tpu} {vddd})
 
 * references

@@ -22,7 +22,7 @@ XMn1r nr1 vcn vs vss sg13_hv_nmos w=1.6u l=7.2u ng=1     $ triode, Vds ~ 0.25 V 
 
 * ibp: the buffers' and the column load's PMOS bias
 XMp0 ibp ibp vdd vdd sg13_hv_pmos w=4u l=2u ng=1         $ 5 uA diode; copies use l = 2u, w = k x 4u
-XCibp ibp vdd cap_cmim w=25.77u l=25.77u                 $ 1.0 pF: the bias chain's white noise off the buffers' current sources
+XCibp ibp vdd cap_cmim w=21u l=31.615u                   $ 1.000 pF, 22.2 um wide with its plate: the bias chain's white noise off the buffers' current sources
 XMp1 ibn ibp vdd vdd sg13_hv_pmos w=3.2u l=2u ng=1       $ 4 uA into the column load's diode
 
 * VBP hold: sampled while bhold is low, held during a read so its noise cancels in CDS (DR-7)

@@ -5,13 +5,12 @@
 .subckt buffer inp inn out ibp vdd vss
 * first stage
 XM5  tail ibp vdd  vdd  sg13_hv_pmos w=8u  l=2u   ng=2  $ 2 x bias diode: 10 uA tail, slews Cc at 1.2 V/us
-XM1  d1   inn tail vdd  sg13_hv_pmos w=80u l=1.5u ng=8  $ 120 um2: 0.6 mV offset sigma for the pair; W/L 53, gm/ID 15 to 17 at 5 uA
-XM2  d2   inp tail vdd  sg13_hv_pmos w=80u l=1.5u ng=8  $ matched to M1
-XM3  d1   d1   vss  vss  sg13_hv_nmos w=10u l=10u  ng=2  $ W/L 1, gm/ID 5: gm3/gm1 0.36 for noise and offset; 100 um2, 0.38 mV at the input
-XM4  d2   d1   vss  vss  sg13_hv_nmos w=10u l=10u  ng=2  $ mirror output
-* The pair's body is on vdd, not on the tail: its body effect lifts the tail by 0.6 V at 0.2 V in (0.2 V
-* at 1.7 V in), so the pair stays saturated over the mirror's 0.94 V, and M5 keeps 0.09 V of margin at
-* 1.7 V in, slow and cold at 3.0 V. Its gate-to-body capacitance (~155 fF) then loads the hold capacitor.
+XM1  d1   inn tail tail sg13_hv_pmos w=80u l=1.5u ng=8  $ 120 um2: 0.6 mV offset sigma for the pair; W/L 53, gm/ID 15 to 17 at 5 uA
+XM2  d2   inp tail tail sg13_hv_pmos w=80u l=1.5u ng=8  $ matched to M1
+XM3  d1   d1   vss  vss  sg13_hv_nmos w=40u l=5u  ng=4   $ W/L 8, Vgs ~0.7 V: the pair stays saturated down to 0.2 V in at every corner; 200 um2 for offset
+XM4  d2   d1   vss  vss  sg13_hv_nmos w=40u l=5u  ng=4   $ mirror output
+* The pair's body is on its tail, in a well of its own: VDD would reach a held input through the pair's
+* gate-to-body capacitance (RV-1), and the tail, following the input, keeps that capacitance bootstrapped.
 * second stage: Vgs6 sits 0.3 V under M4's Vds, a systematic -0.5 mV that is the same in both buffers
 XM6  out  d2   vss  vss  sg13_hv_nmos w=96u l=0.5u ng=8  $ W/L 190, gm/ID 25: gm6 ~ 310 uS, gm7/gm6 0.19 (at W/L 60 the output read 4 uV more)
 XM7  out  ibp  vdd  vdd  sg13_hv_pmos w=10u l=2u   ng=2  $ 2.5 x bias diode: 12.5 uA slews Cc and CL at 1.2 V/us; gm/ID is the diode's at any length

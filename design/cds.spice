@@ -5,10 +5,10 @@
 .subckt cds col shr shs hr hs vdd vss
 * reset sample
 XMswr xr   shr  col  vss sg13_hv_nmos w=0.6u l=0.5u ng=1  $ switch: Ron <= 15 kohm << R; leakage < 1 pA at 85 C
-XRr   xr   hr   vss  rppd w=0.5u l=475u b=0              $ R ~ 245 kohm (950 sq): R C ~ 280 ns with the buffer's ~0.15 pF of input; 0.03% left of a 1.0 V step after 3 us at slow_hot
-XCr   hr   vss  cap_cmim w=25.77u l=25.77u               $ C = 1.5 fF/um2 x 664 um2 + 4 fF edge = 1.00 pF
+XRr   xr   hr   vss  rppd w=0.5u l=535u b=0              $ R ~ 276 kohm (1070 sq): R C ~ 285 ns with the buffer input and wire, ~30 fF; it sets the column noise band
+XCr   hr   vss  cap_cmim w=21u l=31.615u                 $ 1.5 fF/um2 x 663.9 um2 + 40 aF/um x 105.2 um = 1.000 pF; 22.2 um wide with its plate
 * signal sample, a copy
 XMsws xs   shs  col  vss sg13_hv_nmos w=0.6u l=0.5u ng=1  $ switch, as XMswr
-XRs   xs   hs   vss  rppd w=0.5u l=475u b=0              $ R, as XRr
-XCs   hs   vss  cap_cmim w=25.77u l=25.77u               $ C = 1.00 pF, as XCr
+XRs   xs   hs   vss  rppd w=0.5u l=535u b=0              $ R, as XRr
+XCs   hs   vss  cap_cmim w=21u l=31.615u                 $ C = 1.000 pF, as XCr
 .ends cds
