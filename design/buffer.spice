@@ -7,8 +7,8 @@
 XM5  tail ibp vdd  vdd  sg13_hv_pmos w=8u  l=2u   ng=2  $ 2 x bias diode: 10 uA tail, slews Cc at 1.2 V/us
 XM1  d1   inn tail tail sg13_hv_pmos w=80u l=1.5u ng=8  $ 120 um2: 0.6 mV offset sigma for the pair; W/L 53, gm/ID 15 to 17 at 5 uA
 XM2  d2   inp tail tail sg13_hv_pmos w=80u l=1.5u ng=8  $ matched to M1
-XM3  d1   d1   vss  vss  sg13_hv_nmos w=40u l=5u  ng=4   $ W/L 8, Vgs ~0.7 V: the pair stays saturated down to 0.2 V in at every corner; 200 um2 for offset
-XM4  d2   d1   vss  vss  sg13_hv_nmos w=40u l=5u  ng=4   $ mirror output
+XM3  d1   d1   vss  vss  sg13_hv_nmos w=56u l=7u  ng=4   $ W/L 8, Vgs ~0.7 V: the pair stays saturated down to 0.2 V in at every corner; 392 um2 for offset
+XM4  d2   d1   vss  vss  sg13_hv_nmos w=56u l=7u  ng=4   $ mirror output
 * The pair's body is on its tail, in a well of its own: VDD would reach a held input through the pair's
 * gate-to-body capacitance (RV-1), and the tail, following the input, keeps that capacitance bootstrapped.
 * second stage: Vgs6 sits 0.3 V under M4's Vds, a systematic -0.5 mV that is the same in both buffers

@@ -250,6 +250,47 @@ that are still missed.
    transient one: the seven other pixels were out of reset, so their inputs had no DC path. Fix: they
    are held in reset and pixel 0's input is held by its source.
 
+## Supply coupling and the 1 pF caps, fourth review (design/buffer.spice, design/cds.spice, benches/supply.spice)
+1. VDD reached the held difference (RV-1): with the input pair's body on VDD, a 10 mV VDD step between
+   the two sample openings moved OUTP - OUTN by 1.16 mV at tt (the review's deck). Cause: buffer
+   failure 1 above was fixed by moving the body to VDD, which put about 155 fF of gate-to-body
+   capacitance from each held node to VDD; every bench fed VDD from an ideal source, so none saw it.
+   Fix: the body back on the tail, which follows the input and keeps that capacitance bootstrapped,
+   and the input range won back in the mirror: W/L 1 to 8 at twice the area (10/10 to 40/5 um), Vgs
+   about 0.7 V, so the pair stays saturated to 0.2 V in at every corner. The supply bench now steps VDD
+   and a row holds the sample-and-hold's and buffers' share.
+2. The mirror's W/L sets both the bottom of the input range and its noise and offset. On scratch copies
+   of commit 153b80b with the body on the tail (a DC sweep of the buffer at unity gain; `signoff sim`
+   noise at slow_hot_low_res and buffer_offset at tt over 24 samples): W/L 1 (10/10) lost 8 mV at 0.3 V
+   in at tt; W/L 4 (28/7) lost 1.47 mV at 0.2 V at slow_hot; W/L 6 (36/6) 0.37 mV there; W/L 8 (40/5)
+   0.14 mV at most at 0.2 V; W/L 16 (40/2.5) none, at gm3/gm1 0.99. The two buffers gave 10.36, 10.47 and
+   10.56 e- for W/L 4, 6 and 8, against 9.74 e- with the body on VDD; one buffer's offset 0.72 mV sigma
+   at 40/5 and 0.66 mV at 56/7. 40/5 was taken first, for the full range with 0.1 V below the
+   column's lowest reset level (0.298 V) to spare; its sign-off run (`signoff run` on a clone of commit
+   1c92cc4) met every row but read the column offset at 1.27 mV sigma, over the 1.25 mV it was designed
+   for. A larger pair was tried for the offset (24 samples at tt, noise at slow_hot_low_res, scratch
+   copies of that commit): 120/2.25 um gave 0.57 mV and 24.73 e-, 160/1.5 um 0.56 mV and 24.33 e-,
+   against 0.72 mV and 24.22 e-: the read noise rose with the pair's gate. Taken: the mirror at 56/7 um,
+   the same W/L at twice the area (0.66 mV, 0.13 mV off at 0.2 V in at slow_hot), at 40 um more of the
+   column a buffer.
+3. With the body on the tail the read noise rose from 23.64 to 24.63 e- at slow_hot_low_res, over the
+   24.5 e- budget: the pixel chain's share from 21.54 to 22.25 e- as well as the buffers'. Cause: the
+   155 fF on each hold had also narrowed the column's noise band, which the hold's RC sets (the
+   buffer's input is now 14 fF). Fix: the hold resistors back from 245 to 276 kohm (535 um), the hold's
+   RC again about 285 ns: 24.22 e- (scratch copy, noise at slow_hot_low_res), settling 2.57 us at
+   slow_hot.
+4. The 1 pF caps did not fit the pitch (RV-2): a 25.77 um square is 26.97 um wide with the cmim's Metal5
+   margin, and the floorplan's two holds side by side needed 53.9 um. Fix: 21.0 x 31.615 um (1.000 pF
+   by the kit's model, 22.2 um wide with its margin) for XCr, XCs and XCibp, the holds' two caps stacked
+   along the column (doc/floorplan.md).
+5. Not fixed here: the whole column's own supply coupling. The same step moves OUTP - OUTN by about
+   0.32 mV at every corner, all of it from the pixel: COL moves as much as the difference. Seen in
+   scratch runs at tt: the held VBP follows VDD by 97.3% only (its 24 fF wire estimate goes to VSS,
+   against 1.1 pF to VDD), so M4's current shifts and the CTIA's input with it (138 uV); the reset
+   dummy's gate sits at VDD during integration and couples into the input with the other sign; the
+   follower's drain is on VDD. With VBP's wire estimate moved to VDD, the input moved 32 uV and the
+   output -0.49 mV, the dummy's share. It belongs to the pixel's redraw; the datasheet states it.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 23.64 e- at slow_hot_low_res and 17.49 e-
   at fast_cold, array extracted (sign-off run on commit 8c1b358, with the redesigned buffers). The

@@ -11,11 +11,11 @@ Miller caps, whose bottom plates swing with OUTP and OUTN:
 | bias | 120 to 200 | VBP, VCP, VCN up; IBN, IBP down |
 | TREF switch | 200 to 220 | TREF up |
 | column load | 220 to 260 | COL |
-| holds, both branches side by side | 260 to 380 | COL in, HS and HR down |
-| two buffers' transistors | 380 to 510 | HS, HR in; IBP |
-| two Miller caps, OUTP's then OUTN's | 510 to 1050 | OUTP, OUTN leave at the bottom |
+| holds: both switches and resistors side by side, then HR's cap and HS's cap | 260 to 385 | COL in, HS and HR down |
+| two buffers' transistors, OUTP's then OUTN's | 385 to 635 | HS, HR in; IBP |
+| two Miller caps, OUTP's then OUTN's | 635 to 1175 | OUTP, OUTN leave at the bottom |
 
-About 1050 um in all, which the wire estimates in design/kiecol_core.spice follow. VDD and VSS run
+About 1175 um in all, which the wire estimates in design/kiecol_core.spice follow. VDD and VSS run
 the whole height on both edges and are shared with the neighbours. A strip shares nothing else: VS,
 TREFH, TREFL, IBIAS and the logic lines enter each column at its level shifters.
 
@@ -26,13 +26,32 @@ a bright one read 7.85 mV; onto the held VBP, 22 mV (the buffer review's two-row
 periphery, extracted array, `signoff sim` of a scratch deck on commit ddc586b's tree, before the hold
 resistors were shortened).
 
+## The holds
+
+Each 1 pF hold is a cmim of 21.0 x 31.615 um (1.000 pF by the kit's model, area and edge), 22.2 x
+32.8 um with its Metal5 margin, so it fits the pitch; a square of the same value (25.77 um) would not
+(RV-2). The two caps stack along the column, HR's first and HS's after it, below the two switches and
+the two series resistors, which stand side by side in one orientation (each about 11 um wide, one bent
+rppd). The bias block's 1 pF filter cap on IBP has the same shape.
+
+| row | contents | height (um) |
+|---|---|---|
+| 1 | both switches, side by side | 5 |
+| 2 | both resistors (535 um of 0.5 um rppd each), bent, side by side | about 48 |
+| 3 | HR's cap | 32.8 |
+| 4 | HS's cap | 32.8 |
+| | the holds, with gaps for the plates' via stacks | about 125 |
+
+HS runs from its resistor past HR's cap to HS's cap and on to OUTP's buffer, about 80 um; HR from its
+cap past HS's cap and OUTP's buffer to OUTN's, about 190 um (the estimates in design/kiecol_core.spice).
+
 ## The buffer
 
 Each column carries two buffers (design/buffer.spice, Xbufp on HS and Xbufn on HR). Their
-transistors sit next to the holds, so that HS and HR stay under about 20 fF, and their caps follow.
+transistors sit next to the holds, so that HS and HR stay under about 30 fF, and their caps follow.
 Most of a buffer's height is its Miller capacitor, 7.99 pF: the cmim PCell's own limit is 8 pF, and
 MIM.g allows 5625 um2 for one MIM. At this pitch it is a strip 21 um wide and 253 um tall. The
-transistors and Rz take about 65 um, so one buffer is about 320 um of the column.
+transistors and Rz take about 125 um, so one buffer is about 380 um of the column.
 
 ## Device footprint
 
@@ -43,34 +62,35 @@ is vertical and the fingers line up across the pitch.
 | device | size | fingers | PCell box (um) | area (um2) |
 |---|---|---|---|---|
 | M1, M2 (input pair, PMOS) | W/L 80/1.5 each | 8 x 10 um | 16.6 x 11.2 each | 373 |
-| M3, M4 (mirror, NMOS) | W/L 10/10 each | 2 x 5 um | 21.6 x 6.0 each | 261 |
+| M3, M4 (mirror, NMOS) | W/L 56/7 each | 4 x 14 um, one PCell a finger | 8.2 x 15.0 a finger | 987 |
 | M5 (tail, PMOS) | W/L 8/2 | 2 x 4 um | 6.3 x 5.2 | 33 |
 | M6 (second stage, NMOS) | W/L 96/0.5 | 8 x 12 um | 7.9 x 13.0 | 103 |
 | M7 (current source, PMOS) | W/L 10/2 | 2 x 5 um | 6.3 x 6.2 | 39 |
 | Rz (rppd) | 1 x 10 um, 10 squares | | 1.4 x 11.2 | 16 |
 | Cc (cmim) | 21 x 253 um, 5313 um2 of MIM | | 22.2 x 254.2 | 5643 |
 
-The transistors and Rz alone come to about 830 um2 of PCell boxes, against the cap's 5643 um2.
+The transistors and Rz alone come to about 1550 um2 of PCell boxes, against the cap's 5643 um2.
 
 ## Floorplan of one buffer
 
 The rows run from the end nearest the holds down to the far end of the cap. Every row fits within
-the pitch: the widest is the mirror at 21.6 um, and the cap with its Metal5 margin is 22.2 um.
+the pitch: the widest are the cap with its Metal5 margin at 22.2 um and the pair at 20.3 um.
 
 | row | contents | width (um) | height (um) |
 |---|---|---|---|
-| 1 | n-tap strip, then M5 and M7 side by side | 13.6 | 8 |
-| 2 | input pair: two rows of ten 10 um fingers (eight active, two dummies), an n-tap strip between them | 20.3 | 25.5 |
-| 3 | NWell edge (0.62 um to N+ active) and p-tap strip | 24.0 | 2.5 |
-| 4 | mirror: two rows of two 5 um fingers | 21.6 | 14 |
-| 5 | p-tap strip | 24.0 | 1.5 |
-| 6 | M6, with Rz lying across the column beside it | 20.6 | 13.5 |
-| 7 | via stacks to the cap's two plates | 22.2 | 3 |
-| 8 | Cc | 22.2 | 254.2 |
-| | one buffer | 24.0 | about 320 |
+| 1 | n-tap strip, then M5 and M7 side by side, in a well at vdd | 13.6 | 8 |
+| 2 | PWell gap between the two wells (NW.b1, 1.8 um) | 24.0 | 2 |
+| 3 | input pair in its own well on the tail: two rows of ten 10 um fingers (eight active, two dummies), an n-tap strip on the tail between them | 20.3 | 25.5 |
+| 4 | NWell edge (0.62 um to N+ active) and p-tap strip | 24.0 | 2.5 |
+| 5 | mirror: four rows of two 14 um fingers, M3 M4 / M4 M3 / M3 M4 / M4 M3 | 17.5 | 65 |
+| 6 | p-tap strip | 24.0 | 1.5 |
+| 7 | M6, with Rz lying across the column beside it | 20.6 | 13.5 |
+| 8 | via stacks to the cap's two plates | 22.2 | 3 |
+| 9 | Cc | 22.2 | 254.2 |
+| | one buffer | 24.0 | about 380 |
 
-One buffer is about 24.0 x 320 um, or 7700 um2. In the column the two buffers' rows 1 to 7 lie
-together next to the holds and their two caps follow, 670 um of the column in all. The n-tap strip
+One buffer is about 24.0 x 380 um, or 9100 um2. In the column the two buffers' rows 1 to 8 lie
+together next to the holds and their two caps follow, 790 um of the column in all. The n-tap strip
 between the pair's finger rows keeps every P+ active in the well within LU.a's 20 um of a tap.
 The estimate allows 1.5 um between device rows for gate straps and the Metal1 and Metal2 wiring; the
 drawn rows will move by a few micrometres.
@@ -80,28 +100,29 @@ drawn rows will move by a few micrometres.
 The input pair sets most of the offset (0.6 mV sigma for the pair's threshold at 120 um2 a device),
 so its layout must not add a gradient term. Each of its two rows holds A B B A A B B A between dummies,
 and the second row holds the complement, B A A B B A A B. Both devices then share one centroid and
-have the same neighbours. The pair's body is vdd, so the pair, M5 and M7 sit in one NWell at vdd.
-That well runs across the whole pitch and merges with the next column's well (same net, NW.b), which
-avoids the 1.8 um PWell gap that two wells on different nets would need.
+have the same neighbours. The pair's body is its tail (RV-1), so the pair sits in an NWell of its own,
+apart from M5's and M7's well at vdd. Each column's tail is its own net, so the pair's well (about
+21.5 um wide) keeps 1.8 um of PWell (NW.b1) to the next column's pair well; the vdd wells of M5 and
+M7 and of the pixels may run across the pitch and merge with the neighbours' (same net, NW.b).
 
-The mirror's threshold mismatch reaches the input scaled by gm3/gm1 (0.36), 0.38 mV sigma. M3 and M4
-are each split into two 5 um fingers and placed as a cross-coupled quad: M3 then M4 in the first row
-with their sources shared, M4 then M3 in the second. M5, M6 and M7 need no matching, because their
-mismatch reaches the input divided by the first stage's gain.
+The mirror's threshold mismatch reaches the input scaled by gm3/gm1 (about 0.78 at tt: W/L 8 for the
+input range, so 392 um2 a device for its offset). M3 and M4 are each split into four 14 um fingers,
+one finger of each in a row, M3 M4 over M4 M3 twice: a common centroid with the sources shared. M5, M6 and M7 need no matching, because their mismatch reaches the input divided
+by the first stage's gain.
 
 ## Cc and Rz
 
 The cap's bottom plate (Metal5) is OUT and its top plate is the node between Cc and Rz. The plate
 nearer the substrate thus loads the driven output and not the high-impedance gate of M6. The top plate
 is reached by a TopMetal1 strip at least 1.64 um wide (TM1.a) to a via stack just past the cap's end,
-and the bottom plate by a via stack in its 0.6 um Metal5 margin, both in row 7.
+and the bottom plate by a via stack in its 0.6 um Metal5 margin, both in row 8.
 
 At 10 squares Rz is short enough to lie straight across the column next to M6 (11.2 um with its
 heads), between M6's gate and the cap's top-plate via. It needs no folding. Placed beside the cap
 instead, it would take 3 um of the cap's width, and the cap would grow 29 um taller to keep its area.
 
 The transistors are kept out from under the cap. Its bottom plate swings with OUT and leaves only
-Metal1 to Metal4 for wiring below it. Placing the first stage there would save about 65 um a buffer,
+Metal1 to Metal4 for wiring below it. Placing the first stage there would save about 125 um a buffer,
 but only with a Metal4 shield between the plate and the pair and mirror, which would add about 0.4 pF
 to OUT.
 
