@@ -2,13 +2,17 @@ kiecol design review table
 ==========================
 
 Each finding of the plan's review (DR-n), the second review's case (R2-1), the landings' reviews
-(LR-n), the review of the plan's change (PC-n) and the review of the redesigned buffer (BR-n), with its
-fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a clean clone of commit
+(LR-n), the review of the plan's change (PC-n), the review of the redesigned buffer (BR-n) and the
+review of the fourth landing (RV-n), with its fix and the test or run that shows it. "Sign-off run" is ``bash .ci/run`` on a clean clone of commit
 8c1b358 (2026-12-22, shared/ beside it, HOME empty, gmin 1e-15 S in every run): ``signoff run`` on
 signoff/kiecol.toml (five corners, 24 mismatch samples at tt, pixel_array extracted; SIGNOFF PASS) and
 on signoff/kiecol_array.toml (SIGNOFF PASS). Rows DR-1 to LR-11 cite that run where their figure is
 in it; their block-bench figures (schematic) are from ``signoff sim`` on commit ef95748 (2026-12-21)
 and name their bench. ``make bright`` and ``make linearity`` ran on the sign-off run's clone after it.
+The RV rows cite the "fourth sign-off run": ``signoff run signoff/kiecol.toml -j 7`` on a clean clone
+of commit 043b0dd (2026-12-22, after ``make rtl layout``; SIGNOFF PASS, 26 of 26 rows, five faults
+caught), which also stands for every row above whose circuit RV-1 and RV-2 changed (the buffer, the
+holds' resistors and caps, the wire estimates): its figures are in the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +304,34 @@ and name their bench. ``make bright`` and ``make linearity`` ran on the sign-off
      - estimates moved to the floorplan's positions; README, datasheet, crossings redone
      - the netlists; the sign-off run
      - sign-off run on commit 8c1b358
+   * - RV-1
+     - VDD reached the held difference through the input pair's body on VDD: 1.16 mV of OUTP - OUTN
+       for a 10 mV step between the sample openings at tt; no bench stepped VDD
+     - the pair's body on its tail; the mirror at W/L 8 (56/7 um) so that the pair stays saturated to
+       0.2 V in; the hold resistors 245 to 276 kohm to keep the column's noise band; a supply bench and
+       the project's row hold_buffer_supply_step (<= 0.1 mV); the datasheet states the supply noise
+       allowed for 1 e-
+     - supply at every corner; noise, loop, settle, mismatch at every corner
+     - fourth sign-off run: the holds' and buffers' share 0.0111 mV at worst (fast_cold); read noise
+       24.19 e- at worst (budget 24.5); column offset 1.13 mV sigma; buffer phase margin 71.8 deg at
+       worst; settling 2.57 us. The whole column still moves 0.33 mV, all of it the pixel's (doc/failures.md)
+   * - RV-2
+     - the 1 pF caps (XCr, XCs, XCibp) were 25.77 um squares, 26.97 um wide with their plate: over the
+       24.0 um pitch
+     - 21.0 x 31.615 um (1.000 pF by the kit's model, 22.2 um wide with the plate), the holds' caps
+       stacked along the column; floorplan rows and the HS and HR wire estimates moved
+     - the drawn widths; settle and noise at every corner
+     - a cmim PCell of that size is 22.20 x 32.81 um (KLayout, SG13_dev); fourth sign-off run: settling
+       2.57 us at worst, read noise 24.19 e- at worst
+   * - RV, lesser
+     - the loop bench loaded the buffer with 2 pF; M5 had 0.089 V of margin at 1.7 V in at slow_cold,
+       under the model's sweep to 1.8 V; the 155 fF gate-to-body figure named no run
+     - the loop bench's load is 2 pF and OUTP's wire estimate (2.104 pF); with the body on the tail M5
+       keeps 0.25 V at 1.7 V in and 0.15 V at 1.8 V (slow_cold, 3.0 V: an operating point of the buffer
+       alone, scratch deck), so the model's sweeps stay in saturation; the 155 fF line is gone (the
+       input is 14 fF now, an AC run of the buffer at tt, scratch deck)
+     - loop at every corner; the model bench
+     - fourth sign-off run: buffer phase margin 71.8 to 76.9 deg; model gap 0.178% at worst
 
 Also found in this round
 ------------------------

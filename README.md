@@ -40,16 +40,13 @@ tester/README.md), the sequencer's flow script `flow/flow.sh`.
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit 8c1b358 with shared/ beside it, an empty HOME
-and no other environment than the tools' paths, 2026-12-22: exit 0 in 1232 s on 8 cores (its runs
-1.57 h in all, the faults' runs besides). `signoff run signoff/kiecol.toml`: SIGNOFF PASS, 25 of 25
-rows met at every corner (the stretch row missed, printed, out of reach and on signoff/pending), the
-five faults caught (the hold resistor's and the hold capacitor's decimal slips, the pass-through's
-swapped sample switches, TSTEP at cycle 18, DONE's flop with a synchronous reset).
-`signoff run signoff/kiecol_array.toml`: SIGNOFF PASS (DRC 0, LVS match, its row met at four corners,
-the layout fault caught). pytest: 24 passed. Every run uses gmin = 1e-15 S. The same script on
-commit 5049c47 (documents, curves and the pending row's text changed since) gave the same figures in
-1414 s (its runs 1.81 h).
+Sign-off run: `signoff run signoff/kiecol.toml -j 7` on a clean clone of commit 043b0dd with
+shared/ beside it, after `make rtl layout`, 2026-12-22: SIGNOFF PASS, 26 of 26 rows met at every
+corner (the stretch row missed, printed, out of reach and on signoff/pending), the five faults caught
+(the hold resistor's and the hold capacitor's decimal slips, the pass-through's swapped sample
+switches, TSTEP at cycle 18, DONE's flop with a synchronous reset), in 20.6 min on 8 cores. CI's run of
+the whole (`bash .ci/run`, both configurations and the tests) is in the last paragraph of this part.
+Every run uses gmin = 1e-15 S.
 
 Netlist: "array extracted" is the drawn pixel_array as Magic extracts it (devices and wiring
 capacitance), with the periphery (column load, holds, buffers, bias, TREF switch, level shifters) from
@@ -62,51 +59,61 @@ resistors low, capacitors high), fast_cold (ff, 3.6 V, -20 C).
 | row (bench.figure) | limit | tt | slow_cold | slow_hot | slow_hot_low_res | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
 | conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 12.06 | 11.08 | 10.91 | 10.91 | 13.41 | array extracted |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.384 | 0.334 | 0.411 | 0.406 | 0.353 | array extracted |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.383 | 0.333 | 0.409 | 0.405 | 0.353 | array extracted |
 | photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.175 | 0.174 | 0.179 | 0.179 | 0.179 | array extracted |
-| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 19.83 | 18.54 | 23.03 | 23.64 | 17.49 | array extracted |
-| of which the two buffers (noise.noise_buffers_e) | | 8.18 | 8.15 | 9.82 | 9.74 | 6.85 | array extracted |
+| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 20.34 | 19.01 | 23.60 | 24.19 | 17.96 | array extracted |
+| of which the two buffers (noise.noise_buffers_e) | | 8.82 | 8.71 | 10.56 | 10.49 | 7.40 | array extracted |
 | read noise, stretch row | <= 15 e- rms | missed | missed | missed | missed | missed | out of reach |
-| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.040 | -0.005 | 2.23 | 2.19 | 0.022 | array extracted |
-| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0026 | 0.0019 | -0.0074 | -0.0073 | 0.0030 | array extracted |
+| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.029 | -0.021 | 2.20 | 2.17 | 0.004 | array extracted |
+| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0026 | 0.0019 | -0.0073 | -0.0074 | 0.0029 | array extracted |
 | dark shot noise in 100 us, beside the read noise (noise.dark_shot_e) | stated | 1.12 | 0.15 | 13.78 | 13.78 | 0.15 | bench photodiode |
-| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.17 | 2.55 | 2.69 | 2.23 | 1.75 | array extracted |
+| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.09 | 2.50 | 2.57 | 2.10 | 1.67 | array extracted |
 | its step (settle.step_v) | >= 1.0 V | 1.011 | 1.013 | 1.014 | 1.014 | 1.009 | array extracted |
-| test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.05 | | | | | array extracted |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 340.7 | | | | | array extracted |
-| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 75.8 | 79.6 | 75.9 | 73.8 | 75.0 | schematic |
-| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.7 | 70.2 | 72.4 | 72.5 | 71.2 | schematic |
+| test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.06 | | | | | array extracted |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 340.9 | | | | | array extracted |
+| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 73.4 | 76.9 | 74.3 | 72.3 | 71.8 | schematic |
+| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.6 | 70.1 | 72.3 | 72.4 | 71.0 | schematic |
 | whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 | 8 | array extracted |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | array extracted |
+| 10 mV VDD step between the sample openings: the holds' and buffers' share of OUTP - OUTN, mV (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.0098 | 0.0093 | 0.0003 | 0.0001 | 0.0111 | array extracted |
+| the same step, the whole column's OUTP - OUTN, mV (supply.column_step_mv) | stated | 0.319 | 0.309 | 0.326 | 0.327 | 0.328 | array extracted |
+
+The supply row is the project's own (the lock has none; RV-1). The supply bench reads a dark row twice,
+with and without a 10 mV VDD step 1 us after SHR opens, and splits the change of OUTP - OUTN into
+COL's own change as SHS opens (the pixel's share, supply.pixel_step_mv) and the rest, which the holds
+and buffers add. The buffers' input pairs now have their bodies on their tails, so the holds and
+buffers add about 10 uV at most; the pixel's share, about 0.32 mV for 10 mV at every corner, is not
+yet designed for and no row holds it (doc/failures.md; the datasheet states the supply noise it
+allows).
 
 The dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e- in 100 us, about
 2.07 mV) and almost nothing else. With ngspice's default gmin (1e-12 S) the bright bench's dark read
 at tt was 48 mV, through the held VBP; every run now sets 1e-15. The held VBP does not droop: at 85 C its hold switch's and dummy's
 junctions push about 0.11 pA into it (leak bench at slow_hot, and 0.113 pA by hand from the kit's
 junction parameters), so it rises about 9 uV in 100 us, 0.2 mV at the output. The read noise is the
-readout's own; at 85 C the dark current's shot noise adds beside it: 23.64 e- and 13.78 e- make
-27.4 e- in all. Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 21.54 e-
-(of which the holds' kT/C 9.28 e-), the two buffers 9.74 e- (13.86 e- before the buffer's redesign);
-largest devices pixel 0's M1 16.6 e- (contrib_arr_pd0_xpix0_n1_e), M4 7.9 e-, the signal hold's
-resistor 7.8 e-, the buffers' M6 5.4 e- and Rz 4.9 e-. The 15 e- stretch row is out of reach for this
+readout's own; at 85 C the dark current's shot noise adds beside it: 24.19 e- and 13.78 e- make
+27.8 e- in all. Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 21.79 e-
+(of which the holds' kT/C 9.28 e-), the two buffers 10.49 e- (13.86 e- before the buffer's redesign,
+9.74 e- with its pair's body on VDD); largest devices pixel 0's M1 16.6 e- (contrib_arr_pd0_xpix0_n1_e),
+the signal hold's resistor 8.2 e-, M4 7.8 e-, the buffers' M6 5.5 e- and Rz 4.9 e-. The 15 e- stretch row is out of reach for this
 topology: the floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 
 | mismatch row, 24 fixed-seed samples at tt, array extracted | limit | result |
 |---|---|---|
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0018 mV |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0022 mV |
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 % |
 | relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 % (sample 2); least 0.35 % |
-| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 1.11 mV (samples from -2.63 to 2.26 mV) |
+| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 1.13 mV (samples from -2.74 to 2.21 mV) |
 | drawn array alone, no mismatch (array.relgain_gap_pct, kiecol_array) | <= 1.5 % | 0.0049 % at most, four corners |
 
 The column offset row is the project's own (the lock has no row for it); it is common to a column's
-eight pixels, so in a strip it is a column-to-column offset. One buffer alone gives 0.656 mV sigma
-(buffer_offset, 24 samples at tt, `signoff sim` on commit 8c1b358's tree), 0.93 mV for the pair.
+eight pixels, so in a strip it is a column-to-column offset. One buffer alone gives 0.663 mV sigma
+(buffer_offset, 24 samples at tt, `signoff sim` on the sign-off run's clone), 0.94 mV for the pair.
 
 | model and logic row (bench.figure), sign-off run | limit | result |
 |---|---|---|
 | model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 12.05 tt, 11.07 slow_cold, 10.89 slow_hot, 10.89 slow_hot_low_res, 13.39 fast_cold |
-| model against the transistors' read, array extracted (model.cg_gap_pct) | <= 2 % | 0.155 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
+| model against the transistors' read, array extracted (model.cg_gap_pct) | <= 2 % | 0.178 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
 | sequencer bench around the model (seqbench.failures, seqbench.checks) | 0, >= 8 | 0 failures, 95376 checks, every output's cycle against the timing table |
 | unknown outputs after reset, Icarus (seqreset.unknown_outputs) | 0 | 0 (72 cases, counted from RSTN's falling edge) |
 | kit's OpenROAD flow: routing violations (flow.route_violations) | 0 | 0 |
@@ -114,8 +121,8 @@ eight pixels, so in a strip it is a column-to-column offset. One buffer alone gi
 | setup and hold slack, fast Liberty (1.32 V, -40 C) | >= 0 ns | 59.31 ns, 0.117 ns |
 | tester's pytest cases (tests/test_tester.py, make test) | pass | 24 passed (the five of the specification among them) |
 
-Faults in the sign-off run: the hold resistor's slip read 35.60 e- at slow_hot_low_res, the hold
-capacitor's slip gave the model 7.28 uV/e- at slow_hot, the swapped sample switches 1966 seqbench
+Faults in the sign-off run: the hold resistor's slip read 35.87 e- at slow_hot_low_res, the hold
+capacitor's slip gave the model 6.92 uV/e- at slow_hot, the swapped sample switches 1966 seqbench
 failures, TSTEP at cycle 18 4620 failures, DONE's synchronous reset 12 unknown outputs.
 
 Extraction costs gain: 0.82 fF from each input node to its CTIA output adds to Cf's 10 fF, so the
@@ -138,12 +145,12 @@ reaches the hold with a gain of about 5 (the input node's 40 fF to ground and TR
 needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5 uA carries about
 1 pA/rtHz, which would add 3.5 e- in quadrature).
 
-**Main job.** `make sim` at tt (the array extracted, run 2026-12-22 on commit 8c1b358's tree): pixels
-1 to 7 read 11.95 to 12.22 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V. `make
+**Main job.** `make sim` at tt (the array extracted, run 2026-12-22 on the sign-off run's clone): pixels
+1 to 7 read 11.95 to 12.23 uV/e- against the dark pixel 0, over outputs of 0.09 to 0.64 V. `make
 testmode` runs the sequencer's test mode and the tester on its record: 12.45 uV/e- in every pixel, DONE
-at 209 us (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md, commit
-4d6dbd7, the same circuits as 8c1b358): every figure met at the eleven crossings, the buffer's phase
-margin 71.4 deg at worst (ff, 3.0 V, 85 C).
+at 209 us (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossings.md, on the sign-off
+run's clone of commit 043b0dd): every figure met at the eleven crossings, the buffer's phase margin
+69.5 deg at worst (ff, 3.0 V, 85 C), read noise 23.17 e- at worst (sf, 3.0 V, 85 C).
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus

@@ -1,6 +1,6 @@
 # Crossings
 
-`make crossings` (crossings/run.py), run 2026-12-22 on the tree of commit 4d6dbd7. Each block's shortest bench once at each crossing of crossings/kiecol_crossings.toml: cg, noise and startup on the column with the drawn array extracted, the block benches on the schematic. Rows are the specification's limits, budgets the plan's.
+`make crossings` (crossings/run.py), run 2026-12-22 on the tree of commit 043b0dd. Each block's shortest bench once at each crossing of crossings/kiecol_crossings.toml: cg, noise and startup on the column with the drawn array extracted, the block benches on the schematic. Rows are the specification's limits, budgets the plan's.
 
 | crossing | process | vdd | temp | res | cap |
 |---|---|---|---|---|---|
@@ -18,39 +18,39 @@
 
 | crossing | bench | figure | value | bound | result |
 |---|---|---|---|---|---|
-| sf_3v0_cold | loop | buffer_pm_deg | 77.09 | row buffer_stability >= 45 | met |
-| sf_3v0_cold | loop | ctia_pm_deg | 70.74 | row ctia_stability >= 45 | met |
-| sf_3v0_hot | loop | buffer_pm_deg | 73.61 | row buffer_stability >= 45 | met |
-| sf_3v0_hot | loop | ctia_pm_deg | 72.92 | row ctia_stability >= 45 | met |
-| fs_3v0_cold | loop | buffer_pm_deg | 77.46 | row buffer_stability >= 45 | met |
-| fs_3v0_cold | loop | ctia_pm_deg | 70.74 | row ctia_stability >= 45 | met |
-| fs_3v0_hot | loop | buffer_pm_deg | 73.97 | row buffer_stability >= 45 | met |
-| fs_3v0_hot | loop | ctia_pm_deg | 73.05 | row ctia_stability >= 45 | met |
-| ff_3v0_hot | loop | buffer_pm_deg | 71.39 | row buffer_stability >= 45 | met |
-| ff_3v0_hot | loop | ctia_pm_deg | 73.78 | row ctia_stability >= 45 | met |
-| ss_3v6_cold | loop | buffer_pm_deg | 79.87 | row buffer_stability >= 45 | met |
-| ss_3v6_cold | loop | ctia_pm_deg | 69.92 | row ctia_stability >= 45 | met |
-| tt_res_bcs_cap_wcs | loop | buffer_pm_deg | 75.56 | row buffer_stability >= 45 | met |
-| tt_res_bcs_cap_wcs | loop | ctia_pm_deg | 71.19 | row ctia_stability >= 45 | met |
-| tt_res_wcs_cap_bcs | loop | buffer_pm_deg | 75.8 | row buffer_stability >= 45 | met |
-| tt_res_wcs_cap_bcs | loop | ctia_pm_deg | 72.28 | row ctia_stability >= 45 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | loop | buffer_pm_deg | 74.84 | row buffer_stability >= 45 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | loop | ctia_pm_deg | 71.54 | row ctia_stability >= 45 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | loop | buffer_pm_deg | 79.95 | row buffer_stability >= 45 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | loop | ctia_pm_deg | 69.76 | row ctia_stability >= 45 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | loop | buffer_pm_deg | 75.7 | row buffer_stability >= 45 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | loop | ctia_pm_deg | 72.49 | row ctia_stability >= 45 | met |
-| sf_3v0_cold | noise | read_noise_e | 18.12 | row read_noise <= 30 | met |
-| sf_3v0_hot | noise | read_noise_e | 22.58 | row read_noise <= 30 | met |
-| fs_3v0_cold | noise | read_noise_e | 17.81 | row read_noise <= 30 | met |
-| fs_3v0_hot | noise | read_noise_e | 22.19 | row read_noise <= 30 | met |
-| ff_3v0_hot | noise | read_noise_e | 21.88 | row read_noise <= 30 | met |
-| ss_3v6_cold | noise | read_noise_e | 18.54 | row read_noise <= 30 | met |
-| tt_res_bcs_cap_wcs | noise | read_noise_e | 20.59 | row read_noise <= 30 | met |
-| tt_res_wcs_cap_bcs | noise | read_noise_e | 19.11 | row read_noise <= 30 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | noise | read_noise_e | 18.09 | row read_noise <= 30 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | noise | read_noise_e | 17.93 | row read_noise <= 30 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | noise | read_noise_e | 22.25 | row read_noise <= 30 | met |
+| sf_3v0_cold | loop | buffer_pm_deg | 74.22 | row buffer_stability >= 45 | met |
+| sf_3v0_cold | loop | ctia_pm_deg | 70.61 | row ctia_stability >= 45 | met |
+| sf_3v0_hot | loop | buffer_pm_deg | 71.88 | row buffer_stability >= 45 | met |
+| sf_3v0_hot | loop | ctia_pm_deg | 72.81 | row ctia_stability >= 45 | met |
+| fs_3v0_cold | loop | buffer_pm_deg | 74.55 | row buffer_stability >= 45 | met |
+| fs_3v0_cold | loop | ctia_pm_deg | 70.61 | row ctia_stability >= 45 | met |
+| fs_3v0_hot | loop | buffer_pm_deg | 72.21 | row buffer_stability >= 45 | met |
+| fs_3v0_hot | loop | ctia_pm_deg | 72.93 | row ctia_stability >= 45 | met |
+| ff_3v0_hot | loop | buffer_pm_deg | 69.52 | row buffer_stability >= 45 | met |
+| ff_3v0_hot | loop | ctia_pm_deg | 73.65 | row ctia_stability >= 45 | met |
+| ss_3v6_cold | loop | buffer_pm_deg | 77.12 | row buffer_stability >= 45 | met |
+| ss_3v6_cold | loop | ctia_pm_deg | 69.81 | row ctia_stability >= 45 | met |
+| tt_res_bcs_cap_wcs | loop | buffer_pm_deg | 73.38 | row buffer_stability >= 45 | met |
+| tt_res_bcs_cap_wcs | loop | ctia_pm_deg | 71.06 | row ctia_stability >= 45 | met |
+| tt_res_wcs_cap_bcs | loop | buffer_pm_deg | 73.21 | row buffer_stability >= 45 | met |
+| tt_res_wcs_cap_bcs | loop | ctia_pm_deg | 72.15 | row ctia_stability >= 45 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | loop | buffer_pm_deg | 71.86 | row buffer_stability >= 45 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | loop | ctia_pm_deg | 71.4 | row ctia_stability >= 45 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | loop | buffer_pm_deg | 77.03 | row buffer_stability >= 45 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | loop | ctia_pm_deg | 69.64 | row ctia_stability >= 45 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | loop | buffer_pm_deg | 73.99 | row buffer_stability >= 45 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | loop | ctia_pm_deg | 72.38 | row ctia_stability >= 45 | met |
+| sf_3v0_cold | noise | read_noise_e | 18.6 | row read_noise <= 30 | met |
+| sf_3v0_hot | noise | read_noise_e | 23.17 | row read_noise <= 30 | met |
+| fs_3v0_cold | noise | read_noise_e | 18.29 | row read_noise <= 30 | met |
+| fs_3v0_hot | noise | read_noise_e | 22.78 | row read_noise <= 30 | met |
+| ff_3v0_hot | noise | read_noise_e | 22.5 | row read_noise <= 30 | met |
+| ss_3v6_cold | noise | read_noise_e | 18.99 | row read_noise <= 30 | met |
+| tt_res_bcs_cap_wcs | noise | read_noise_e | 21.07 | row read_noise <= 30 | met |
+| tt_res_wcs_cap_bcs | noise | read_noise_e | 19.66 | row read_noise <= 30 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | noise | read_noise_e | 18.58 | row read_noise <= 30 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | noise | read_noise_e | 18.38 | row read_noise <= 30 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | noise | read_noise_e | 22.84 | row read_noise <= 30 | met |
 | sf_3v0_cold | ctia_op | a0_min | 5872 | budget: A0 >= 2000 | met |
 | sf_3v0_cold | ctia_op | m1_margin_bot | 0.1761 | budget: M1 margin, reset end >= 0.1 | met |
 | sf_3v0_cold | ctia_op | m2_margin_bot | 0.3671 | budget: M2 margin, reset end >= 0.1 | met |
@@ -103,7 +103,7 @@
 | ss_3v6_cold | ctia_op | m1_margin_top | 0.1882 | budget: M1 margin, top >= 0.1 | met |
 | ss_3v6_cold | ctia_op | m3_margin_top | 0.7535 | budget: M3 margin, top >= 0.1 | met |
 | ss_3v6_cold | ctia_op | m4_margin_top | 0.1164 | budget: M4 margin, top >= 0.1 | met |
-| ss_3v6_cold | ctia_op | pd_shift_mv | 0.735 | row pd_bias_hold <= 5 | met |
+| ss_3v6_cold | ctia_op | pd_shift_mv | 0.665 | row pd_bias_hold <= 5 | met |
 | ss_3v6_cold | ctia_op | col_reset | 0.3103 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | tt_res_bcs_cap_wcs | ctia_op | a0_min | 5473 | budget: A0 >= 2000 | met |
 | tt_res_bcs_cap_wcs | ctia_op | m1_margin_bot | 0.1753 | budget: M1 margin, reset end >= 0.1 | met |
@@ -112,7 +112,7 @@
 | tt_res_bcs_cap_wcs | ctia_op | m1_margin_top | 0.1833 | budget: M1 margin, top >= 0.1 | met |
 | tt_res_bcs_cap_wcs | ctia_op | m3_margin_top | 0.5051 | budget: M3 margin, top >= 0.1 | met |
 | tt_res_bcs_cap_wcs | ctia_op | m4_margin_top | 0.1189 | budget: M4 margin, top >= 0.1 | met |
-| tt_res_bcs_cap_wcs | ctia_op | pd_shift_mv | 0.185 | row pd_bias_hold <= 5 | met |
+| tt_res_bcs_cap_wcs | ctia_op | pd_shift_mv | 0.248 | row pd_bias_hold <= 5 | met |
 | tt_res_bcs_cap_wcs | ctia_op | col_reset | 0.3049 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | tt_res_wcs_cap_bcs | ctia_op | a0_min | 5473 | budget: A0 >= 2000 | met |
 | tt_res_wcs_cap_bcs | ctia_op | m1_margin_bot | 0.1753 | budget: M1 margin, reset end >= 0.1 | met |
@@ -121,7 +121,7 @@
 | tt_res_wcs_cap_bcs | ctia_op | m1_margin_top | 0.1833 | budget: M1 margin, top >= 0.1 | met |
 | tt_res_wcs_cap_bcs | ctia_op | m3_margin_top | 0.5051 | budget: M3 margin, top >= 0.1 | met |
 | tt_res_wcs_cap_bcs | ctia_op | m4_margin_top | 0.1189 | budget: M4 margin, top >= 0.1 | met |
-| tt_res_wcs_cap_bcs | ctia_op | pd_shift_mv | 0.537 | row pd_bias_hold <= 5 | met |
+| tt_res_wcs_cap_bcs | ctia_op | pd_shift_mv | 0.616 | row pd_bias_hold <= 5 | met |
 | tt_res_wcs_cap_bcs | ctia_op | col_reset | 0.3049 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | a0_min | 6054 | budget: A0 >= 2000 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m1_margin_bot | 0.1781 | budget: M1 margin, reset end >= 0.1 | met |
@@ -130,7 +130,7 @@
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m1_margin_top | 0.1859 | budget: M1 margin, top >= 0.1 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m3_margin_top | 0.1582 | budget: M3 margin, top >= 0.1 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m4_margin_top | 0.1136 | budget: M4 margin, top >= 0.1 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | pd_shift_mv | 0.167 | row pd_bias_hold <= 5 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | pd_shift_mv | 0.166 | row pd_bias_hold <= 5 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | col_reset | 0.3033 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | a0_min | 5200 | budget: A0 >= 2000 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m1_margin_bot | 0.1693 | budget: M1 margin, reset end >= 0.1 | met |
@@ -139,7 +139,7 @@
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m1_margin_top | 0.1775 | budget: M1 margin, top >= 0.1 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m3_margin_top | 0.8723 | budget: M3 margin, top >= 0.1 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m4_margin_top | 0.1147 | budget: M4 margin, top >= 0.1 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 1.253 | row pd_bias_hold <= 5 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 1.504 | row pd_bias_hold <= 5 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | col_reset | 0.3108 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | ctia_op | a0_min | 3986 | budget: A0 >= 2000 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m1_margin_bot | 0.1734 | budget: M1 margin, reset end >= 0.1 | met |
@@ -151,27 +151,27 @@
 | ff_3v0_hot_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 0.1665 | row pd_bias_hold <= 5 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | ctia_op | col_reset | 0.2989 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | sf_3v0_cold | col_settle | sink_compliance_v | 0.1718 | budget: sink compliance <= 0.25 | met |
-| sf_3v0_cold | col_settle | t_settle_us | 2.158 | row settling (COL and hold) <= 4 | met |
+| sf_3v0_cold | col_settle | t_settle_us | 2.076 | row settling (COL and hold) <= 4 | met |
 | sf_3v0_hot | col_settle | sink_compliance_v | 0.2081 | budget: sink compliance <= 0.25 | met |
-| sf_3v0_hot | col_settle | t_settle_us | 2.265 | row settling (COL and hold) <= 4 | met |
+| sf_3v0_hot | col_settle | t_settle_us | 2.154 | row settling (COL and hold) <= 4 | met |
 | fs_3v0_cold | col_settle | sink_compliance_v | 0.17 | budget: sink compliance <= 0.25 | met |
-| fs_3v0_cold | col_settle | t_settle_us | 2.155 | row settling (COL and hold) <= 4 | met |
+| fs_3v0_cold | col_settle | t_settle_us | 2.074 | row settling (COL and hold) <= 4 | met |
 | fs_3v0_hot | col_settle | sink_compliance_v | 0.2063 | budget: sink compliance <= 0.25 | met |
-| fs_3v0_hot | col_settle | t_settle_us | 2.261 | row settling (COL and hold) <= 4 | met |
+| fs_3v0_hot | col_settle | t_settle_us | 2.149 | row settling (COL and hold) <= 4 | met |
 | ff_3v0_hot | col_settle | sink_compliance_v | 0.2053 | budget: sink compliance <= 0.25 | met |
-| ff_3v0_hot | col_settle | t_settle_us | 1.88 | row settling (COL and hold) <= 4 | met |
+| ff_3v0_hot | col_settle | t_settle_us | 1.737 | row settling (COL and hold) <= 4 | met |
 | ss_3v6_cold | col_settle | sink_compliance_v | 0.1725 | budget: sink compliance <= 0.25 | met |
-| ss_3v6_cold | col_settle | t_settle_us | 2.539 | row settling (COL and hold) <= 4 | met |
+| ss_3v6_cold | col_settle | t_settle_us | 2.5 | row settling (COL and hold) <= 4 | met |
 | tt_res_bcs_cap_wcs | col_settle | sink_compliance_v | 0.1859 | budget: sink compliance <= 0.25 | met |
-| tt_res_bcs_cap_wcs | col_settle | t_settle_us | 2.168 | row settling (COL and hold) <= 4 | met |
+| tt_res_bcs_cap_wcs | col_settle | t_settle_us | 2.09 | row settling (COL and hold) <= 4 | met |
 | tt_res_wcs_cap_bcs | col_settle | sink_compliance_v | 0.1859 | budget: sink compliance <= 0.25 | met |
-| tt_res_wcs_cap_bcs | col_settle | t_settle_us | 2.182 | row settling (COL and hold) <= 4 | met |
+| tt_res_wcs_cap_bcs | col_settle | t_settle_us | 2.078 | row settling (COL and hold) <= 4 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | col_settle | sink_compliance_v | 0.1727 | budget: sink compliance <= 0.25 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | col_settle | t_settle_us | 1.797 | row settling (COL and hold) <= 4 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | col_settle | t_settle_us | 1.688 | row settling (COL and hold) <= 4 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | col_settle | sink_compliance_v | 0.169 | budget: sink compliance <= 0.25 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | col_settle | t_settle_us | 2.53 | row settling (COL and hold) <= 4 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | col_settle | t_settle_us | 2.491 | row settling (COL and hold) <= 4 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | col_settle | sink_compliance_v | 0.2053 | budget: sink compliance <= 0.25 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | col_settle | t_settle_us | 2.667 | row settling (COL and hold) <= 4 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | col_settle | t_settle_us | 2.585 | row settling (COL and hold) <= 4 | met |
 | sf_3v0_cold | tref_ron | ron_max_kohm | 2.006 | budget: TREF switch <= 10 | met |
 | sf_3v0_hot | tref_ron | ron_max_kohm | 2.36 | budget: TREF switch <= 10 | met |
 | fs_3v0_cold | tref_ron | ron_max_kohm | 2.175 | budget: TREF switch <= 10 | met |

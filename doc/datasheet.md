@@ -7,12 +7,13 @@ into a differential output. A charge-injection test mode lets a production teste
 pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
 a real-number model of itself and the tester's gain extraction in Python.
 
-Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 8c1b358, 2026-12-22,
-shared/ beside it and HOME empty, gmin 1e-15 S in every run: `signoff run` on signoff/kiecol.toml (five corners, 24 mismatch
-samples, the pixel array extracted; SIGNOFF PASS) and on signoff/kiecol_array.toml (SIGNOFF PASS).
-**make linearity**, **make bright**: run on the same clone after it. Each figure and curve names its
-run; the curves are drawn by `doc/plots.py` (`make plots`) from those runs' folders, and each PNG
-carries its run and commit in its corner. Figures cited from earlier runs name their commit.
+Runs named below. **Sign-off run**: `signoff run signoff/kiecol.toml -j 7` on a clean clone of commit
+043b0dd, 2026-12-22, shared/ beside it, after `make rtl layout` (five corners, 24 mismatch samples, the
+pixel array extracted; SIGNOFF PASS); gmin 1e-15 S in every run. **make linearity**, **make bright**,
+**make crossings**: run on the same clone after it. CI's run of both configurations is named in the
+README. Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
+from those runs' folders, and each PNG carries its run and commit in its corner. Figures cited from
+earlier runs name their commit.
 
 ## The column
 
@@ -25,8 +26,8 @@ carries its run and commit in its corner. Figures cited from earlier runs name t
  |   bias: IBIAS 5 uA -> VBP (held by BHOLD), VCP, VCN (on VS), the column load's and buffers'   |
  +--+--------------------------------------------------------------------------------------------+
     COL -- col_load (cascoded sink, 4 uA)
-    COL -- SHS -- 245 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF
-    COL -- SHR -- 245 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
+    COL -- SHS -- 276 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF
+    COL -- SHR -- 276 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
                                                           Vout = OUTP - OUTN, rising with light
 ```
 
@@ -64,7 +65,7 @@ reset. For row i: SEL_i and RST_i high; RST_i falls at t0 (BHOLD rises and freez
 HS's old charge on COL moves the reset sample by 2 to 3 mV); SHS high for 3 us, ending the integration
 time after SHR fell (100 us in the read-noise row; 13 us in the cg bench); SHS falls at least 100 ns
 before SEL_i (DR-12); OUTP - OUTN is valid from 4 us after SHS falls until the next SHR (settling
-<= 2.69 us at every corner).
+<= 2.57 us at every corner).
 
 **Test mode (TEST = 1).** TEST passes a two-flop synchroniser; the mode changes only between rows,
 when the pass-through inputs hold no row out of reset and no sample switch closed (that condition
@@ -113,24 +114,25 @@ periphery from its schematic and estimated wire loads; "schematic" has no drawn 
 | row (bench.figure) | limit | figure, worst | corner | netlist | run |
 |---|---|---|---|---|---|
 | conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 10.91 (12.06 at tt, 13.41 at fast_cold) | slow_hot | extracted | sign-off |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.411 | slow_hot | extracted | sign-off |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.409 | slow_hot | extracted | sign-off |
 | photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.179 | slow_hot | extracted | sign-off |
-| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 23.64 (19.83 at tt) | slow_hot_low_res | extracted | sign-off |
-| read noise, stretch | <= 15 e- rms | out of reach: 17.49 at best (fast_cold) | every corner | extracted | sign-off |
-| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.69 (step 1.014 V) | slow_hot | extracted | sign-off |
-| test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.05 | tt | extracted | sign-off |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 340.7 | tt | extracted | sign-off |
-| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 73.8 | slow_hot_low_res | schematic | sign-off |
-| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.2 | slow_cold | schematic | sign-off |
+| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 24.19 (20.34 at tt) | slow_hot_low_res | extracted | sign-off |
+| read noise, stretch | <= 15 e- rms | out of reach: 17.96 at best (fast_cold) | every corner | extracted | sign-off |
+| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.57 (step 1.014 V) | slow_hot | extracted | sign-off |
+| test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.06 | tt | extracted | sign-off |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 340.9 | tt | extracted | sign-off |
+| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 71.8 | fast_cold | schematic | sign-off |
+| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.1 | slow_cold | schematic | sign-off |
 | whole column in test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | every corner | extracted, logic in d_cosim | sign-off |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | every corner | extracted | sign-off |
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0018 | tt, 24 samples | extracted | sign-off |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0022 | tt, 24 samples | extracted | sign-off |
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 | tt, 24 samples | extracted | sign-off |
 | relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 (sample 2) | tt, 24 samples | extracted | sign-off |
-| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv; the project's row) | <= 1.5 mV | 1.11 | tt, 24 samples | extracted | sign-off |
-| drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.005 | four corners | extracted | sign-off (kiecol_array) |
+| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv; the project's row) | <= 1.5 mV | 1.13 | tt, 24 samples | extracted | sign-off |
+| drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.005 | four corners | extracted | CI (kiecol_array) |
+| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.011 | fast_cold | extracted | sign-off |
 | model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 10.89 (12.05 at tt) | slow_hot | model | sign-off |
-| model against transistors (model.cg_gap_pct) | <= 2 % | 0.155 | slow_hot | model and extracted | sign-off |
+| model against transistors (model.cg_gap_pct) | <= 2 % | 0.178 | slow_hot | model and extracted | sign-off |
 | sequencer bench (seqbench.failures) | 0 | 0 | | logic | sign-off |
 | its checks (seqbench.checks) | >= 8 | 95376 | | logic | sign-off |
 | unknown outputs after reset (seqreset.unknown_outputs) | 0 | 0 | | logic | sign-off |
@@ -153,22 +155,22 @@ pedestal and the buffers' own offset):
 |---|---|---|
 | CTIA reset level | 1.029 V, pixel 0 3.6 mV below the other seven | CDS: both samples carry it |
 | pixel offset after CDS, pixel to pixel | 0.0018 mV sigma (24 samples) | nothing needed |
-| hold pedestal | -1.18 mV in each branch (-0.93 to -1.42 mV over the corners) | the same in HS and HR: cancels in OUTP - OUTN |
-| each buffer's systematic offset | -0.51 mV (-0.42 to -0.56 mV over the corners) | the same in both buffers: cancels |
-| column offset, OUTP - OUTN, random | 1.11 mV sigma, mean 0.29 mV (24 samples; -2.63 to 2.26 mV) | nothing in the column; a strip must take it out per column |
-| one buffer's random offset | 0.656 mV sigma (buffer_offset, 24 samples) | part of the column offset |
-| dark read, 100 us | 0.04 mV at tt, 2.2 mV at 85 C | the photodiode's dark current (below) |
+| hold pedestal | -1.21 mV in each branch (-0.91 to -1.49 mV over the corners) | the same in HS and HR: cancels in OUTP - OUTN |
+| each buffer's systematic offset | -0.15 mV (-0.09 to -0.17 mV over the corners) | the same in both buffers: cancels |
+| column offset, OUTP - OUTN, random | 1.13 mV sigma, mean 0.29 mV (24 samples; -2.74 to 2.21 mV) | nothing in the column; a strip must take it out per column |
+| one buffer's random offset | 0.663 mV sigma (buffer_offset, 24 samples, on the sign-off run's clone) | part of the column offset |
+| dark read, 100 us | 0.03 mV at tt, 2.2 mV at 85 C | the photodiode's dark current (below) |
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
 the 16-column strip it becomes a column-to-column offset of about 1.1 mV sigma, some 90 e- at the tt
 gain: a dark-row subtraction per column (or a later column ADC's offset cancellation) takes it out.
 The random part comes from the two buffers, whose input pairs (80/1.5 um, 120 um2 each) and mirrors
-(10/10 um) were sized for it.
+(56/7 um, 392 um2 each, W/L 8 for the input range) were sized for it.
 
 ## Dark read and the held bias
 
-A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.04 mV at tt,
--0.005 mV at slow_cold, 2.23 mV at slow_hot, 2.19 mV at slow_hot_low_res and 0.02 mV at fast_cold
+A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.03 mV at tt,
+-0.02 mV at slow_cold, 2.20 mV at slow_hot, 2.17 mV at slow_hot_low_res and 0.004 mV at fast_cold
 (sign-off run). At 85 C it is the bench photodiode's dark current (304 fA, 190 e- in 100 us, about
 2.07 mV), not the readout. The held VBP moves by 2.6 uV at tt and rises by 7.4 uV at 85 C over that
 read (cg.vbp_droop_mv; the transient resolves VBP to about 3 uV). Its real leakage at 85 C is the
@@ -182,9 +184,9 @@ kit's JUNCAP200 parameters, mostly at the 0.6 um gate edges): VBP on its 1.23 pF
 ![output against charge](output_vs_charge.png)
 
 Output against charge by the model at tt (make linearity), with its parameters from the model bench's
-block simulations and the noise bench's read noise (19.83 e-) drawn on each read (seed 1): 12.19
+block simulations and the noise bench's read noise (20.34 e-) drawn on each read (seed 1): 12.19
 uV/e- over 0 to 1.0 V, full scale (1.0 V) at 82 ke-; below, each read's distance from the straight
-line over that 1.0 V, 0.36% of 1.0 V at most by the model (0.384% on the transistors, ramp at tt).
+line over that 1.0 V, 0.36% of 1.0 V at most by the model (0.383% on the transistors, ramp at tt).
 The curve is the follower's (its body effect); the model tops out at 1.73 V, where its table of the
 CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.79 V, make bright): the model
 clips about 60 mV early.
@@ -197,16 +199,17 @@ the sign-off run.
 ![read-noise contributors](noise_contributors.png)
 
 The ten largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
-sign-off run): 23.64 e- in all. Pixel 0's input transistor M1 leads (16.6 e-, mostly its flicker
-noise), then the CTIA's load M4 (7.9 e-), the signal hold's resistor (7.8 e-, the hold's kT/C as
-.noise sees it), and the buffers' second-stage M6 and nulling resistor (5.4 and 4.9 e- for the pair).
-The two buffers give 9.74 e- together, 13.86 e- before their redesign.
+sign-off run): 24.19 e- in all. Pixel 0's input transistor M1 leads (16.6 e-, mostly its flicker
+noise), then the signal hold's resistor (8.2 e-, the hold's kT/C as .noise sees it), the CTIA's load
+M4 (7.8 e-), and the buffers' second-stage M6 and nulling resistor (5.5 and 4.9 e- for the pair).
+The two buffers give 10.49 e- together, 13.86 e- before their redesign and 9.74 e- with their input
+pairs' bodies on VDD (RV-1).
 
 ![settling](settling.png)
 
 OUTP through the settle bench at tt (sign-off run): full-scale steps from the row-select edge, each
-held on 2 pF, each 1.01 V (the charge set from the corner's own gain); within 0.1% in 2.17 us at tt,
-2.69 us at worst (slow_hot).
+held on 2 pF, each 1.01 V (the charge set from the corner's own gain); within 0.1% in 2.09 us at tt,
+2.57 us at worst (slow_hot).
 
 ![test-mode record](testmode_record.png)
 
@@ -234,11 +237,36 @@ refnoise, commit ef95748): VS may carry 1.53 nV/rtHz of white noise, TREFH 11 nV
 plain 5 uA mirror for IBIAS carries about 1 pA/rtHz, which would add 3.5 e-: filter it. TREFH and TREFL
 set the test gain through dV: the tester's record carries the dV it applied.
 
+## Supply coupling (RV-1)
+
+VDD reaches a read only through what changes between its two samples. The supply bench reads a dark
+row of the whole column twice, with a flat VDD and with a 10 mV step (in 100 ns) 1 us after SHR opens
+and 2.3 us before SHS opens, and takes the difference of OUTP - OUTN (sign-off run):
+
+| corner | whole column (supply.column_step_mv) | COL's own change (pixel_step_mv) | holds and buffers (hold_buffer_step_mv, the row, <= 0.1 mV) |
+|---|---|---|---|
+| tt | 0.319 mV | 0.329 mV | 0.0098 mV |
+| slow_cold | 0.309 | 0.318 | 0.0093 |
+| slow_hot | 0.326 | 0.326 | 0.0003 |
+| slow_hot_low_res | 0.327 | 0.327 | 0.0001 |
+| fast_cold | 0.328 | 0.339 | 0.0111 |
+
+The holds and buffers pass about 1/1000 of a step: the buffers' input pairs have their bodies on
+their tails, which follow the inputs (with the bodies on VDD the review's deck read 1.16 mV at tt).
+The pixel passes about 1/30: the held VBP follows VDD by about 97% (its line's estimated wire load is
+to VSS), so each CTIA's load current moves; the reset dummy's gate sits at VDD while it integrates;
+the follower's drain is on VDD (scratch decks at tt, doc/failures.md). No row holds the pixel's share
+yet. Allowed supply noise, for 1 e- rms added to a read: a VDD change between the two samples of
+0.33 mV moves a read by 1 e- at slow_hot (10.91 uV/e-); for supply noise that is independent at the
+two samples (below the CDS weight's band, 100 us apart), 0.24 mV rms at worst (slow_hot_low_res), 0.27
+mV at tt. The holds and buffers alone would allow about 7 mV rms. The bench steps VDD only; faster
+supply noise, above the hold's band, was not simulated.
+
 ## Bright light (DR-10)
 
 A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, array
 extracted, on the sign-off run's clone): the full-scale rate is 133 pA (1.0 V in 100 us). From the
-dark read (0.15 mV), the output rises with light to 1.79 V at 2x that rate, where the CTIA runs out
+dark read (0.14 mV), the output rises with light to 1.79 V at 2x that rate, where the CTIA runs out
 of swing, and turns back from there: the charge gathered before the reset sample eats the signal
 (1.78 V at 3x, 1.75 V at 4x, 1.62 V at 8x, 1.36 V at 16x, 0.67 V at 37x), and at 100x the CTIA is
 already at its top at the reset sample and the pixel reads black (0.004 V): a very bright pixel reads
@@ -249,8 +277,8 @@ a later mode.
 
 The read noise above is the readout's own. The bench photodiode carries a dark current of 2 fA at
 27 C, doubling every 8 C; its shot noise over 100 us adds beside the read noise: 1.12 e- at tt, 0.15 e-
-at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 23.64 e- and
-13.78 e- make 27.4 e- in all. A real photodiode's dark current sets its own figure.
+at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 24.19 e- and
+13.78 e- make 27.8 e- in all. A real photodiode's dark current sets its own figure.
 
 ## The model
 
@@ -268,9 +296,9 @@ both holds through a level shifter; and both buffers, each with its own gain and
 gain then follows from Q / Cf_eff (1 - 1/(A0 beta)) with beta = Cf_eff / (Cf_eff + Ct_eff + 30 fF +
 the amplifier's input): nothing is taken from a charge read. The bench then runs the cg bench's
 transistor read and the same read on the model in Icarus. At tt: Cf_eff 10.87 fF, Ct_eff 10.29 fF, A0 7542, beta 0.046 (the amplifier's
-input 184 fF), follower 0.820, hold 1.0002, buffers 1.0001 and -0.51 mV each; 12.048 against 12.064
-uV/e- on the transistors (0.13%), 0.155% at worst (slow_hot). Under the hold capacitor's planted slip
-the model reads 7.28 uV/e- at slow_hot, so it follows a hold that does not settle. The model's hold assumes complete
+input 184 fF), follower 0.820, hold 1.0002, buffers 1.0000 and -0.15 mV each; 12.048 against 12.063
+uV/e- on the transistors (0.13%), 0.178% at worst (slow_hot). Under the hold capacitor's planted slip
+the model reads 6.92 uV/e- at slow_hot, so it follows a hold that does not settle. The model's hold assumes complete
 settling in its window, which the settling row ensures; its noise is off in the gain comparison.
 
 ## The test-mode record and the tester

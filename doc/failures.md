@@ -292,8 +292,9 @@ that are still missed.
    output -0.49 mV, the dummy's share. It belongs to the pixel's redraw; the datasheet states it.
 
 ## Limits still missed, and their attempts
-- read_noise_stretch (15 e-, a stretch row), out of reach: now 23.64 e- at slow_hot_low_res and 17.49 e-
-  at fast_cold, array extracted (sign-off run on commit 8c1b358, with the redesigned buffers). The
+- read_noise_stretch (15 e-, a stretch row), out of reach: now 24.19 e- at slow_hot_low_res and 17.96 e-
+  at fast_cold, array extracted (sign-off run on commit 043b0dd, the buffers' pairs with their bodies
+  on their tails; 23.64 and 17.49 e- on commit 8c1b358 with the bodies on VDD). The
   attempts below were made at 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
   noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
   13.8 e-), the holds' kT/C 8.6 e-, CTIA M4 7.8 e-, the two buffers 12.9 e- together.
