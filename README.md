@@ -152,6 +152,13 @@ at 209 us (sign-off run's seqrun at tt). Crossings (`make crossings`, doc/crossi
 run's clone of commit 043b0dd): every figure met at the eleven crossings, the buffer's phase margin
 69.5 deg at worst (ff, 3.0 V, 85 C), read noise 23.17 e- at worst (sf, 3.0 V, 85 C).
 
+**CI.** `bash .ci/run` on a clean clone of commit 4bca3a2 (shared/ beside it, an empty HOME, no other
+environment than the tools' paths, the clone's path with capitals), 2026-12-22: exit 0 in 1296 s on 8
+cores, its runs 1.68 h in all (the faults' runs besides). `signoff run signoff/kiecol.toml`: SIGNOFF
+PASS, every figure the same as the sign-off run's (values.csv compared); `signoff run
+signoff/kiecol_array.toml`: SIGNOFF PASS (DRC 0, LVS match, its row at most 0.005% at four corners,
+the layout fault caught); pytest 24 passed. The commit after it adds this paragraph only.
+
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
 Verilog, KLayout with the kit's PCells, Magic, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts
