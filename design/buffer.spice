@@ -11,7 +11,7 @@ XM3  d1   d1   vss  vss  sg13_hv_nmos w=56u l=7u  ng=4   $ W/L 8, Vgs ~0.7 V: th
 XM4  d2   d1   vss  vss  sg13_hv_nmos w=56u l=7u  ng=4   $ mirror output
 * The pair's body is on its tail, in a well of its own: VDD would reach a held input through the pair's
 * gate-to-body capacitance (RV-1), and the tail, following the input, keeps that capacitance bootstrapped.
-* second stage: Vgs6 sits 0.3 V under M4's Vds, a systematic -0.5 mV that is the same in both buffers
+* second stage: Vgs6 sits 0.07 V under the mirror's Vgs, a systematic -0.14 mV that is the same in both buffers
 XM6  out  d2   vss  vss  sg13_hv_nmos w=96u l=0.5u ng=8  $ W/L 190, gm/ID 25: gm6 ~ 310 uS, gm7/gm6 0.19 (at W/L 60 the output read 4 uV more)
 XM7  out  ibp  vdd  vdd  sg13_hv_pmos w=10u l=2u   ng=2  $ 2.5 x bias diode: 12.5 uA slews Cc and CL at 1.2 V/us; gm/ID is the diode's at any length
 * compensation
