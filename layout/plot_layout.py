@@ -1,10 +1,14 @@
-# Draws doc/pixel_array.png from build/layout/pixel_array.gds with the kit's layer colours.
+# Draws doc/BLOCK.png from build/layout/BLOCK.gds with the kit's layer colours (-rd block=buffer).
 import os
 import pya
 
-GDS = "build/layout/pixel_array.gds"
-PNG = "doc/pixel_array.png"
+BLOCK = globals().get("block", "pixel_array")
+GDS = f"build/layout/{BLOCK}.gds"
+PNG = f"doc/{BLOCK}.png"
 LYP = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+# the array's two bottom pixels; the buffer's transistors, Rz and the end of Cc
+VIEW = {"pixel_array": (lambda b: (b.bottom, b.bottom + 2.1 * 20.0), 600, 930),
+        "buffer": (lambda b: (b.top - 152.0, b.top), 300, 1900)}
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
@@ -14,6 +18,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 cell = view.active_cellview().layout().top_cell().dbbox()
-view.zoom_box(pya.DBox(cell.left, cell.bottom, cell.right, cell.bottom + 2.1 * 20.0).enlarged(1.0, 1.0))
-view.save_image(PNG, 600, 930)
+span, width, height = VIEW[BLOCK]
+bottom, top = span(cell)
+view.zoom_box(pya.DBox(cell.left, bottom, cell.right, top).enlarged(1.0, 1.0))
+view.save_image(PNG, width, height)
 print("wrote", PNG)

@@ -291,6 +291,29 @@ that are still missed.
    follower's drain is on VDD. With VBP's wire estimate moved to VDD, the input moved 32 uV and the
    output -0.49 mV, the dummy's share. It belongs to the pixel's redraw; the datasheet states it.
 
+## Drawn buffer (layout/buffer.py, signoff/kiecol_buffer.toml)
+1. The floorplan's mirror, four rows of two 14 um fingers, left no room for dummies. Cause: at L = 7 um
+   the nmosHV fingers sit 7.38 um apart, so only three fit in 24 um, and a row of M3 M4 between two
+   dummies needs four. Fix: the ten fingers (eight and two dummies) in one row turned upright along the
+   column, 74.1 um long, A A B B B B A A with the sources shared. The pair's planned A B B A A B B A
+   cannot share its drains either, since each drain strip serves two neighbouring fingers of one
+   device: each row is A A B B B B A A between dummies and the second row is its complement.
+2. The planted fault first planned, Cc at a quarter of its area (21 x 63.25 um), is not caught by the
+   phase-margin row: 48.46 deg at fast_cold and 50.56 deg at tt (`signoff sim` of the buffer bench on
+   a scratch copy of commit daa4998 with that one change). Cause: the unity-gain frequency rises from 1.5
+   to 4.8 MHz at tt and still sits well below M6's output pole. LVS reports it in any case
+   (cap_cmim area 5313 against 1328.2 um2). Fix: the planted slip is Cc's length typed as 25.3 um,
+   a tenth of the cap: 33.7 to 38.4 deg over the five corners (the faults check of the sign-off run
+   on commit daa4998).
+3. We found no layout slip that passes LVS and takes this buffer's margin under 45 deg, so the planted
+   fault is an LVS failure as well. LVS compares the rppd's W and L (Rz drawn at 5 or 20 um was
+   reported), the cap's area, the port labels and every device's terminals (a mirror dummy's gate on d1
+   was reported). What it leaves to the row is wiring capacitance, and the margin barely moves with
+   it. In ngspice runs of the bench's tt deck on the schematic, with a capacitor added or Rz changed in
+   a scratch copy, 2 pF from out to d1 left 55.3 deg and 3 pF from d1 or d2 to vss 67 deg, while the
+   drawn buffer's whole wiring is 320 fF. Rz must exceed about 180 squares before the margin falls
+   under 45 deg (200 squares gave 39 deg, 1 square 63 deg).
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 24.19 e- at slow_hot_low_res and 17.96 e-
   at fast_cold, array extracted (sign-off run on commit 043b0dd, the buffers' pairs with their bodies

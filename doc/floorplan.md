@@ -95,20 +95,44 @@ between the pair's finger rows keeps every P+ active in the well within LU.a's 2
 The estimate allows 1.5 um between device rows for gate straps and the Metal1 and Metal2 wiring; the
 drawn rows will move by a few micrometres.
 
+## The drawn buffer
+
+layout/buffer.py draws the buffer in a box of 23.0 x 395.6 um (9099 um2), the thick-oxide layer
+0.5 um inside each edge of the 24.0 um pitch (doc/buffer.png shows its upper 152 um). The rows differ
+from the estimate above where the devices forced it: the mirror is one row of ten fingers turned
+upright, because two 14 um fingers and two dummies do not fit across the pitch at L = 7 um, and Rz
+stands upright beside M6 rather than across the column.
+
+| row, from the holds' end | contents | height (um) |
+|---|---|---|
+| 1 | M5 and M7 side by side in a well on vdd, n-tap above | 11.1 |
+| 2 | NW.b1 gap | 1.9 |
+| 3 | input pair: two rows of ten 10 um fingers in a well on the tail, n-taps above and below | 32.0 |
+| 4 | mirror: ten 14 um fingers in one upright row, dummies at both ends; substrate tie along it | 78.4 |
+| 5 | M6 and a substrate tie, Rz upright beside them | 16.0 |
+| 6 | via stacks to Cc's plates | 1.9 |
+| 7 | Cc | 254.2 |
+
+The Metal2 lines of each device row run across the pitch; Metal3 trunks run along the column (vss on
+the left edge, out on the right edge, d1, d2, the tail, inn and inp between). inn and inp leave at
+the holds' end, out by its trunk to the cap's plate, and ibp and vdd on their Metal2 lines in row 1.
+
 ## Matching
 
 The input pair sets most of the offset (0.6 mV sigma for the pair's threshold at 120 um2 a device),
-so its layout must not add a gradient term. Each of its two rows holds A B B A A B B A between dummies,
-and the second row holds the complement, B A A B B A A B. Both devices then share one centroid and
-have the same neighbours. The pair's body is its tail (RV-1), so the pair sits in an NWell of its own,
+so its layout must not add a gradient term. Each drain strip serves two neighbouring fingers of one
+device, so the first row holds A A B B B B A A between dummies and the second row the complement,
+B B A A A A B B. Both devices then share one centroid in both directions, and every active finger has
+an active or dummy finger on each side. The dummies sit on the tail, gate and both sides. The pair's body is its tail (RV-1), so the pair sits in an NWell of its own,
 apart from M5's and M7's well at vdd. Each column's tail is its own net, so the pair's well (about
-21.5 um wide) keeps 1.8 um of PWell (NW.b1) to the next column's pair well; the vdd wells of M5 and
+20.1 um wide as drawn) keeps 1.8 um of PWell (NW.b1) to the next column's pair well; the vdd wells of M5 and
 M7 and of the pixels may run across the pitch and merge with the neighbours' (same net, NW.b).
 
 The mirror's threshold mismatch reaches the input scaled by gm3/gm1 (about 0.78 at tt: W/L 8 for the
 input range, so 392 um2 a device for its offset). M3 and M4 are each split into four 14 um fingers,
-one finger of each in a row, M3 M4 over M4 M3 twice: a common centroid with the sources shared. M5, M6 and M7 need no matching, because their mismatch reaches the input divided
-by the first stage's gain.
+drawn in one row along the column as A A B B B B A A between two dummies on vss: a common centroid
+with the sources shared. M5, M6 and M7 need no matching, because their mismatch reaches the input
+divided by the first stage's gain.
 
 ## Cc and Rz
 
