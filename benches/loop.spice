@@ -23,7 +23,7 @@ Xbias ibias vs bhold vbp vcp vcn ibn ibp vdd 0 bias
 * buffer loop: break between output (ba) and inverting input (bb)
 Vbin binp 0 0.9
 Xbuf binp bb ba ibp vdd 0 buffer
-CL ba 0 2.104p                 $ 2 pF load and OUTP's 104 fF wire estimate
+CL ba 0 2.098p                 $ 2 pF load and OUTN's 98 fF wire estimate, the longer output
 Vbinj bb ba dc 0 ac 0
 Ibinj 0 bb dc 0 ac 0
 

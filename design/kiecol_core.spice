@@ -43,27 +43,28 @@ Xls_shs shs shs_h shs_hb vddd vdd vss ls
 Xls_tstep tstep tstep_h tstep_hb vddd vdd vss ls
 Xls_bhold bhold bhold_h bhold_hb vddd vdd vss ls
 
-* wire estimates until the periphery is drawn: the length along the column at 0.15 fF/um (Metal2 or
-* Metal3 between neighbours; the array's COL extracts at 0.12). Blocks below the array's edge (doc/floorplan.md):
-* level shifters 0-120 um, bias 120-200, TREF switch 200-220, column load 220-260, holds 260-385, the two
-* buffers' transistors 385-635, their Miller caps 635-1175. The array's own lines are in its extracted netlist.
-Cw_col col vss 40f              $ to the column load and both hold switches, ~270 um
+* wire estimates between blocks until the column is assembled: the length along the column at 0.15 fF/um
+* (Metal2 or Metal3 between neighbours; the array's COL extracts at 0.12). The drawn blocks' own wiring is in
+* their extracted netlists. Blocks below the array's edge (doc/floorplan.md): level shifters 0-120 um, bias
+* 120-200, TREF switch 200-220, column load 220-298, OUTN's buffer turned over 298-694 (its Cc first), holds
+* 694-817, OUTP's buffer 817-1212 (its transistors first). The array's own lines are in its extracted netlist.
+Cw_col col vss 104f             $ array to the column load, past OUTN's buffer to the hold switches, ~694 um
 Cw_tref tref vss 32f            $ TREF switch to the array, ~210 um
 Cw_vbp vbp vss 24f              $ bias to the array, ~160 um
 Cw_vcp vcp vss 24f              $ as VBP
 Cw_vcn vcn vss 24f              $ as VBP
-Cw_ibn ibn vss 12f              $ bias to the column load, ~80 um
-Cw_ibp ibp vss 50f              $ bias to both buffers, ~330 um
-Cw_hs hs vss 12f                $ resistor to the second cap, then to its buffer's input, ~80 um
-Cw_hr hr vss 29f                $ first cap past the second and past OUTP's buffer to its own, ~190 um
-Cw_shr shr_h vss 32f            $ level shifter to the hold switch, ~210 um
-Cw_shs shs_h vss 32f            $ as SHR
+Cw_ibn ibn vss 15f              $ bias to the column load, ~100 um
+Cw_ibp ibp vss 108f             $ bias to both buffers' transistors, ~720 um
+Cw_hs hs vss 3f                 $ the holds' HS pin to OUTP's buffer next to it, ~20 um
+Cw_hr hr vss 3f                 $ the holds' HR pin to OUTN's buffer next to it, ~20 um
+Cw_shr shr_h vss 96f            $ level shifter past OUTN's buffer to the hold switch, ~640 um
+Cw_shs shs_h vss 96f            $ as SHR
 Cw_bhold bhold_h vss 12f        $ level shifter to the bias, ~80 um
 Cw_tstep tstep_h vss 18f        $ level shifter to the TREF switch, ~120 um
 Cw_tstepb tstep_hb vss 18f      $ as TSTEP
-* outputs to the column's bottom edge; OUTP passes OUTN's cap
-Cw_outp outp vss 104f           $ ~690 um
-Cw_outn outn vss 84f            $ ~560 um
+* outputs to the column's bottom edge: OUTN from its buffer's transistors past the holds and OUTP's buffer
+Cw_outp outp vss 2f             $ from the bottom end of its Cc's plate, ~10 um
+Cw_outn outn vss 98f            $ ~650 um
 * row lines: level shifters to the array's edge, then up its side to the row (pixel 0 nearest)
 Cw_sel0 sel0_h vss 9f             $ ~60 um; 20 um more a row
 Cw_sel1 sel1_h vss 12f
