@@ -122,6 +122,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 .PHONY: layout input-wiring layout-plot
 layout:
 	$(KLAYOUT) layout/pixel_array.py
+	$(KLAYOUT) layout/cds.py
 
 input-wiring: layout
 	signoff extract signoff/kiecol_array.toml pixel_array

@@ -2,9 +2,11 @@ model hold: both sample-and-hold branches from an ideal column, switched through
 .param vcol=1.0
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
-Vcol col 0 {vcol}
-* both switches closed 1 to 4 us, as a read's 3 us window
-Vsl sl 0 PWL(0 0 1u 0 1.002u {vddd} 4u {vddd} 4.002u 0)
+* Both holds are first set to 0 V through their switches, then track COL in a read's 3 us window (1 to
+* 4 us). Left open at the operating point, a hold has no defined level and the extracted block's
+* operating point fails.
+Vcol col 0 PWL(0 0  1u 0  1.002u {vcol})
+Vsl sl 0 PWL(0 {vddd}  0.5u {vddd}  0.502u 0  1u 0  1.002u {vddd}  4u {vddd}  4.002u 0)
 Xls sl sh shb vddd vdd 0 ls
 Xcds col sh sh hr hs vdd 0 cds
 .control
