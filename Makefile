@@ -123,6 +123,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 layout:
 	$(KLAYOUT) layout/pixel_array.py
 	$(KLAYOUT) layout/cds.py
+	$(KLAYOUT) layout/col_load.py
 
 input-wiring: layout
 	signoff extract signoff/kiecol_array.toml pixel_array
