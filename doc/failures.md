@@ -291,6 +291,34 @@ that are still missed.
    follower's drain is on VDD. With VBP's wire estimate moved to VDD, the input moved 32 uV and the
    output -0.49 mV, the dummy's share. It belongs to the pixel's redraw; the datasheet states it.
 
+## Drawn sample-and-hold and column load (layout/cds.py, layout/col_load.py, benches/hold.spice)
+The pedestals are from `signoff sim signoff/kiecol_cds.toml hold --corner tt` on the drafts that became
+commit 2eabd8b, the model's figures from `signoff sim signoff/kiecol.toml model --corner tt` on a copy of
+commit aaddb8e.
+1. LVS refused the bent hold resistor: the schematic's 535 um against 547.64 um in the layout. Cause:
+   the layout's length is the drawn body, each of the 28 bends counting 1.18 um (2 w + ps), while the
+   kit's rppd model counts a bend as 0.73 um (2 w / 1.85 + ps), so 535 um in the model is 547.6 um
+   drawn. Fix: the schematic's l is the drawn body, 547.645 um, as the PCell draws it; the extracted
+   resistor simulates 535 um (271.7 kohm at tt) and the schematic line 2.4% more (278.2 kohm).
+2. The two branches' pedestals differed by 0.17 mV at tt (-0.70 mV on HR, -0.87 mV on HS, hold bench).
+   Cause: the SHS line ran outside the caps' Metal5 bottom plates, 57 aF from each top plate, while
+   SHR ran under them; only HS saw its own clock's edge. Fix: every select line under the plates, and
+   SHR and SHS change tracks between the branches, so that each branch has its own clock on the same
+   track: -0.69 and -0.70 mV.
+3. With COL between the two select lines (23 fF to each over the block's height) the pedestal moved
+   with the level: -3.64 mV at COL = 0.3 V and -2.02 mV at 1.3 V, a gain error that CDS does not
+   cancel. Fix: the VDD line between COL and the select lines: -0.69 mV at both levels.
+4. The model bench's hold block failed its operating point with the drawn sample-and-hold (ngspice's
+   gmin and source stepping failed at some COL levels). Cause: the holds were left open at the
+   operating point, where only the switch's leakage and junctions set their level, and the extracted
+   netlist also carries each resistor body as a node with capacitors only. Fix: the block first sets
+   both holds to 0 V through their switches, then closes them for the 3 us window as before; the hold
+   gain is 1.0001 at tt and the hold-cap fault still reads a gain of 0.656.
+5. The column load's first layout failed DRC (TGO.e between each device's own thick-oxide box, NBL.b
+   between separate n-taps, M2.b beside the VSS line) and LVS (the PMOS well apart from VDD, whose label
+   sat below the rail). Fix: one thick-oxide region over every device, one long tap a rail, the VSS line
+   0.4 um wide, the label on the rail.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 24.19 e- at slow_hot_low_res and 17.96 e-
   at fast_cold, array extracted (sign-off run on commit 043b0dd, the buffers' pairs with their bodies
