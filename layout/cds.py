@@ -6,8 +6,7 @@ import pya
 
 SCHEMATIC = "design/cds.spice"
 OUT = os.environ.get("GDS", "build/layout/cds.gds")
-LMAX = 19.0     # longest rppd stripe: keeps 29 stripes of a 535 um resistor beside the lane
-WIDTH = 23.8    # block width; the lane of vertical lines sits right of the resistor
+LMAX = 19.0     # longest rppd stripe: 29 stripes of the 548 um resistor fit beside the lane
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0),
      "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "PolyRes": (128, 0)}
@@ -80,7 +79,7 @@ XVSS = 0.9      # vss line under the caps' left margin, where their bottom plate
 
 
 def branch(name, sw, res, cap):
-    """Switch, bent resistor and hold cap, bottom to top; the gate's line is tapped by the caller."""
+    """Switch, bent resistor and hold cap, bottom to top, with room above for the select lines' crossing."""
     b = Cell(name)
     # substrate ties and vss rail
     b.box("M1", 0.6, 0.1, 20.4, 1.1)
@@ -107,7 +106,7 @@ def branch(name, sw, res, cap):
     ysrc = ys + act.height() / 2
     b.box("M1", xs + strips[1].left, ysrc - 0.13, LANE["col"], ysrc + 0.13)
     b.via1(LANE["col"], ysrc)
-    # gate contact below the channel; its Metal1 stub runs across both select lines in either branch
+    # gate contact below the channel, its Metal1 stub to the branch's own select line
     xg, yg = xs + gate.center().x, ys - 0.45
     b.box("GatPoly", xs + gate.left, yg - 0.2, xs + gate.right, ys + gate.bottom + 0.01)
     b.box("Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
@@ -127,7 +126,7 @@ def branch(name, sw, res, cap):
     for y in (yc + 2.0, yc + cl / 2, yc + cl - 2.0):
         b.put(pcell("via_stack", b_layer="Metal2", t_layer="Metal5"), XVSS, y)
     height = yc + cl + 0.6 + 3.0
-    return b, (xg, yg), (xv, yv), height, drawn, stripes, max(WIDTH, xc + cw + 0.6 + 0.4)
+    return b, (xv, yv), height, drawn, stripes
 
 
 def main():
@@ -139,12 +138,11 @@ def main():
         if key not in parts:
             parts[key] = branch(f"branch_{len(parts)}", *key)
         parts[side] = parts[key]
-    pitch = max(parts["r"][3], parts["s"][3])
-    width = max(parts["r"][6], parts["s"][6])
+    pitch = max(parts["r"][2], parts["s"][2])
     height = 2 * pitch
     text = {}
     for i, side in enumerate("rs"):
-        b, _, (xv, yv), _, drawn, stripes, _ = parts[side]
+        b, (xv, yv), _, drawn, stripes = parts[side]
         top.put(b.c, 0, i * pitch)
         text["h" + side] = (xv, i * pitch + yv)
         print(f"branch {side}: rppd {stripes} stripes, drawn l = {drawn:.3f} um")
@@ -173,7 +171,7 @@ def main():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
     box = top.c.dbbox()
-    print(f"cds: {box.width():.2f} x {box.height():.2f} um (block {width:.2f} x {height:.2f}) -> {OUT}")
+    print(f"cds: {box.width():.2f} x {box.height():.2f} um -> {OUT}")
 
 
 main()
