@@ -125,7 +125,7 @@ check: rtl layout
 
 # the pixel array from the kit's PCells, its input node's wiring (LR-4) and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-.PHONY: layout input-wiring layout-plot
+.PHONY: layout input-wiring layout-plot floorplan
 layout:
 	$(KLAYOUT) layout/pixel_array.py
 	$(KLAYOUT) layout/buffer.py
@@ -137,7 +137,14 @@ input-wiring: layout
 	python3 layout/input_wiring.py
 
 layout-plot: layout
-	$(KLAYOUT) layout/plot_layout.py
+	for b in pixel_array buffer cds col_load; do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$$b -r layout/plot_layout.py || exit 1; \
+	done
+
+# the column's floorplan (doc/floorplan.png)
+floorplan:
+	python3 -m pip install -q matplotlib
+	python3 doc/floorplan.py
 
 clean:
 	rm -rf build
