@@ -2,7 +2,7 @@
 * ctia_amp (M1..M4) and ctia_fb (Cf, Ct, reset) are apart so that the loop bench can break the loop.
 
 .subckt ctia_amp in out vs vbp vcp vcn vdd vss
-XM1 n1 in vs vss sg13_hv_nmos w=12u l=0.6u ng=2   $ input, W/L 20 in weak inversion: gm/ID ~ 20, read noise (flicker and thermal, LR-2)
+XM1 n1 in vs vss sg13_hv_nmos w=24u l=0.6u ng=2   $ input, W/L 40 in weak inversion: flicker at its optimum (LR-18); 12 um fingers for the pixel width
 XM2 out vcn n1 vss sg13_hv_nmos w=8u l=1.4u ng=2  $ cascode, W/L 5.7: pole at n1 above the reset loop's 160 MHz, A0 >= 5000
 XM3 out vcp n3 vdd sg13_hv_pmos w=12u l=0.8u ng=2 $ cascode, W/L 15 in weak inversion: >= 0.1 V of margin at the top at slow_cold
 XM4 n3 vbp vdd vdd sg13_hv_pmos w=16u l=1.6u ng=2 $ current source 4 uA, W/L 10: gm/ID 10 for headroom; gate on the held VBP

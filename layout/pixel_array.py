@@ -4,7 +4,7 @@ import pya
 
 # device sizes (design/ctia.spice, design/pixel.spice): PCell, W, L, fingers
 DEV = {
-    "M1": ("nmosHV", 12, 0.6, 2),
+    "M1": ("nmosHV", 24, 0.6, 2),
     "M2": ("nmosHV", 8, 1.4, 2),
     "M3": ("pmosHV", 12, 0.8, 2),
     "M4": ("pmosHV", 16, 1.6, 2),
@@ -16,6 +16,7 @@ DEV = {
     "Mp": ("pmosHV", 0.3, 0.4, 1),
 }
 CAP = 2.53      # Cf, Ct: cap_cmim squares, 10.0 fF
+GAP = 0.6       # via stack's Metal5 island to either bottom plate
 PITCH = 20.0    # pixel pitch (target); grows if the devices need more
 NPIX = 8
 OUT = os.environ.get("GDS", "build/layout/pixel_array.gds")
@@ -153,35 +154,42 @@ def pixel():
     p.box("M1", xr + 0.9, gy - 0.125, gx, gy + 0.125)               # dummy to M1 gate
     xvs = m1.x + m1.aw + 0.35                   # VS line beside M1, not over its gate
     p.box("M1", m1.b[0], m1.b[1] - 0.125, xvs + 0.2, m1.b[1] + 0.125)
-    # input node: via stack to TopMetal1 on M1's gate pad, Cf and Ct side by side
+    # input node: Cf and Ct side by side, the via stack to TopMetal1 in the gap between them
+    # The strip crosses each plate's Metal5 margin once, necked to TopMetal1's minimum width.
+    xs = 0.1 + CAP + 1.2 + 0.35 + GAP             # via stack: Metal5 island GAP from both bottom plates
     p.via(gx, gy, 1, 2, pad=0.3)
-    p.put(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), gx, gy)
-    cf_x = gx + 0.35 + 0.3                        # Cf bottom plate, left edge
-    ct_x = cf_x + CAP + 1.2 + 0.4
+    p.wire("M2", [(gx, gy), (xs, gy)], 0.3)
+    p.put(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), xs, gy)
+    cf_x = xs - 0.35 - GAP - CAP - 1.2            # Cf bottom plate, left edge
+    ct_x = xs + 0.35 + GAP
     cap = pcell("cmim", w=f"{CAP}u", l=f"{CAP}u")
     p.put(cap, cf_x + 0.6, gy - CAP / 2)
     p.put(cap, ct_x + 0.6, gy - CAP / 2)
-    p.box("TM1", gx - 0.82, gy - CAP / 2, ct_x + 0.6 + CAP, gy + CAP / 2)
+    p.box("TM1", cf_x + 0.6 + CAP / 2, gy - 0.82, ct_x + 0.6 + CAP / 2, gy + 0.82)
     xtref = ct_x + 0.6 + CAP + 0.4                # TREF line along Ct's far edge, away from the input
     p.box("M5", xtref - 0.4, 0, xtref + 0.4, PITCH)
     # out: M4 trunk above the caps, drops to each out terminal
-    yout = gy + CAP / 2 + 0.6 + 0.5
-    xcf = cf_x + 0.6 + CAP / 2
-    p.box("M5", xcf - 0.4, gy, xcf + 0.4, yout + 0.3)               # Cf bottom plate tab
-    p.via(xcf, yout, 4, 5)
+    # The reset switch's drop runs up the left edge, clear of the reset pair's input strips, and
+    # takes Cf's bottom plate at its far corner.
+    yout = gy + CAP / 2 + 0.6 + 1.5
     ta = (mrst.a[0] + 0.1, mrst.a[1])
-    for x, y in (ta, m2.b, m3.b):
-        p.via(x, y, 1, 4)
-        p.wire("M4", [(x, y), (x, yout)], 0.4)
+    xo = 0.55
+    p.via(*ta, 1, 4)
+    p.wire("M4", [ta, (xo, ta[1]), (xo, yout)], 0.4)
+    p.via(xo, gy - CAP / 2 - 0.3, 4, 5)
+    p.via(*m2.b, 1, 4)
+    p.wire("M4", [m2.b, (m2.b[0], yout)], 0.4)
+    p.via(*m3.b, 1, 4)
+    p.wire("M4", [m3.b, (m2.b[0], m3.b[1])], 0.4)  # below the inverters' rising outputs
     # top band: follower and select
-    yt = yb + 8.7
+    yt = yb + ah["M2"] + 2.0                     # over M2, below M1's VS bar
     sb = strips("Msel")[1::2]
     xcol = m2.b[0] + 0.8                          # COL over M2, clear of its out via
     msel = Mos(p, "Msel", xcol - (sb[0].left + sb[-1].right) / 2, yt)  # A ns, B col, gate sel
-    msf = Mos(p, "Msf", m2.x - 0.35 - act("Msf").width(), yt)  # A ns, B vdd, gate out
+    msf = Mos(p, "Msf", m1.x + m1.aw + 0.26, yt, side="R")  # A ns, B vdd, gate out
     p.box("M1", msf.sx[0][0], yt - 0.55, msel.sx[0][1], yt - 0.30)  # ns
     p.via(*msf.g, 1, 4)
-    p.wire("M4", [(ta[0], yout), (m3.b[0], yout)], 0.4)
+    p.wire("M4", [(xo, yout), (m2.b[0], yout)], 0.4)
     p.wire("M4", [(msf.g[0], yout), msf.g], 0.4)
     # inverters over M3 M4: rst -> a -> rsta -> b -> rsti -> c -> rstb
     yp = yb + ah["M4"] + 1.8
@@ -207,7 +215,7 @@ def pixel():
     p.put(pcell("ptap1", w="1u", l="1u"), 0.2, -0.45)
     p.put(pcell("ptap1", w="1u", l="1u"), W - 1.15, -0.45)
     # reset nets to the switch and dummy gates, on M4 then M2 down the left edge
-    y_b = yt + ah["Msf"] + 1.05
+    y_b = yout + 0.8
     y_i = y_b + 0.65
     p.via(*oc, 1, 4)
     p.via(*ob, 1, 4)
@@ -220,9 +228,9 @@ def pixel():
     p.via(0.35, mrst.g[1], 1, 2, pad=0.3)
     p.wire("M2", [(0.35, y_i), (0.35, mrst.g[1])], 0.3)
     p.box("M1", 0.2, mrst.g[1] - 0.15, mrst.g[0], mrst.g[1] + 0.15)
-    # row lines: sel from the left edge, rst from the right edge (M3)
+    # row lines from the right edge (M3), away from the input
     p.via(*msel.g, 1, 3)
-    p.wire("M3", [(0, msel.g[1]), msel.g], 0.3)
+    p.wire("M3", [msel.g, (W, msel.g[1])], 0.3)
     p.via(*ia, 1, 3)
     p.wire("M3", [ia, (W, ia[1])], 0.3)
     # vertical lines (M2) through the array, and their vias
@@ -233,13 +241,13 @@ def pixel():
     for pt in ((xvs, m1.b[1]), msel.b, m2.g, m3.g, m4.g, m4.b, 
                (xvss, 0.05), (xvss, yp + 2.975)):
         p.via(*pt, 1, 2)
-    xsf = msf.x + 0.4                             # follower drain to vdd, strap on M3
+    xsf = lines["vcn"] + 0.61                     # follower drain to vdd, strap on M3
     p.box("M1", xsf - 0.2, msf.b[1] - 0.125, msf.b[0], msf.b[1] + 0.125)
     p.via(xsf, msf.b[1], 1, 3)
     p.via(xvdd, msf.b[1], 2, 3)
     p.wire("M3", [(xsf, msf.b[1]), (xvdd, msf.b[1])], 0.3)
     p.box("TGO", -0.3, -0.8, W + 0.3, PITCH - 0.8)  # one thick-oxide region over the pixel
-    pins = {"pd": m1.g, "sel": (0.15, msel.g[1]), "rst": (W - 0.15, ia[1]), "tref": (xtref, 0.5)}
+    pins = {"pd": m1.g, "sel": (W - 0.15, msel.g[1]), "rst": (W - 0.15, ia[1]), "tref": (xtref, 0.5)}
     pins.update({k: (x, 0.5) for k, x in lines.items()})
     return p, W, pins
 
