@@ -241,7 +241,7 @@ def pixel():
     for pt in ((xvs, m1.b[1]), msel.b, m2.g, m3.g, m4.g, m4.b, 
                (xvss, 0.05), (xvss, yp + 2.975)):
         p.via(*pt, 1, 2)
-    xsf = lines["vcn"] + 0.61                     # follower drain to vdd, strap on M3
+    xsf = lines["vcn"] + 0.61                     # follower drain to vdd beside VCN, strap on M3
     p.box("M1", xsf - 0.2, msf.b[1] - 0.125, msf.b[0], msf.b[1] + 0.125)
     p.via(xsf, msf.b[1], 1, 3)
     p.via(xvdd, msf.b[1], 2, 3)

@@ -291,6 +291,35 @@ that are still missed.
    follower's drain is on VDD. With VBP's wire estimate moved to VDD, the input moved 32 uV and the
    output -0.49 mV, the dummy's share. It belongs to the pixel's redraw; the datasheet states it.
 
+## Pixel redraw: M1 at 24/0.6 um and the input node (LR-18, LR-21; layout/pixel_array.py)
+1. M1 at its flicker optimum raised the read noise. With M1 at 24/0.6 um the chain gave 23.56 e- at
+   slow_hot_low_res against 23.01 e- at 12/0.6 um (`signoff sim` noise, schematic, scratch copies of
+   commit 33e87ff). M1's own share fell from 15.97 to 14.84 e-, but M4's rose from 7.65 to 8.60 e- and
+   the bias's mn3 from 3.53 to 4.91 e-. Cause: the .noise cell that chose 24 um counted M1's flicker
+   alone, while the doubled gate sits in the CTIA's noise gain and raises every other source at the
+   input. Not fixed: with the leaner input node the extracted figure is 23.89 e- (was 24.19), so the
+   23 e- target is still missed. Two M4 sizes tried on the schematic made it worse (8/1.6 um 25.18 e-,
+   12/2.4 um 25.20 e-, the VBP mirror's ratio moving with them).
+2. LVS shorted OUT to RSTB after M1's fingers grew to 12 um. Cause: the OUT trunk above the caps rose
+   to the height of the inverters and crossed their rising RSTB output on Metal4. Fix: M3's drain joins
+   M2's on Metal4 at its own height, below the inverters, and the trunk stops at M2.
+3. The via stack first sat 0.24 um from both bottom plates with the caps level with M1's gate: 0.72 fF
+   from the input to OUT and 0.48 fF to TREF (was 0.28), so the test gain read 5.00% high at tt, at the
+   row's limit (`signoff sim` testmode, uncommitted). Cause: the stack's Metal2 to Metal5 islands face
+   Ct's plate edge across the gap. Fix: the islands 0.6 um from both plates, the reset switch's OUT
+   drop up the left edge and into Cf's far corner, the trunk 1.5 um higher and SEL brought in from the
+   right edge: 0.59 fF to OUT and 0.40 fF to TREF, 1.89 fF of wiring.
+4. Lifting the caps 2.5 um so that no input metal lay under a bottom plate did not pay: OUT stayed at
+   0.35 fF of wiring, because the Metal2 run up the gap to the stack carried the coupling instead, and
+   the wiring grew to 2.13 fF, over the 2 fF budget. Dropped: the caps stay level with M1's gate, and
+   the follower moved beside M1 over M2 (0.26 um from M1's Activ after a first Act.b error at 0.05 um),
+   which keeps the pitch at 20 um.
+5. Not met: extraction costs 5.69% of the gain at tt (13.030 against 12.288 uV/e-), the test gain
+   reads 4.12% high at tt and the gain at slow_hot is 11.08 uV/e- (goals 4%, 2% and 11.2 uV/e-; runs
+   on commit b697c05). Cause, in part: Magic adds 0.200 fF between each bare cmim's own plates on top
+   of the model's edge term (signoff/pending, cmim-edge-counted-twice), 2% of Cf and 2% of Ct. Without
+   it the cost would be about 3.7% and the test-mode error about 2.1%.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 24.19 e- at slow_hot_low_res and 17.96 e-
   at fast_cold, array extracted (sign-off run on commit 043b0dd, the buffers' pairs with their bodies
