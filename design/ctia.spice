@@ -2,7 +2,7 @@
 * ctia_amp (M1..M4) and ctia_fb (Cf, Ct, reset) are apart so that the loop bench can break the loop.
 
 .subckt ctia_amp in out vs vbp vcp vcn vdd vss
-XM1 n1 in vs vss sg13_hv_nmos w=24u l=0.6u ng=2   $ input, W/L 40 in weak inversion: flicker at its optimum (LR-18); 12 um fingers for the pixel width
+XM1 n1 in vs vss sg13_hv_nmos w=16u l=0.6u ng=2   $ input, W/L 27 in weak inversion: least read noise of 12, 16 and 24 um, the array extracted (LR-18)
 XM2 out vcn n1 vss sg13_hv_nmos w=8u l=1.4u ng=2  $ cascode, W/L 5.7: pole at n1 above the reset loop's 160 MHz, A0 >= 5000
 XM3 out vcp n3 vdd sg13_hv_pmos w=12u l=0.8u ng=2 $ cascode, W/L 15 in weak inversion: >= 0.1 V of margin at the top at slow_cold
 XM4 n3 vbp vdd vdd sg13_hv_pmos w=16u l=1.6u ng=2 $ current source 4 uA, W/L 10: gm/ID 10 for headroom; gate on the held VBP
@@ -10,8 +10,10 @@ XM4 n3 vbp vdd vdd sg13_hv_pmos w=16u l=1.6u ng=2 $ current source 4 uA, W/L 10:
 
 .subckt ctia_fb in out rst tref vdd vss
 * feedback and test caps
-XCf in out cap_cmim w=2.53u l=2.53u   $ 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.12 um = 10.0 fF (DR-5); 5 nm grid
-XCt in tref cap_cmim w=2.53u l=2.53u  $ as Cf, one orientation: top plate on the input
+* Each is drawn short by the input's extracted coupling to its other plate, less the 0.2 fF that Magic
+* adds between a bare cmim's own plates (signoff/pending, cmim-edge-counted-twice).
+XCf in out cap_cmim w=2.475u l=2.48u   $ 9.60 fF drawn + 0.41 fF of its wiring to OUT = 10.0 fF (DR-5); 5 nm grid
+XCt in tref cap_cmim w=2.505u l=2.505u  $ 9.81 fF drawn + 0.19 fF of its wiring to TREF = 10.0 fF; top plate on the input
 * reset switch and dummy
 * Two local inverters open Mrst with the same fast edge whatever edge the level shifter gives; a
 * third turns the dummy on only after Mrst is off, so its charge comes from the input alone.

@@ -4,7 +4,7 @@ import pya
 
 # device sizes (design/ctia.spice, design/pixel.spice): PCell, W, L, fingers
 DEV = {
-    "M1": ("nmosHV", 24, 0.6, 2),
+    "M1": ("nmosHV", 16, 0.6, 2),
     "M2": ("nmosHV", 8, 1.4, 2),
     "M3": ("pmosHV", 12, 0.8, 2),
     "M4": ("pmosHV", 16, 1.6, 2),
@@ -15,7 +15,8 @@ DEV = {
     "Mn": ("nmosHV", 0.3, 0.45, 1),  # inverters
     "Mp": ("pmosHV", 0.3, 0.4, 1),
 }
-CAP = 2.53      # Cf, Ct: cap_cmim squares, 10.0 fF
+CF = (2.475, 2.48)   # Cf cap_cmim w, l (design/ctia.spice): trimmed for its wiring
+CT = (2.505, 2.505)  # Ct cap_cmim w, l
 GAP = 0.6       # via stack's Metal5 island to either bottom plate
 PITCH = 20.0    # pixel pitch (target); grows if the devices need more
 NPIX = 8
@@ -156,37 +157,36 @@ def pixel():
     p.box("M1", m1.b[0], m1.b[1] - 0.125, xvs + 0.2, m1.b[1] + 0.125)
     # input node: Cf and Ct side by side, the via stack to TopMetal1 in the gap between them
     # The strip crosses each plate's Metal5 margin once, necked to TopMetal1's minimum width.
-    xs = 0.1 + CAP + 1.2 + 0.35 + GAP             # via stack: Metal5 island GAP from both bottom plates
+    xs = 0.1 + CF[0] + 1.2 + 0.35 + GAP           # via stack: Metal5 island GAP from both bottom plates
     p.via(gx, gy, 1, 2, pad=0.3)
     p.wire("M2", [(gx, gy), (xs, gy)], 0.3)
     p.put(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), xs, gy)
-    cf_x = xs - 0.35 - GAP - CAP - 1.2            # Cf bottom plate, left edge
+    cf_x = xs - 0.35 - GAP - CF[0] - 1.2          # Cf bottom plate, left edge
     ct_x = xs + 0.35 + GAP
-    cap = pcell("cmim", w=f"{CAP}u", l=f"{CAP}u")
-    p.put(cap, cf_x + 0.6, gy - CAP / 2)
-    p.put(cap, ct_x + 0.6, gy - CAP / 2)
-    p.box("TM1", cf_x + 0.6 + CAP / 2, gy - 0.82, ct_x + 0.6 + CAP / 2, gy + 0.82)
-    xtref = ct_x + 0.6 + CAP + 0.4                # TREF line along Ct's far edge, away from the input
+    p.put(pcell("cmim", w=f"{CF[0]}u", l=f"{CF[1]}u"), cf_x + 0.6, gy - CF[1] / 2)
+    p.put(pcell("cmim", w=f"{CT[0]}u", l=f"{CT[1]}u"), ct_x + 0.6, gy - CT[1] / 2)
+    p.box("TM1", cf_x + 0.6 + CF[0] / 2, gy - 0.82, ct_x + 0.6 + CT[0] / 2, gy + 0.82)
+    xtref = ct_x + 0.6 + CT[0] + 0.4              # TREF line along Ct's far edge, away from the input
     p.box("M5", xtref - 0.4, 0, xtref + 0.4, PITCH)
     # out: M4 trunk above the caps, drops to each out terminal
     # The reset switch's drop runs up the left edge, clear of the reset pair's input strips, and
     # takes Cf's bottom plate at its far corner.
-    yout = gy + CAP / 2 + 0.6 + 1.5
+    yout = gy + max(CF[1], CT[1]) / 2 + 0.6 + 1.5
     ta = (mrst.a[0] + 0.1, mrst.a[1])
     xo = 0.55
     p.via(*ta, 1, 4)
     p.wire("M4", [ta, (xo, ta[1]), (xo, yout)], 0.4)
-    p.via(xo, gy - CAP / 2 - 0.3, 4, 5)
+    p.via(xo, gy - CF[1] / 2 - 0.3, 4, 5)
     p.via(*m2.b, 1, 4)
     p.wire("M4", [m2.b, (m2.b[0], yout)], 0.4)
     p.via(*m3.b, 1, 4)
     p.wire("M4", [m3.b, (m2.b[0], m3.b[1])], 0.4)  # below the inverters' rising outputs
     # top band: follower and select
-    yt = yb + ah["M2"] + 2.0                     # over M2, below M1's VS bar
+    yt = m1.b[1] + 1.0                           # above M1's VS bar and its via
     sb = strips("Msel")[1::2]
     xcol = m2.b[0] + 0.8                          # COL over M2, clear of its out via
     msel = Mos(p, "Msel", xcol - (sb[0].left + sb[-1].right) / 2, yt)  # A ns, B col, gate sel
-    msf = Mos(p, "Msf", m1.x + m1.aw + 0.26, yt, side="R")  # A ns, B vdd, gate out
+    msf = Mos(p, "Msf", m2.x - 0.35 - act("Msf").width(), yt)  # A ns, B vdd, gate out
     p.box("M1", msf.sx[0][0], yt - 0.55, msel.sx[0][1], yt - 0.30)  # ns
     p.via(*msf.g, 1, 4)
     p.wire("M4", [(xo, yout), (m2.b[0], yout)], 0.4)
@@ -215,7 +215,7 @@ def pixel():
     p.put(pcell("ptap1", w="1u", l="1u"), 0.2, -0.45)
     p.put(pcell("ptap1", w="1u", l="1u"), W - 1.15, -0.45)
     # reset nets to the switch and dummy gates, on M4 then M2 down the left edge
-    y_b = yout + 0.8
+    y_b = msf.b[1] + 0.8                          # above the follower
     y_i = y_b + 0.65
     p.via(*oc, 1, 4)
     p.via(*ob, 1, 4)
@@ -270,7 +270,8 @@ def main():
     ref.dbu = 0.001
     rc = ref.create_cell("input_devices")
     kind, w, l, ng = DEV["M1"]
-    for i, (name, p) in enumerate((("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}),) * 2
+    for i, (name, p) in enumerate((("cmim", {"w": f"{CF[0]}u", "l": f"{CF[1]}u"}),
+                                   ("cmim", {"w": f"{CT[0]}u", "l": f"{CT[1]}u"}))
                                   + ((kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}),)):
         c = ref.create_cell(name, "SG13_dev", p)
         rc.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(i * 20.0, 0)))
