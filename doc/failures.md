@@ -320,6 +320,45 @@ that are still missed.
    of the model's edge term (signoff/pending, cmim-edge-counted-twice), 2% of Cf and 2% of Ct. Without
    it the cost would be about 3.7% and the test-mode error about 2.1%.
 
+## Cf and Ct trimmed for their wiring, M1 at 16/0.6 um (design/ctia.spice, layout/pixel_array.py)
+Each cap is drawn short by the wiring that really couples the input to its other plate: the extracted
+coupling less the 19.7 aF/um of plate edge that Magic counts a second time (signoff/pending,
+cmim-edge-counted-twice). With M1 at 16/0.6 um, Cf at 2.475 x 2.48 um (9.60 fF) has 0.602 fF to OUT,
+of which 0.195 fF is the tool's, so 10.01 fF in all. Ct at 2.505 x 2.505 um (9.81 fF) has 0.389 fF
+to TREF, 0.197 fF of it the tool's, so 10.00 fF. Runs below are `signoff sim signoff/kiecol.toml` on
+commit 381e6bf or on scratch copies of it, the array extracted.
+
+1. Moving Ct away from the via stack to cut the TREF coupling did not pay. With 0.6, 1.0, 1.5 and
+   2.0 um from the stack's Metal5 island to Ct's plate, the real coupling to TREF fell from 0.196 to
+   0.173, 0.160 and 0.153 fF, but the coupling to OUT rose from 0.403 to 0.411, 0.439 and 0.448 fF and
+   the input's wiring reached 2.03 fF at 2.0 um, over its 2 fF budget (`make input-wiring`, 24 um
+   M1 and both caps at 2.53 um, uncommitted). Fix: the stack stays where it is and both caps are
+   trimmed.
+2. M1 was chosen on the extracted chain, not on the schematic. At slow_hot_low_res with the trimmed
+   caps the read noise was 23.53 e- at 12/0.6 um, 23.43 e- at 24/0.6 um and 23.20 e- at 16/0.6 um
+   (noise, scratch copies). M1's own share fell from 16.39 to 15.55 to 14.94 e- as it grew, while
+   M4's rose from 7.74 to 7.91 to 8.45 e- and the bias's mn3 from 3.31 to 3.64 to 4.33 e-. Taken:
+   16/0.6 um.
+3. A shorter M1 collided with the follower. The follower sat beside M1 under M1's VS bar, and with
+   6 or 8 um fingers that bar comes down to the follower's height. Fix: the follower goes above M1,
+   beside M2. In the first try at 12 um, LVS shorted SEL to the reset inverters: SEL's Metal3 line
+   then ran at the height of the inverters' output vias and touched their pads. At 16 um the follower
+   sits higher and SEL passes above the pads. DRC then found M1.b at 0.15 um between VS's via pad
+   and the follower's source bar. Fix: the follower 0.1 um higher.
+4. The planted TREF-strap fault no longer built (`signoff run signoff/kiecol_array.toml`): its
+   patch still named the cap size of the old script, and a fault that does not build counts as
+   missed. Fix: the patch redone on Ct's height. The run then ended SIGNOFF PASS with the fault caught
+   at 5.11 % against 1.5 %, and the clean array at 0.011 % (commit 381e6bf).
+5. Not met: the read noise is 23.22 e- at slow_hot_low_res (goal 23 e-) and the test gain reads
+   2.09 % high at tt (goal 2 %). The test error is almost all the tool's doubled edge on Ct: the test
+   charge is taken on 10.2 fF as extracted, not 10.0 fF. The gain is 11.54 uV/e- at slow_hot and
+   14.24 uV/e- at fast_cold, both inside their goals.
+6. Not met, and not reachable by a trim: extraction costs 6.12 % of the gain at tt (12.785 against
+   13.619 uV/e- with the trimmed caps and no layout; goal 4 %). A trim lowers the schematic's Cf
+   as well as the drawn one, so this measure can only grow with it. Against a schematic with both
+   caps at 10.0 fF (13.066 uV/e-, scratch copy), the extracted gain is 2.15 % low, close to the
+   tool's 0.195 fF on Cf.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 24.19 e- at slow_hot_low_res and 17.96 e-
   at fast_cold, array extracted (sign-off run on commit 043b0dd, the buffers' pairs with their bodies
