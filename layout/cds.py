@@ -2,30 +2,16 @@
 import math
 import os
 import re
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LI, Cell, g, ly, pcell  # noqa: E402
 
 SCHEMATIC = "design/cds.spice"
 OUT = os.environ.get("GDS", "build/layout/cds.gds")
 LMAX = 19.0     # longest rppd stripe: 29 stripes of the 548 um resistor fit beside the lane
-
-L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0),
-     "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "PolyRes": (128, 0)}
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-LI = {k: ly.layer(*v) for k, v in L.items()}
-pcells = {}
-
-
-def pcell(name, **p):
-    key = (name, tuple(sorted(p.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in p.items()})
-    return pcells[key]
-
-
-def g(v):
-    return round(v / 0.005) * 0.005
 
 
 def um(text):
@@ -40,23 +26,6 @@ def sizes():
         if m:
             found[m.group(1)] = (um(m.group(3)), um(m.group(4)))
     return found
-
-
-class Cell:
-    def __init__(self, name):
-        self.c = ly.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.c.shapes(LI[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
-
-    def put(self, cell, x, y, mirror=False):
-        t = pya.DCplxTrans(1, 180 if mirror else 0, mirror, g(x), g(y))
-        self.c.insert(pya.DCellInstArray(cell.cell_index(), t))
-
-    def via1(self, x, y):
-        self.box("M1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.box("M2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.box("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def rppd(w, length):
@@ -85,11 +54,11 @@ def branch(name, sw, res, cap):
     b.box("M1", 0.6, 0.1, 20.4, 1.1)
     for x in (1.6, 5.6, 9.6, 13.6, 17.6):
         b.put(pcell("ptap1", w="1u", l="1u"), x, 0.1)
-    b.via1(XVSS, 0.6)
+    b.via(XVSS, 0.6, 1, 2)
     # resistor, mirrored so that it starts at the lower right beside the switch
     rc, drawn, stripes = rppd(*res)
     xr, yr = 20.1, 4.2
-    b.put(rc, xr, yr, mirror=True)
+    b.put(rc, xr, yr, rot=180, mirror=True)
     t = pya.DCplxTrans(1, 180, True, g(xr), g(yr))
     pins = sorted((t * s.dbbox() for s in rc.shapes(ly.layer(8, 2)).each()), key=lambda p: p.bottom)
     start, end = pins
@@ -105,13 +74,13 @@ def branch(name, sw, res, cap):
     b.box("M1", start.left, start.bottom, start.right, start.top)
     ysrc = ys + act.height() / 2
     b.box("M1", xs + strips[1].left, ysrc - 0.13, LANE["col"], ysrc + 0.13)
-    b.via1(LANE["col"], ysrc)
+    b.via(LANE["col"], ysrc, 1, 2)
     # gate contact below the channel, its Metal1 stub to the branch's own select line
     xg, yg = xs + gate.center().x, ys - 0.45
     b.box("GatPoly", xs + gate.left, yg - 0.2, xs + gate.right, ys + gate.bottom + 0.01)
     b.box("Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
     b.box("M1", xg - 0.15, yg - 0.15, LANE["own"] + 0.2, yg + 0.15)
-    b.via1(LANE["own"], yg)
+    b.via(LANE["own"], yg, 1, 2)
     # top plate: resistor end to a via stack below the cap, TopMetal1 strip up into the plate
     yv = end.top + 1.2
     xv = 1.9

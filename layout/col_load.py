@@ -1,6 +1,11 @@
 # kiecol col_load: the cascoded sink in common-centroid rows with end dummies, its bias above.
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LI, Cell, g, ly, pcell  # noqa: E402
 
 # device sizes (design/col_load.spice): PCell, W, L, fingers; M1, M3, Mc1 and Mc3 as two halves each
 DEV = {
@@ -14,43 +19,6 @@ DEV = {
     "M8": ("pmosHV", 2, 4, 1),
 }
 OUT = os.environ.get("GDS", "build/layout/col_load.gds")
-
-L = {"Activ": (1, 0), "TGO": (44, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0)}
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-LI = {k: ly.layer(*v) for k, v in L.items()}
-pcells = {}
-
-
-def pcell(name, **p):
-    key = (name, tuple(sorted(p.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in p.items()})
-    return pcells[key]
-
-
-def g(v):
-    return round(v / 0.005) * 0.005
-
-
-class Cell:
-    def __init__(self, name):
-        self.c = ly.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.c.shapes(LI[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
-
-    def put(self, cell, x, y):
-        self.c.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(g(x), g(y))))
-
-    def via(self, x, y, lo, hi):
-        """Vias from metal lo to hi at (x, y), 0.4 um pads on every metal between."""
-        for m in range(lo, hi + 1):
-            self.box(f"M{m}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        for m in range(lo, hi):
-            self.box(f"V{m}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 class Mos:

@@ -1,6 +1,11 @@
 # kiecol pixel_array: eight CTIA pixels at one pitch, drawn from the kit's PCells.
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Cell as KitCell, g, ly, pcell  # noqa: E402
 
 # device sizes (design/ctia.spice, design/pixel.spice): PCell, W, L, fingers
 DEV = {
@@ -22,47 +27,8 @@ PITCH = 20.0    # pixel pitch (target); grows if the devices need more
 NPIX = 8
 OUT = os.environ.get("GDS", "build/layout/pixel_array.gds")
 
-L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0), "TGO": (44, 0),
-     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-     "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TM1": (126, 0)}
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-LI = {k: ly.layer(*v) for k, v in L.items()}
-MET = ["M1", "M2", "M3", "M4", "M5"]
-VIA = ["V1", "V2", "V3", "V4"]
-pcells = {}
 
-
-def pcell(name, **p):
-    key = (name, tuple(sorted(p.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in p.items()})
-    return pcells[key]
-
-
-def g(v):
-    return round(v / 0.005) * 0.005
-
-
-class Cell:
-    def __init__(self, name):
-        self.c = ly.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.c.shapes(LI[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
-
-    def put(self, cell, x, y, mirror=False):
-        t = pya.DCplxTrans(1, 0, mirror, g(x), g(y))
-        self.c.insert(pya.DCellInstArray(cell.cell_index(), t))
-
-    def via(self, x, y, lo, hi, pad=0.4):
-        """Vias from metal lo to hi (1..5) at (x, y), square pads on every metal between."""
-        for m in range(lo, hi + 1):
-            self.box(MET[m - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-        for m in range(lo, hi):
-            self.box(VIA[m - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
+class Cell(KitCell):
     def wire(self, layer, pts, w):
         """Manhattan wire through pts, width w."""
         for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
@@ -115,7 +81,6 @@ class Mos:
         self.a = ((a[0][0] + a[-1][1]) / 2, bot - 0.425)
         self.b = ((b[0][0] + b[-1][1]) / 2, top + 0.875)
         self.sx = sx
-
 
 
 def inverter(p, x, y):
