@@ -12,7 +12,11 @@ and name their bench. ``make bright`` and ``make linearity`` ran on the sign-off
 The RV rows cite the "fourth sign-off run": ``signoff run signoff/kiecol.toml -j 7`` on a clean clone
 of commit 043b0dd (2026-12-22, after ``make rtl layout``; SIGNOFF PASS, 26 of 26 rows, five faults
 caught), which also stands for every row above whose circuit RV-1 and RV-2 changed (the buffer, the
-holds' resistors and caps, the wire estimates): its figures are in the README and the datasheet.
+holds' resistors and caps, the wire estimates). The rows closed when the signal path was drawn
+(LR-20, LR-21, PC-3 to PC-5, BR-2, BR-3) cite the "fifth sign-off run": ``bash .ci/run`` on a
+clean clone of commit fde1a83 (2026-12-22; the four drawn blocks' configurations and the main one,
+SIGNOFF PASS each, array, holds, buffers and column load extracted): its figures are in the README
+and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -236,14 +240,24 @@ holds' resistors and caps, the wire estimates): its figures are in the README an
      - sign-off run: steps 1.009 to 1.014 V; settling 1.75 to 2.69 us
    * - LR-20
      - only COL and TREF carry wire loads
-     - an estimate on every net between blocks, from the floorplan's positions (doc/floorplan.md)
-     - design/kiecol_core.spice
-     - in every sign-off bench; a drawn block's extraction replaces its estimates in the next issue
+     - an estimate on every net between blocks, from the floorplan's positions (doc/floorplan.md); once
+       a block is drawn its extraction carries its own wiring and the estimates keep only the wires
+       between blocks, re-measured from the drawn heights (COL 104 fF, SHR and SHS 96 fF, IBP 108 fF,
+       OUTN 98 fF, HS and HR 3 fF each)
+     - design/kiecol_core.spice; every row of signoff/kiecol.toml with the drawn blocks extracted
+     - fifth sign-off run: 26 of 26 rows met, settling 2.57 us at worst
    * - LR-21
      - the input node's TopMetal1 strip and Cf's tab cost 7.8% of the gain at tt
-     - next issue: the pixel is redrawn once, with M1 at its flicker optimum
-     - input wiring report; cg at every corner
-     - next issue; today 1.86 fF of input wiring (limit 2 fF), cg 10.91 uV/e- at slow_hot
+     - via stack in the gap between Cf and Ct, the TopMetal1 strip necked to 1.64 um, Cf's OUT
+       connection from the reset switch's far corner; Cf and Ct drawn smaller by their real wiring
+       (9.60 and 9.81 fF, 10.0 fF each with it); M1 at 16/0.6 um, the least chain noise of 12, 16 and
+       24 um extracted (the flicker optimum of a .noise cell, 24 um, gave more: a larger gate raises
+       the noise gain of M4 and the bias); the extractor's bare-cmim share, about 0.2 fF a cap, found
+       counted twice against the kit's model (a 'tool:' row in signoff/pending)
+     - input wiring report; cg at every corner; testmode at tt; noise at slow_hot_low_res
+     - fifth sign-off run: input wiring 1.80 fF; cg 11.54 uV/e- at slow_hot, 14.23 at fast_cold;
+       2.2% below a 10.0 fF schematic at tt (the aim was 4%); test gain 2.09% high at tt (the aim was
+       2%); both misses are about the double-counted share. Read noise 23.13 e- at worst (aim 23)
    * - PC-1
      - the pair of buffers cannot reach 7 e-; their output stage sets it
      - budget about 10 e- for the pair: M6 in weak inversion (96/0.5 um, gm7/gm6 0.19), Rz 0.6 to
@@ -258,19 +272,24 @@ holds' resistors and caps, the wire estimates): its figures are in the README an
      - sign-off run: 23.64 e- at worst (slow_hot_low_res)
    * - PC-3
      - both circuit faults patch design/cds.spice, which a drawn cds would hide
-     - next issue, when cds is drawn; today cds is schematic and both faults reach it
+     - layout/cds.py reads its sizes from design/cds.spice and both faults rebuild the layout
+       (``build = "make layout"``), so each reaches the extracted holds
      - signoff faults
-     - sign-off run: both caught (35.60 e-; the model 7.28 uV/e-)
+     - fifth sign-off run: both caught (35.15 e- at slow_hot_low_res; the model 6.50 uV/e- at slow_hot)
    * - PC-4
      - "held error" read literally includes the hold's pedestal
-     - next issue: kiecol_cds's bench compares a 3 us window with a long one, the pedestal beside it
+     - kiecol_cds's hold bench reads each branch 0.5 us after its switch opens, after a 3 us window and
+       after a 40 us one, and prints the pedestal beside the row
      - kiecol_cds's bench
-     - next issue; the pedestal is -1.18 mV at tt (model bench)
+     - fifth sign-off run: 0.022% at worst (slow_hot; limit 0.1%); pedestal -0.69 and -0.70 mV at tt
    * - PC-5
      - three more block configurations in series push CI past its aim
-     - next issue: block configurations side by side
+     - make check runs the four block configurations side by side (-j 2 each), then the main one; one
+       corner of the main configuration was timed with the periphery extracted first (slow_hot,
+       scratch copy of commit 1592cab with the holds merged: 1664 s for the 24 mismatch samples at
+       -j 2, about 700 s for the other benches)
      - CI log's times
-     - sign-off run: 1232 s on 8 cores, runs 1.57 h in all
+     - fifth sign-off run: 1403 s on 8 cores, runs 1.76 h in all
    * - BR-1
      - the redesigned buffer's input capacitance (gate to body, about 155 fF) left the 3 us window
        0.36 mV of room at slow_hot, and 60 fF on a far buffer's input failed the settling row
@@ -280,15 +299,16 @@ holds' resistors and caps, the wire estimates): its figures are in the README an
    * - BR-2
      - held and bias lines planned under a Miller cap's bottom plate (OUT): 10 fF onto HR gave a dark
        row 7.85 mV after a bright one, onto VBP 22 mV
-     - column order with the level shifters and bias beside the array and the caps last; no held line
-       passes a cap
-     - doc/floorplan.md; the extracted two-row read when the periphery is drawn
-     - next issue (drawing)
+     - no held line passes a cap: OUTN's buffer turned over above the holds and OUTP's below, so HS
+       and HR stay next to their buffers; only driven lines (COL, SHR, SHS, IBP, OUTN) pass a Miller
+       cap (doc/floorplan.md)
+     - doc/floorplan.md; the drawn holds' and buffers' wire estimates
+     - floorplan drawn; the two-row read waits for the assembled column and is not run yet
    * - BR-3
      - LU.a: the pair's lower finger row over 20 um from the only n-tap
      - an n-tap strip between the pair's finger rows
      - kiecol_buffer's DRC
-     - next issue (drawing)
+     - fifth sign-off run: DRC 0 (n-taps on the tail above and below the pair's rows)
    * - BR-4
      - Cc 8.43 pF over the cmim PCell's own 8 pF limit
      - Cc 21 x 253 um, 7.99 pF
@@ -326,7 +346,7 @@ holds' resistors and caps, the wire estimates): its figures are in the README an
    * - RV, lesser
      - the loop bench loaded the buffer with 2 pF; M5 had 0.089 V of margin at 1.7 V in at slow_cold,
        under the model's sweep to 1.8 V; the 155 fF gate-to-body figure named no run
-     - the loop bench's load is 2 pF and OUTP's wire estimate (2.104 pF); with the body on the tail M5
+     - the loop bench's load is 2 pF and OUTP's wire estimate (2.104 pF; with the holds and buffers drawn, OUTN's 98 fF, the longer output, 2.098 pF); with the body on the tail M5
        keeps 0.25 V at 1.7 V in and 0.15 V at 1.8 V (slow_cold, 3.0 V: an operating point of the buffer
        alone, scratch deck), so the model's sweeps stay in saturation; the 155 fF line is gone (the
        input is 14 fF now, an AC run of the buffer at tt, scratch deck)

@@ -5,13 +5,15 @@ kiecol is one readout column of a visible-light image sensor on IHP SG13G2 (sg13
 photodiode with a source follower and a row select, read with true correlated double sampling (CDS)
 into a differential output. A charge-injection test mode lets a production tester measure every
 pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
-a real-number model of itself and the tester's gain extraction in Python.
+a real-number model of itself and the tester's gain extraction in Python. The pixel array, the
+column load, the two sample-and-hold branches and the buffer are drawn at the column's 24.0 um pitch;
+the bias block, the TREF switch and the level shifters are still schematic (doc/floorplan.md).
 
-Runs named below. **Sign-off run**: `signoff run signoff/kiecol.toml -j 7` on a clean clone of commit
-043b0dd, 2026-12-22, shared/ beside it, after `make rtl layout` (five corners, 24 mismatch samples, the
-pixel array extracted; SIGNOFF PASS); gmin 1e-15 S in every run. **make linearity**, **make bright**,
-**make crossings**: run on the same clone after it. CI's run of both configurations is named in the
-README. Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
+Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit fde1a83, 2026-12-22,
+shared/ beside it, an empty HOME: `signoff run` on the four drawn blocks' configurations and on
+signoff/kiecol.toml (five corners, 24 mismatch samples, array, holds, buffers and column load
+extracted), SIGNOFF PASS each; gmin 1e-15 S in every run. **make linearity**, **make bright**,
+**make crossings**, **make sim**, **make testmode** and **make refnoise**: run on the same clone after it. Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
 from those runs' folders, and each PNG carries its run and commit in its corner. Figures cited from
 earlier runs name their commit.
 
@@ -25,17 +27,17 @@ earlier runs name their commit.
  |   Ct's bottom plates on TREF <-- tref_sw (TREFH, or TREFL while TSTEP)                        |
  |   bias: IBIAS 5 uA -> VBP (held by BHOLD), VCP, VCN (on VS), the column load's and buffers'   |
  +--+--------------------------------------------------------------------------------------------+
-    COL -- col_load (cascoded sink, 4 uA)
-    COL -- SHS -- 276 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF
-    COL -- SHR -- 276 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
+    COL -- col_load (drawn; cascoded sink, 4 uA)
+    COL -- SHS -- 272 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF   holds, buffers drawn
+    COL -- SHR -- 272 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
                                                           Vout = OUTP - OUTN, rising with light
 ```
 
-Each CTIA integrates its photocurrent on Cf = 10.0 fF (a cap_cmim, the kit model's value) with its
+Each CTIA integrates its photocurrent on Cf = 10.0 fF (a 9.60 fF cap_cmim and its 0.41 fF of wiring to OUT) with its
 input held at VS plus a threshold; the follower copies its output onto COL. CDS samples COL once just
 after the reset is released (SHR, onto HR) and once at the end of the integration (SHS, onto HS),
 with no reset between: the CTIA's kT/C, the held VBP and every offset of the pixel cancel in OUTP -
-OUTN. Conversion gain = q / Cf_eff x (1 - 1/(A0 beta)) x follower x hold x buffer, 12.06 uV/e- at tt.
+OUTN. Conversion gain = q / Cf_eff x (1 - 1/(A0 beta)) x follower x hold x buffer, 12.78 uV/e- at tt.
 
 ## Pins
 
@@ -107,32 +109,36 @@ on (the 2 us ramp itself, startup bench).
 ## Characteristics
 
 Every row of the specification (signoff/kiecol.limits.toml), at 3.0 to 3.6 V and -20 to 85 C.
-Netlist: "extracted" is the drawn pixel array as extracted (devices and wiring capacitance) with the
-periphery from its schematic and estimated wire loads; "schematic" has no drawn block in its bench;
+Netlist: "extracted" is the drawn array, column load, holds and buffers as extracted (devices and
+wiring capacitance) with the bias block, TREF switch and level shifters from their schematics and
+estimated wire loads between blocks; "schematic" has no drawn block in its bench;
 "model" is the real-number model; "logic" is the sequencer's RTL or routed netlist.
 
 | row (bench.figure) | limit | figure, worst | corner | netlist | run |
 |---|---|---|---|---|---|
-| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 10.91 (12.06 at tt, 13.41 at fast_cold) | slow_hot | extracted | sign-off |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.409 | slow_hot | extracted | sign-off |
-| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.179 | slow_hot | extracted | sign-off |
-| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 24.19 (20.34 at tt) | slow_hot_low_res | extracted | sign-off |
-| read noise, stretch | <= 15 e- rms | out of reach: 17.96 at best (fast_cold) | every corner | extracted | sign-off |
-| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.57 (step 1.014 V) | slow_hot | extracted | sign-off |
-| test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 3.06 | tt | extracted | sign-off |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 340.9 | tt | extracted | sign-off |
-| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 71.8 | fast_cold | schematic | sign-off |
-| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.1 | slow_cold | schematic | sign-off |
+| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 11.54 (12.78 at tt, 14.23 at fast_cold) | slow_hot | extracted | sign-off |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.421 | slow_hot | extracted | sign-off |
+| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.161 | slow_hot_low_res | extracted | sign-off |
+| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 23.13 (19.48 at tt) | slow_hot_low_res | extracted | sign-off |
+| read noise, stretch | <= 15 e- rms | out of reach: 17.32 at best (fast_cold) | every corner | extracted | sign-off |
+| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.57 (step 1.012 V) | slow_hot | extracted | sign-off |
+| test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 2.09 | tt | extracted | sign-off |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.0 | tt | extracted | sign-off |
+| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 71.3 | fast_cold | buffer extracted | sign-off |
+| drawn buffer alone, phase margin into 2 pF (buffer.pm_deg) | >= 45 deg | 71.27 | fast_cold | extracted | sign-off (kiecol_buffer) |
+| drawn holds alone, 3 us window against a long one (hold.settle_err_pct) | <= 0.1 % | 0.022 | slow_hot | extracted | sign-off (kiecol_cds) |
+| drawn column load alone, sink current over COL (sink.i_dev_pct) | <= 2 % | 0.429 | slow_hot | extracted | sign-off (kiecol_col_load) |
+| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.0 | slow_cold | schematic | sign-off |
 | whole column in test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | every corner | extracted, logic in d_cosim | sign-off |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | every corner | extracted | sign-off |
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0022 | tt, 24 samples | extracted | sign-off |
-| pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.265 | tt, 24 samples | extracted | sign-off |
-| relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.13 (sample 2) | tt, 24 samples | extracted | sign-off |
-| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv; the project's row) | <= 1.5 mV | 1.13 | tt, 24 samples | extracted | sign-off |
-| drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.005 | four corners | extracted | CI (kiecol_array) |
-| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.011 | fast_cold | extracted | sign-off |
-| model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 10.89 (12.05 at tt) | slow_hot | model | sign-off |
-| model against transistors (model.cg_gap_pct) | <= 2 % | 0.178 | slow_hot | model and extracted | sign-off |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0013 | tt, 24 samples | extracted | sign-off |
+| pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.263 | tt, 24 samples | extracted | sign-off |
+| relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.28 (sample 12) | tt, 24 samples | extracted | sign-off |
+| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv; the project's row) | <= 1.5 mV | 0.90 | tt, 24 samples | extracted | sign-off |
+| drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.011 | slow_hot | extracted | sign-off (kiecol_array) |
+| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.014 | tt | extracted | sign-off |
+| model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 11.51 (12.76 at tt) | slow_hot | model | sign-off |
+| model against transistors (model.cg_gap_pct) | <= 2 % | 0.238 | slow_hot | model and extracted | sign-off |
 | sequencer bench (seqbench.failures) | 0 | 0 | | logic | sign-off |
 | its checks (seqbench.checks) | >= 8 | 95376 | | logic | sign-off |
 | unknown outputs after reset (seqreset.unknown_outputs) | 0 | 0 | | logic | sign-off |
@@ -141,10 +147,12 @@ periphery from its schematic and estimated wire loads; "schematic" has no drawn 
 | setup and hold slack, fast Liberty, 5% derate | >= 0 ns | 59.31, 0.117 | 1.32 V, -40 C | routed | sign-off |
 
 Also stated, not limits: the offsets and the dark read (below); the dark shot noise beside the read
-noise (below); extraction costs 7.8% of
-gain at tt against the schematic (13.09 uV/e-, `signoff sim` of cg with `--schematic`, commit
-ef95748), from 0.82 fF between each input node and its CTIA output; the test gain reads 3% high at tt
-from 0.28 fF of extracted input-to-TREF coupling.
+noise (below). Cf and Ct are drawn smaller by their real wiring (Cf 9.60 fF and 0.41 fF of wiring to
+OUT, Ct 9.81 fF and 0.19 fF to TREF), so that each is 10.0 fF with it. Against a schematic with both at
+10.0 fF (13.07 uV/e- at tt, `signoff sim` of cg on a copy of commit 381e6bf without the array's
+layout key) the extracted gain is 2.2% low, and the test gain reads 2.09% high at tt. Both are nearly
+all the extractor's own share of a bare cmim, about 0.2 fF on each cap, which the kit's model already
+holds (signoff/pending, cmim-edge-counted-twice).
 
 ## Offsets
 
@@ -153,26 +161,26 @@ pedestal and the buffers' own offset):
 
 | offset | figure | what removes it |
 |---|---|---|
-| CTIA reset level | 1.029 V, pixel 0 3.6 mV below the other seven | CDS: both samples carry it |
-| pixel offset after CDS, pixel to pixel | 0.0018 mV sigma (24 samples) | nothing needed |
-| hold pedestal | -1.21 mV in each branch (-0.91 to -1.49 mV over the corners) | the same in HS and HR: cancels in OUTP - OUTN |
+| CTIA reset level | 1.025 V, pixel 0 7.3 mV below the other seven | CDS: both samples carry it |
+| pixel offset after CDS, pixel to pixel | 0.0013 mV sigma (24 samples) | nothing needed |
+| hold pedestal | -0.93 mV in each branch (-0.68 to -1.13 mV over the corners; -0.69 and -0.70 mV in the drawn holds' own bench) | the same in HS and HR: cancels in OUTP - OUTN |
 | each buffer's systematic offset | -0.15 mV (-0.09 to -0.17 mV over the corners) | the same in both buffers: cancels |
-| column offset, OUTP - OUTN, random | 1.13 mV sigma, mean 0.29 mV (24 samples; -2.74 to 2.21 mV) | nothing in the column; a strip must take it out per column |
-| one buffer's random offset | 0.663 mV sigma (buffer_offset, 24 samples, on the sign-off run's clone) | part of the column offset |
-| dark read, 100 us | 0.03 mV at tt, 2.2 mV at 85 C | the photodiode's dark current (below) |
+| column offset, OUTP - OUTN, random | 0.90 mV sigma, mean 0.20 mV (24 samples; -1.00 to 3.34 mV) | nothing in the column; a strip must take it out per column |
+| one buffer's random offset | 0.663 mV sigma (buffer_offset on the schematic buffer, 24 samples, clone of commit 043b0dd) | part of the column offset |
+| dark read, 100 us | 0.07 mV at tt, 2.4 mV at 85 C | the photodiode's dark current (below) |
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
-the 16-column strip it becomes a column-to-column offset of about 1.1 mV sigma, some 90 e- at the tt
+the 16-column strip it becomes a column-to-column offset of about 0.9 mV sigma, some 70 e- at the tt
 gain: a dark-row subtraction per column (or a later column ADC's offset cancellation) takes it out.
 The random part comes from the two buffers, whose input pairs (80/1.5 um, 120 um2 each) and mirrors
 (56/7 um, 392 um2 each, W/L 8 for the input range) were sized for it.
 
 ## Dark read and the held bias
 
-A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.03 mV at tt,
--0.02 mV at slow_cold, 2.20 mV at slow_hot, 2.17 mV at slow_hot_low_res and 0.004 mV at fast_cold
+A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.07 mV at tt,
+0.07 mV at slow_cold, 2.37 mV at slow_hot, 2.35 mV at slow_hot_low_res and 0.04 mV at fast_cold
 (sign-off run). At 85 C it is the bench photodiode's dark current (304 fA, 190 e- in 100 us, about
-2.07 mV), not the readout. The held VBP moves by 2.6 uV at tt and rises by 7.4 uV at 85 C over that
+2.2 mV), not the readout. The held VBP moves by 2.9 uV at tt and rises by 7.0 uV at 85 C over that
 read (cg.vbp_droop_mv; the transient resolves VBP to about 3 uV). Its real leakage at 85 C is the
 generation current of the hold switch's and dummy's junctions, 107 fA into the node (leak bench at
 slow_hot, `signoff sim` on commit 81bd2b8, the bias block unchanged since; 113 fA by hand from the
@@ -199,11 +207,11 @@ the sign-off run.
 ![read-noise contributors](noise_contributors.png)
 
 The ten largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
-sign-off run): 24.19 e- in all. Pixel 0's input transistor M1 leads (16.6 e-, mostly its flicker
-noise), then the signal hold's resistor (8.2 e-, the hold's kT/C as .noise sees it), the CTIA's load
-M4 (7.8 e-), and the buffers' second-stage M6 and nulling resistor (5.5 and 4.9 e- for the pair).
-The two buffers give 10.49 e- together, 13.86 e- before their redesign and 9.74 e- with their input
-pairs' bodies on VDD (RV-1).
+sign-off run): 23.13 e- in all. Pixel 0's input transistor M1 leads (15.57 e-, mostly its flicker
+noise), then the CTIA's load M4 (7.92 e-), the signal hold's resistor (7.80 e-, the hold's kT/C as
+.noise sees it), a buffer's second-stage M6 (4.56 e-), the bias block's mn3 (3.63 e-) and the nulling
+resistor between cz and d2 (3.49 e-); the extracted netlists name the devices by their nets. The two
+buffers give 9.75 e- together, 13.86 e- before their redesign.
 
 ![settling](settling.png)
 
@@ -214,8 +222,9 @@ held on 2 pF, each 1.01 V (the charge set from the corner's own gain); within 0.
 ![test-mode record](testmode_record.png)
 
 One test-mode record: the sequencer's run of all eight pixels at tt (seqrun, sign-off run), its
-record read by `python3 -m tester`. Each pixel reads 12.45 uV/e- against 12.06 from a photocharge:
-the extracted coupling from each input node to TREF adds to Ct.
+record read by `python3 -m tester`. Each pixel reads 13.07 uV/e- against 12.78 from a photocharge
+(the cg bench), 2.3% high: the extractor counts the bare cmim's edge once more on Ct (signoff/pending,
+cmim-edge-counted-twice).
 
 ![bright light](bright.png)
 
@@ -224,17 +233,26 @@ The output under steady light (make bright, below).
 ![pixel array](pixel_array.png)
 
 Two of the eight drawn pixels (`make layout-plot`): 23.41 x 160.00 um for the eight at a 20.0 um
-pitch, Cf and Ct side by side in one orientation in every pixel.
+pitch, Cf and Ct side by side in one orientation in every pixel, the via stack to the input between
+them.
+
+![buffer](buffer.png) ![holds](cds.png) ![column load](col_load.png)
+
+The buffer's transistors and the end of its Cc (23.00 x 395.60 um in all), the two hold branches
+(22.69 x 122.78 um) and the column load (23.85 x 77.60 um), each from its script under layout/ and
+signed off alone (DRC, LVS, its row at every corner). Their places along the column are in
+doc/floorplan.md.
 
 ## What the references and bias must provide
 
 The benches feed the references through stated source impedances (benches/column.spice): VS through
 20 ohm with 100 pF on chip, TREFH and TREFL through 200 ohm with 10 pF each, IBIAS from a source of
 200 Mohm with 0.3 V of compliance and 1 pF of line, each logic pin through 3 kohm into 50 fF. For 1 e-
-rms of added read noise each (in quadrature), at slow_hot_low_res with the array extracted (make
-refnoise, commit ef95748): VS may carry 1.53 nV/rtHz of white noise, TREFH 11 nV/rtHz, IBIAS
-0.28 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet, filtered reference; a
-plain 5 uA mirror for IBIAS carries about 1 pA/rtHz, which would add 3.5 e-: filter it. TREFH and TREFL
+rms of added read noise each (in quadrature), at slow_hot_low_res with the signal path extracted
+(make refnoise on the sign-off run's clone): VS may carry 1.54 nV/rtHz of white noise, TREFH
+11.5 nV/rtHz, IBIAS 0.36 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet,
+filtered reference; a plain 5 uA mirror for IBIAS carries about 1 pA/rtHz, which would add about 3 e-:
+filter it. TREFH and TREFL
 set the test gain through dV: the tester's record carries the dV it applied.
 
 ## Supply coupling (RV-1)
@@ -245,21 +263,23 @@ and 2.3 us before SHS opens, and takes the difference of OUTP - OUTN (sign-off r
 
 | corner | whole column (supply.column_step_mv) | COL's own change (pixel_step_mv) | holds and buffers (hold_buffer_step_mv, the row, <= 0.1 mV) |
 |---|---|---|---|
-| tt | 0.319 mV | 0.329 mV | 0.0098 mV |
-| slow_cold | 0.309 | 0.318 | 0.0093 |
-| slow_hot | 0.326 | 0.326 | 0.0003 |
-| slow_hot_low_res | 0.327 | 0.327 | 0.0001 |
-| fast_cold | 0.328 | 0.339 | 0.0111 |
+| tt | 0.381 mV | 0.396 mV | 0.0144 mV |
+| slow_cold | 0.362 | 0.376 | 0.0140 |
+| slow_hot | 0.367 | 0.381 | 0.0137 |
+| slow_hot_low_res | 0.368 | 0.381 | 0.0132 |
+| fast_cold | 0.408 | 0.419 | 0.0108 |
 
-The holds and buffers pass about 1/1000 of a step: the buffers' input pairs have their bodies on
+The holds and buffers pass about 1/700 of a step: the buffers' input pairs have their bodies on
 their tails, which follow the inputs (with the bodies on VDD the review's deck read 1.16 mV at tt).
-The pixel passes about 1/30: the held VBP follows VDD by about 97% (its line's estimated wire load is
+The pixel passes about 1/25: the held VBP follows VDD by about 97% (its line's estimated wire load is
 to VSS), so each CTIA's load current moves; the reset dummy's gate sits at VDD while it integrates;
 the follower's drain is on VDD (scratch decks at tt, doc/failures.md). No row holds the pixel's share
 yet. Allowed supply noise, for 1 e- rms added to a read: a VDD change between the two samples of
-0.33 mV moves a read by 1 e- at slow_hot (10.91 uV/e-); for supply noise that is independent at the
-two samples (below the CDS weight's band, 100 us apart), 0.24 mV rms at worst (slow_hot_low_res), 0.27
-mV at tt. The holds and buffers alone would allow about 7 mV rms. The bench steps VDD only; faster
+0.31 mV moves a read by 1 e- at slow_hot (11.54 uV/e-, 0.367 mV of output for 10 mV); for supply noise
+that is independent at the two samples (below the CDS weight's band, 100 us apart), 0.22 mV rms at
+worst (slow_hot), 0.24 mV at tt. The holds and buffers alone would allow about 6 mV rms. These follow
+from the sign-off run's steps by scaling: 1 e- over the column's step per mV, and a further 1/sqrt(2)
+for independent noise at the two samples. The bench steps VDD only; faster
 supply noise, above the hold's band, was not simulated.
 
 ## Bright light (DR-10)
@@ -277,8 +297,8 @@ a later mode.
 
 The read noise above is the readout's own. The bench photodiode carries a dark current of 2 fA at
 27 C, doubling every 8 C; its shot noise over 100 us adds beside the read noise: 1.12 e- at tt, 0.15 e-
-at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 24.19 e- and
-13.78 e- make 27.8 e- in all. A real photodiode's dark current sets its own figure.
+at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 23.13 e- and
+13.78 e- make 26.9 e- in all. A real photodiode's dark current sets its own figure.
 
 ## The model
 
@@ -295,10 +315,10 @@ wiring and devices between the input and OUT or TREF); the follower with the col
 both holds through a level shifter; and both buffers, each with its own gain and offset. The CTIA's
 gain then follows from Q / Cf_eff (1 - 1/(A0 beta)) with beta = Cf_eff / (Cf_eff + Ct_eff + 30 fF +
 the amplifier's input): nothing is taken from a charge read. The bench then runs the cg bench's
-transistor read and the same read on the model in Icarus. At tt: Cf_eff 10.87 fF, Ct_eff 10.29 fF, A0 7542, beta 0.046 (the amplifier's
-input 184 fF), follower 0.820, hold 1.0002, buffers 1.0000 and -0.15 mV each; 12.048 against 12.063
-uV/e- on the transistors (0.13%), 0.178% at worst (slow_hot). Under the hold capacitor's planted slip
-the model reads 6.92 uV/e- at slow_hot, so it follows a hold that does not settle. The model's hold assumes complete
+transistor read and the same read on the model in Icarus. At tt: Cf_eff 10.26 fF, Ct_eff 10.20 fF, A0 8010, beta 0.034 (the amplifier's
+input 256 fF), follower 0.821, hold 1.0001, buffers 1.0000 and -0.15 mV each; 12.758 against 12.783
+uV/e- on the transistors (0.20%), 0.238% at worst (slow_hot). Under the hold capacitor's planted slip
+the model reads 6.50 uV/e- at slow_hot, so it follows a hold that does not settle. The model's hold assumes complete
 settling in its window, which the settling row ensures; its noise is off in the gain comparison.
 
 ## The test-mode record and the tester

@@ -411,9 +411,11 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    tool's 0.195 fF on Cf.
 
 ## Limits still missed, and their attempts
-- read_noise_stretch (15 e-, a stretch row), out of reach: now 24.19 e- at slow_hot_low_res and 17.96 e-
-  at fast_cold, array extracted (sign-off run on commit 043b0dd, the buffers' pairs with their bodies
-  on their tails; 23.64 and 17.49 e- on commit 8c1b358 with the bodies on VDD). The
+- read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
+  at fast_cold, the signal path drawn and extracted with M1 at 16/0.6 um (CI's sign-off run on commit
+  fde1a83); 24.19 and 17.96 e- on commit 043b0dd with the array alone drawn and M1 at 12/0.6 um. The
+  aim of 23 e- at every corner, set when the signal path was drawn, is missed by 0.13 e- at
+  slow_hot_low_res (M1 at 12, 16 and 24 um tried, section "Cf and Ct trimmed"). The
   attempts below were made at 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
   noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
   13.8 e-), the holds' kT/C 8.6 e-, CTIA M4 7.8 e-, the two buffers 12.9 e- together.
