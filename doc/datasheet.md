@@ -192,12 +192,12 @@ kit's JUNCAP200 parameters, mostly at the 0.6 um gate edges): VBP on its 1.23 pF
 ![output against charge](output_vs_charge.png)
 
 Output against charge by the model at tt (make linearity), with its parameters from the model bench's
-block simulations and the noise bench's read noise (20.34 e-) drawn on each read (seed 1): 12.19
-uV/e- over 0 to 1.0 V, full scale (1.0 V) at 82 ke-; below, each read's distance from the straight
-line over that 1.0 V, 0.36% of 1.0 V at most by the model (0.383% on the transistors, ramp at tt).
-The curve is the follower's (its body effect); the model tops out at 1.73 V, where its table of the
-CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.79 V, make bright): the model
-clips about 60 mV early.
+block simulations and the noise bench's read noise (19.48 e-) drawn on each read (seed 1): 12.90
+uV/e- over 0 to 1.0 V, full scale (1.0 V) at 77.8 ke-; below, each read's distance from the straight
+line over that 1.0 V, 0.37% of 1.0 V at most by the model (0.390% on the transistors, ramp at tt).
+The curve is the follower's (its body effect); the model tops out at 1.65 V, where its table of the
+CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.80 V, make bright): the model
+clips about 150 mV early, a fault of the model's clip level that is not mended yet.
 
 ![conversion gain over the corners](gain_corners.png)
 
@@ -284,12 +284,13 @@ supply noise, above the hold's band, was not simulated.
 
 ## Bright light (DR-10)
 
-A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, array
-extracted, on the sign-off run's clone): the full-scale rate is 133 pA (1.0 V in 100 us). From the
-dark read (0.14 mV), the output rises with light to 1.79 V at 2x that rate, where the CTIA runs out
+A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, the
+signal path extracted, on the sign-off run's clone): the bench's full-scale rate is 133 pA (1.0 V in
+100 us at 12 uV/e-; 1.08 V at this gain). From the
+dark read (0.09 mV), the output rises with light to 1.80 V at 2x that rate, where the CTIA runs out
 of swing, and turns back from there: the charge gathered before the reset sample eats the signal
-(1.78 V at 3x, 1.75 V at 4x, 1.62 V at 8x, 1.36 V at 16x, 0.67 V at 37x), and at 100x the CTIA is
-already at its top at the reset sample and the pixel reads black (0.004 V): a very bright pixel reads
+(1.78 V at 3x, 1.75 V at 4x, 1.61 V at 8x, 1.34 V at 16x, 0.60 V at 37x), and at 100x the CTIA is
+already at its top at the reset sample and the pixel reads black (0.003 V): a very bright pixel reads
 dark (eclipse). With ngspice's default gmin the same deck's dark read was 48 mV (LR-12). Anti-eclipse is
 a later mode.
 

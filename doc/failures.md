@@ -410,6 +410,19 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    caps at 10.0 fF (13.066 uV/e-, scratch copy), the extracted gain is 2.15 % low, close to the
    tool's 0.195 fF on Cf.
 
+## Column with the drawn signal path (design/kiecol_core.spice, signoff/kiecol.toml)
+1. The model bench failed at its transistor read once the buffer was drawn: ngspice took the buffer's
+   phase-margin deck, then named benches/buffer.spice, for the `.include buffer.spice` of
+   design/kiecol_core.spice, because the model flattens decks from benches/ into its run folder
+   (`signoff sim signoff/kiecol.toml model --corner slow_hot` on a scratch copy of commit 1592cab with
+   the holds merged). Fix: the deck is benches/buffer_pm.spice; no bench deck takes a block's name.
+2. Drawn, a buffer is one cell with its Cc, so the floorplan's order (both buffers' transistors
+   beside the holds, both caps after) could not stand: HR would have passed OUTP's Cc, the slip that
+   read 7.85 mV (BR-2). Fix: OUTN's buffer turned over above the holds and OUTP's below them; HS and HR
+   are about 20 um each, and COL, SHR, SHS, IBP and OUTN, all driven, pass OUTN's or OUTP's cap. Their
+   estimates grew (COL 40 to 104 fF, SHR and SHS 32 to 96 fF, IBP 50 to 108 fF); settling stayed at
+   2.57 us at worst (CI's sign-off run on commit fde1a83).
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
   at fast_cold, the signal path drawn and extracted with M1 at 16/0.6 um (CI's sign-off run on commit
