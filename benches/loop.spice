@@ -37,7 +37,8 @@ Icinj 0 ca dc 0 ac 0
 * DC path across Cf: open at the loop's frequencies, noiseless
 Ldc cb cin 1e9
 * follower and row select, then the column line: the array's extracted 20 fF and the periphery's 15 fF,
-* seven idle pixels, the column load, the S/H tracking
+* seven idle pixels, the column load, both S/H branches tracking (an open branch leaves its hold floating at
+* the operating point, and the transient fallback then left the CTIA off its point at sf, 3.0 V, -20 C)
 Xsf ca col vdd vdd 0 pixel_sf
 Cw_col col 0 35f
 Vsoff soff 0 0
@@ -57,7 +58,7 @@ Xpd5 pd5 0 photodiode iph=0
 Xpd6 pd6 0 photodiode iph=0
 Xpd7 pd7 0 photodiode iph=0
 Xload col ibn vdd 0 col_load
-Xcds col soff ron hr hs vdd 0 cds
+Xcds col ron ron hr hs vdd 0 cds
 
 .control
 option reltol=1e-4 method=gear

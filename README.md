@@ -180,7 +180,15 @@ needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5
 **Main job.** `make sim` at tt (the array extracted, the rest from its schematic, run on the sign-off
 run's clone): pixels 1 to 7 read 12.65 to 12.96 uV/e- against the dark pixel 0, over outputs of 0.09
 to 0.68 V. `make testmode` runs the sequencer's test mode and the tester on its record: 13.07 uV/e- in
-every pixel, DONE at 209 us (same clone). @CROSSINGS@
+every pixel, DONE at 209 us (same clone). Crossings (`make crossings`, doc/crossings.md, on
+the CI clone of commit fde1a83 while the datasheet's curves were redrawn in it): 197 of 198 figures met
+at the eleven crossings, the buffer's phase margin 69.0 deg at worst (ff, 3.0 V, 85 C), read noise
+22.22 e- at worst (sf, 3.0 V, 85 C). The CTIA's loop at sf, 3.0 V, -20 C gave no figure: the loop
+bench left HR floating (its switch open), the operating point fell back to ngspice's transient one,
+and the CTIA was left off its point. Both branches now track in the loop bench (commit after
+bb2cb14), and the same crossing reads 70.7 deg (`signoff sim crossings/kiecol_crossings.toml loop
+--corner sf_3v0_cold` on a copy with that change); doc/crossings.md is that earlier run's and still
+shows the miss.
 
 **CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit fde1a83. @CI@
 

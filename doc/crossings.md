@@ -1,6 +1,6 @@
 # Crossings
 
-`make crossings` (crossings/run.py), run 2026-12-22 on the tree of commit 043b0dd. Each block's shortest bench once at each crossing of crossings/kiecol_crossings.toml: cg, noise and startup on the column with the drawn array extracted, the block benches on the schematic. Rows are the specification's limits, budgets the plan's.
+`make crossings` (crossings/run.py), run 2026-12-22 on the tree of commit fde1a83 with uncommitted changes. Each block's shortest bench once at each crossing of crossings/kiecol_crossings.toml: cg, noise and startup on the column with the drawn array extracted, the block benches on the schematic. Rows are the specification's limits, budgets the plan's.
 
 | crossing | process | vdd | temp | res | cap |
 |---|---|---|---|---|---|
@@ -18,160 +18,160 @@
 
 | crossing | bench | figure | value | bound | result |
 |---|---|---|---|---|---|
-| sf_3v0_cold | loop | buffer_pm_deg | 74.22 | row buffer_stability >= 45 | met |
-| sf_3v0_cold | loop | ctia_pm_deg | 70.61 | row ctia_stability >= 45 | met |
-| sf_3v0_hot | loop | buffer_pm_deg | 71.88 | row buffer_stability >= 45 | met |
-| sf_3v0_hot | loop | ctia_pm_deg | 72.81 | row ctia_stability >= 45 | met |
-| fs_3v0_cold | loop | buffer_pm_deg | 74.55 | row buffer_stability >= 45 | met |
-| fs_3v0_cold | loop | ctia_pm_deg | 70.61 | row ctia_stability >= 45 | met |
-| fs_3v0_hot | loop | buffer_pm_deg | 72.21 | row buffer_stability >= 45 | met |
+| sf_3v0_cold | loop | buffer_pm_deg | 73.69 | row buffer_stability >= 45 | met |
+| sf_3v0_cold | loop | ctia_pm_deg | none | row ctia_stability | FAILED: exit 1 |
+| sf_3v0_hot | loop | buffer_pm_deg | 71.35 | row buffer_stability >= 45 | met |
+| sf_3v0_hot | loop | ctia_pm_deg | 72.77 | row ctia_stability >= 45 | met |
+| fs_3v0_cold | loop | buffer_pm_deg | 74.03 | row buffer_stability >= 45 | met |
+| fs_3v0_cold | loop | ctia_pm_deg | 70.52 | row ctia_stability >= 45 | met |
+| fs_3v0_hot | loop | buffer_pm_deg | 71.7 | row buffer_stability >= 45 | met |
 | fs_3v0_hot | loop | ctia_pm_deg | 72.93 | row ctia_stability >= 45 | met |
-| ff_3v0_hot | loop | buffer_pm_deg | 69.52 | row buffer_stability >= 45 | met |
-| ff_3v0_hot | loop | ctia_pm_deg | 73.65 | row ctia_stability >= 45 | met |
-| ss_3v6_cold | loop | buffer_pm_deg | 77.12 | row buffer_stability >= 45 | met |
-| ss_3v6_cold | loop | ctia_pm_deg | 69.81 | row ctia_stability >= 45 | met |
-| tt_res_bcs_cap_wcs | loop | buffer_pm_deg | 73.38 | row buffer_stability >= 45 | met |
-| tt_res_bcs_cap_wcs | loop | ctia_pm_deg | 71.06 | row ctia_stability >= 45 | met |
-| tt_res_wcs_cap_bcs | loop | buffer_pm_deg | 73.21 | row buffer_stability >= 45 | met |
-| tt_res_wcs_cap_bcs | loop | ctia_pm_deg | 72.15 | row ctia_stability >= 45 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | loop | buffer_pm_deg | 71.86 | row buffer_stability >= 45 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | loop | ctia_pm_deg | 71.4 | row ctia_stability >= 45 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | loop | buffer_pm_deg | 77.03 | row buffer_stability >= 45 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | loop | ctia_pm_deg | 69.64 | row ctia_stability >= 45 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | loop | buffer_pm_deg | 73.99 | row buffer_stability >= 45 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | loop | ctia_pm_deg | 72.38 | row ctia_stability >= 45 | met |
-| sf_3v0_cold | noise | read_noise_e | 18.6 | row read_noise <= 30 | met |
-| sf_3v0_hot | noise | read_noise_e | 23.17 | row read_noise <= 30 | met |
-| fs_3v0_cold | noise | read_noise_e | 18.29 | row read_noise <= 30 | met |
-| fs_3v0_hot | noise | read_noise_e | 22.78 | row read_noise <= 30 | met |
-| ff_3v0_hot | noise | read_noise_e | 22.5 | row read_noise <= 30 | met |
-| ss_3v6_cold | noise | read_noise_e | 18.99 | row read_noise <= 30 | met |
-| tt_res_bcs_cap_wcs | noise | read_noise_e | 21.07 | row read_noise <= 30 | met |
-| tt_res_wcs_cap_bcs | noise | read_noise_e | 19.66 | row read_noise <= 30 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | noise | read_noise_e | 18.58 | row read_noise <= 30 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | noise | read_noise_e | 18.38 | row read_noise <= 30 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | noise | read_noise_e | 22.84 | row read_noise <= 30 | met |
-| sf_3v0_cold | ctia_op | a0_min | 5872 | budget: A0 >= 2000 | met |
-| sf_3v0_cold | ctia_op | m1_margin_bot | 0.1761 | budget: M1 margin, reset end >= 0.1 | met |
-| sf_3v0_cold | ctia_op | m2_margin_bot | 0.3671 | budget: M2 margin, reset end >= 0.1 | met |
-| sf_3v0_cold | ctia_op | m4_margin_bot | 0.114 | budget: M4 margin, reset end >= 0.1 | met |
-| sf_3v0_cold | ctia_op | m1_margin_top | 0.184 | budget: M1 margin, top >= 0.1 | met |
-| sf_3v0_cold | ctia_op | m3_margin_top | 0.1908 | budget: M3 margin, top >= 0.1 | met |
+| ff_3v0_hot | loop | buffer_pm_deg | 68.97 | row buffer_stability >= 45 | met |
+| ff_3v0_hot | loop | ctia_pm_deg | 73.68 | row ctia_stability >= 45 | met |
+| ss_3v6_cold | loop | buffer_pm_deg | 76.61 | row buffer_stability >= 45 | met |
+| ss_3v6_cold | loop | ctia_pm_deg | 69.69 | row ctia_stability >= 45 | met |
+| tt_res_bcs_cap_wcs | loop | buffer_pm_deg | 72.89 | row buffer_stability >= 45 | met |
+| tt_res_bcs_cap_wcs | loop | ctia_pm_deg | 70.96 | row ctia_stability >= 45 | met |
+| tt_res_wcs_cap_bcs | loop | buffer_pm_deg | 72.66 | row buffer_stability >= 45 | met |
+| tt_res_wcs_cap_bcs | loop | ctia_pm_deg | 72.05 | row ctia_stability >= 45 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | loop | buffer_pm_deg | 71.29 | row buffer_stability >= 45 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | loop | ctia_pm_deg | 71.26 | row ctia_stability >= 45 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | loop | buffer_pm_deg | 76.55 | row buffer_stability >= 45 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | loop | ctia_pm_deg | 69.58 | row ctia_stability >= 45 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | loop | buffer_pm_deg | 73.5 | row buffer_stability >= 45 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | loop | ctia_pm_deg | 72.42 | row ctia_stability >= 45 | met |
+| sf_3v0_cold | noise | read_noise_e | 17.79 | row read_noise <= 30 | met |
+| sf_3v0_hot | noise | read_noise_e | 22.22 | row read_noise <= 30 | met |
+| fs_3v0_cold | noise | read_noise_e | 17.53 | row read_noise <= 30 | met |
+| fs_3v0_hot | noise | read_noise_e | 21.89 | row read_noise <= 30 | met |
+| ff_3v0_hot | noise | read_noise_e | 21.76 | row read_noise <= 30 | met |
+| ss_3v6_cold | noise | read_noise_e | 18.05 | row read_noise <= 30 | met |
+| tt_res_bcs_cap_wcs | noise | read_noise_e | 20.15 | row read_noise <= 30 | met |
+| tt_res_wcs_cap_bcs | noise | read_noise_e | 18.87 | row read_noise <= 30 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | noise | read_noise_e | 17.85 | row read_noise <= 30 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | noise | read_noise_e | 17.54 | row read_noise <= 30 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | noise | read_noise_e | 21.86 | row read_noise <= 30 | met |
+| sf_3v0_cold | ctia_op | a0_min | 6095 | budget: A0 >= 2000 | met |
+| sf_3v0_cold | ctia_op | m1_margin_bot | 0.1789 | budget: M1 margin, reset end >= 0.1 | met |
+| sf_3v0_cold | ctia_op | m2_margin_bot | 0.3569 | budget: M2 margin, reset end >= 0.1 | met |
+| sf_3v0_cold | ctia_op | m4_margin_bot | 0.1141 | budget: M4 margin, reset end >= 0.1 | met |
+| sf_3v0_cold | ctia_op | m1_margin_top | 0.1869 | budget: M1 margin, top >= 0.1 | met |
+| sf_3v0_cold | ctia_op | m3_margin_top | 0.201 | budget: M3 margin, top >= 0.1 | met |
 | sf_3v0_cold | ctia_op | m4_margin_top | 0.1121 | budget: M4 margin, top >= 0.1 | met |
-| sf_3v0_cold | ctia_op | pd_shift_mv | 0.158 | row pd_bias_hold <= 5 | met |
-| sf_3v0_cold | ctia_op | col_reset | 0.3034 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| sf_3v0_hot | ctia_op | a0_min | 4994 | budget: A0 >= 2000 | met |
-| sf_3v0_hot | ctia_op | m1_margin_bot | 0.1841 | budget: M1 margin, reset end >= 0.1 | met |
-| sf_3v0_hot | ctia_op | m2_margin_bot | 0.2174 | budget: M2 margin, reset end >= 0.1 | met |
+| sf_3v0_cold | ctia_op | pd_shift_mv | 0.15 | row pd_bias_hold <= 5 | met |
+| sf_3v0_cold | ctia_op | col_reset | 0.2952 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| sf_3v0_hot | ctia_op | a0_min | 5066 | budget: A0 >= 2000 | met |
+| sf_3v0_hot | ctia_op | m1_margin_bot | 0.1872 | budget: M1 margin, reset end >= 0.1 | met |
+| sf_3v0_hot | ctia_op | m2_margin_bot | 0.2032 | budget: M2 margin, reset end >= 0.1 | met |
 | sf_3v0_hot | ctia_op | m4_margin_bot | 0.1252 | budget: M4 margin, reset end >= 0.1 | met |
-| sf_3v0_hot | ctia_op | m1_margin_top | 0.1922 | budget: M1 margin, top >= 0.1 | met |
-| sf_3v0_hot | ctia_op | m3_margin_top | 0.1743 | budget: M3 margin, top >= 0.1 | met |
-| sf_3v0_hot | ctia_op | m4_margin_top | 0.123 | budget: M4 margin, top >= 0.1 | met |
-| sf_3v0_hot | ctia_op | pd_shift_mv | 0.1584 | row pd_bias_hold <= 5 | met |
-| sf_3v0_hot | ctia_op | col_reset | 0.2984 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| fs_3v0_cold | ctia_op | a0_min | 5494 | budget: A0 >= 2000 | met |
-| fs_3v0_cold | ctia_op | m1_margin_bot | 0.1692 | budget: M1 margin, reset end >= 0.1 | met |
-| fs_3v0_cold | ctia_op | m2_margin_bot | 0.3186 | budget: M2 margin, reset end >= 0.1 | met |
+| sf_3v0_hot | ctia_op | m1_margin_top | 0.1953 | budget: M1 margin, top >= 0.1 | met |
+| sf_3v0_hot | ctia_op | m3_margin_top | 0.1885 | budget: M3 margin, top >= 0.1 | met |
+| sf_3v0_hot | ctia_op | m4_margin_top | 0.1231 | budget: M4 margin, top >= 0.1 | met |
+| sf_3v0_hot | ctia_op | pd_shift_mv | 0.1516 | row pd_bias_hold <= 5 | met |
+| sf_3v0_hot | ctia_op | col_reset | 0.2872 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| fs_3v0_cold | ctia_op | a0_min | 5695 | budget: A0 >= 2000 | met |
+| fs_3v0_cold | ctia_op | m1_margin_bot | 0.172 | budget: M1 margin, reset end >= 0.1 | met |
+| fs_3v0_cold | ctia_op | m2_margin_bot | 0.3087 | budget: M2 margin, reset end >= 0.1 | met |
 | fs_3v0_cold | ctia_op | m4_margin_bot | 0.1154 | budget: M4 margin, reset end >= 0.1 | met |
-| fs_3v0_cold | ctia_op | m1_margin_top | 0.1773 | budget: M1 margin, top >= 0.1 | met |
-| fs_3v0_cold | ctia_op | m3_margin_top | 0.2441 | budget: M3 margin, top >= 0.1 | met |
-| fs_3v0_cold | ctia_op | m4_margin_top | 0.1135 | budget: M4 margin, top >= 0.1 | met |
-| fs_3v0_cold | ctia_op | pd_shift_mv | 0.227 | row pd_bias_hold <= 5 | met |
-| fs_3v0_cold | ctia_op | col_reset | 0.3037 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| fs_3v0_hot | ctia_op | a0_min | 4368 | budget: A0 >= 2000 | met |
-| fs_3v0_hot | ctia_op | m1_margin_bot | 0.1762 | budget: M1 margin, reset end >= 0.1 | met |
-| fs_3v0_hot | ctia_op | m2_margin_bot | 0.1707 | budget: M2 margin, reset end >= 0.1 | met |
+| fs_3v0_cold | ctia_op | m1_margin_top | 0.1801 | budget: M1 margin, top >= 0.1 | met |
+| fs_3v0_cold | ctia_op | m3_margin_top | 0.2541 | budget: M3 margin, top >= 0.1 | met |
+| fs_3v0_cold | ctia_op | m4_margin_top | 0.1136 | budget: M4 margin, top >= 0.1 | met |
+| fs_3v0_cold | ctia_op | pd_shift_mv | 0.2204 | row pd_bias_hold <= 5 | met |
+| fs_3v0_cold | ctia_op | col_reset | 0.2957 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| fs_3v0_hot | ctia_op | a0_min | 4375 | budget: A0 >= 2000 | met |
+| fs_3v0_hot | ctia_op | m1_margin_bot | 0.1792 | budget: M1 margin, reset end >= 0.1 | met |
+| fs_3v0_hot | ctia_op | m2_margin_bot | 0.1567 | budget: M2 margin, reset end >= 0.1 | met |
 | fs_3v0_hot | ctia_op | m4_margin_bot | 0.1271 | budget: M4 margin, reset end >= 0.1 | met |
-| fs_3v0_hot | ctia_op | m1_margin_top | 0.1845 | budget: M1 margin, top >= 0.1 | met |
-| fs_3v0_hot | ctia_op | m3_margin_top | 0.2264 | budget: M3 margin, top >= 0.1 | met |
-| fs_3v0_hot | ctia_op | m4_margin_top | 0.125 | budget: M4 margin, top >= 0.1 | met |
-| fs_3v0_hot | ctia_op | pd_shift_mv | 0.1633 | row pd_bias_hold <= 5 | met |
-| fs_3v0_hot | ctia_op | col_reset | 0.2988 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| ff_3v0_hot | ctia_op | a0_min | 3986 | budget: A0 >= 2000 | met |
-| ff_3v0_hot | ctia_op | m1_margin_bot | 0.1734 | budget: M1 margin, reset end >= 0.1 | met |
-| ff_3v0_hot | ctia_op | m2_margin_bot | 0.1457 | budget: M2 margin, reset end >= 0.1 | met |
+| fs_3v0_hot | ctia_op | m1_margin_top | 0.1876 | budget: M1 margin, top >= 0.1 | met |
+| fs_3v0_hot | ctia_op | m3_margin_top | 0.2404 | budget: M3 margin, top >= 0.1 | met |
+| fs_3v0_hot | ctia_op | m4_margin_top | 0.1251 | budget: M4 margin, top >= 0.1 | met |
+| fs_3v0_hot | ctia_op | pd_shift_mv | 0.2477 | row pd_bias_hold <= 5 | met |
+| fs_3v0_hot | ctia_op | col_reset | 0.2878 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| ff_3v0_hot | ctia_op | a0_min | 3950 | budget: A0 >= 2000 | met |
+| ff_3v0_hot | ctia_op | m1_margin_bot | 0.1764 | budget: M1 margin, reset end >= 0.1 | met |
+| ff_3v0_hot | ctia_op | m2_margin_bot | 0.1319 | budget: M2 margin, reset end >= 0.1 | met |
 | ff_3v0_hot | ctia_op | m4_margin_bot | 0.1251 | budget: M4 margin, reset end >= 0.1 | met |
-| ff_3v0_hot | ctia_op | m1_margin_top | 0.1819 | budget: M1 margin, top >= 0.1 | met |
-| ff_3v0_hot | ctia_op | m3_margin_top | 0.26 | budget: M3 margin, top >= 0.1 | met |
+| ff_3v0_hot | ctia_op | m1_margin_top | 0.1849 | budget: M1 margin, top >= 0.1 | met |
+| ff_3v0_hot | ctia_op | m3_margin_top | 0.2739 | budget: M3 margin, top >= 0.1 | met |
 | ff_3v0_hot | ctia_op | m4_margin_top | 0.123 | budget: M4 margin, top >= 0.1 | met |
-| ff_3v0_hot | ctia_op | pd_shift_mv | 0.2818 | row pd_bias_hold <= 5 | met |
-| ff_3v0_hot | ctia_op | col_reset | 0.2989 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| ss_3v6_cold | ctia_op | a0_min | 5999 | budget: A0 >= 2000 | met |
-| ss_3v6_cold | ctia_op | m1_margin_bot | 0.1804 | budget: M1 margin, reset end >= 0.1 | met |
-| ss_3v6_cold | ctia_op | m2_margin_bot | 0.39 | budget: M2 margin, reset end >= 0.1 | met |
+| ff_3v0_hot | ctia_op | pd_shift_mv | 0.582 | row pd_bias_hold <= 5 | met |
+| ff_3v0_hot | ctia_op | col_reset | 0.288 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| ss_3v6_cold | ctia_op | a0_min | 6228 | budget: A0 >= 2000 | met |
+| ss_3v6_cold | ctia_op | m1_margin_bot | 0.1833 | budget: M1 margin, reset end >= 0.1 | met |
+| ss_3v6_cold | ctia_op | m2_margin_bot | 0.3797 | budget: M2 margin, reset end >= 0.1 | met |
 | ss_3v6_cold | ctia_op | m4_margin_bot | 0.118 | budget: M4 margin, reset end >= 0.1 | met |
-| ss_3v6_cold | ctia_op | m1_margin_top | 0.1882 | budget: M1 margin, top >= 0.1 | met |
-| ss_3v6_cold | ctia_op | m3_margin_top | 0.7535 | budget: M3 margin, top >= 0.1 | met |
+| ss_3v6_cold | ctia_op | m1_margin_top | 0.1912 | budget: M1 margin, top >= 0.1 | met |
+| ss_3v6_cold | ctia_op | m3_margin_top | 0.7639 | budget: M3 margin, top >= 0.1 | met |
 | ss_3v6_cold | ctia_op | m4_margin_top | 0.1164 | budget: M4 margin, top >= 0.1 | met |
-| ss_3v6_cold | ctia_op | pd_shift_mv | 0.665 | row pd_bias_hold <= 5 | met |
-| ss_3v6_cold | ctia_op | col_reset | 0.3103 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| tt_res_bcs_cap_wcs | ctia_op | a0_min | 5473 | budget: A0 >= 2000 | met |
-| tt_res_bcs_cap_wcs | ctia_op | m1_margin_bot | 0.1753 | budget: M1 margin, reset end >= 0.1 | met |
-| tt_res_bcs_cap_wcs | ctia_op | m2_margin_bot | 0.2811 | budget: M2 margin, reset end >= 0.1 | met |
+| ss_3v6_cold | ctia_op | pd_shift_mv | 0.903 | row pd_bias_hold <= 5 | met |
+| ss_3v6_cold | ctia_op | col_reset | 0.302 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| tt_res_bcs_cap_wcs | ctia_op | a0_min | 5643 | budget: A0 >= 2000 | met |
+| tt_res_bcs_cap_wcs | ctia_op | m1_margin_bot | 0.1782 | budget: M1 margin, reset end >= 0.1 | met |
+| tt_res_bcs_cap_wcs | ctia_op | m2_margin_bot | 0.2693 | budget: M2 margin, reset end >= 0.1 | met |
 | tt_res_bcs_cap_wcs | ctia_op | m4_margin_bot | 0.1207 | budget: M4 margin, reset end >= 0.1 | met |
-| tt_res_bcs_cap_wcs | ctia_op | m1_margin_top | 0.1833 | budget: M1 margin, top >= 0.1 | met |
-| tt_res_bcs_cap_wcs | ctia_op | m3_margin_top | 0.5051 | budget: M3 margin, top >= 0.1 | met |
-| tt_res_bcs_cap_wcs | ctia_op | m4_margin_top | 0.1189 | budget: M4 margin, top >= 0.1 | met |
-| tt_res_bcs_cap_wcs | ctia_op | pd_shift_mv | 0.248 | row pd_bias_hold <= 5 | met |
-| tt_res_bcs_cap_wcs | ctia_op | col_reset | 0.3049 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| tt_res_wcs_cap_bcs | ctia_op | a0_min | 5473 | budget: A0 >= 2000 | met |
-| tt_res_wcs_cap_bcs | ctia_op | m1_margin_bot | 0.1753 | budget: M1 margin, reset end >= 0.1 | met |
-| tt_res_wcs_cap_bcs | ctia_op | m2_margin_bot | 0.2811 | budget: M2 margin, reset end >= 0.1 | met |
+| tt_res_bcs_cap_wcs | ctia_op | m1_margin_top | 0.1863 | budget: M1 margin, top >= 0.1 | met |
+| tt_res_bcs_cap_wcs | ctia_op | m3_margin_top | 0.5169 | budget: M3 margin, top >= 0.1 | met |
+| tt_res_bcs_cap_wcs | ctia_op | m4_margin_top | 0.119 | budget: M4 margin, top >= 0.1 | met |
+| tt_res_bcs_cap_wcs | ctia_op | pd_shift_mv | 0.6387 | row pd_bias_hold <= 5 | met |
+| tt_res_bcs_cap_wcs | ctia_op | col_reset | 0.2955 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| tt_res_wcs_cap_bcs | ctia_op | a0_min | 5643 | budget: A0 >= 2000 | met |
+| tt_res_wcs_cap_bcs | ctia_op | m1_margin_bot | 0.1782 | budget: M1 margin, reset end >= 0.1 | met |
+| tt_res_wcs_cap_bcs | ctia_op | m2_margin_bot | 0.2693 | budget: M2 margin, reset end >= 0.1 | met |
 | tt_res_wcs_cap_bcs | ctia_op | m4_margin_bot | 0.1207 | budget: M4 margin, reset end >= 0.1 | met |
-| tt_res_wcs_cap_bcs | ctia_op | m1_margin_top | 0.1833 | budget: M1 margin, top >= 0.1 | met |
-| tt_res_wcs_cap_bcs | ctia_op | m3_margin_top | 0.5051 | budget: M3 margin, top >= 0.1 | met |
-| tt_res_wcs_cap_bcs | ctia_op | m4_margin_top | 0.1189 | budget: M4 margin, top >= 0.1 | met |
-| tt_res_wcs_cap_bcs | ctia_op | pd_shift_mv | 0.616 | row pd_bias_hold <= 5 | met |
-| tt_res_wcs_cap_bcs | ctia_op | col_reset | 0.3049 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | a0_min | 6054 | budget: A0 >= 2000 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m1_margin_bot | 0.1781 | budget: M1 margin, reset end >= 0.1 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m2_margin_bot | 0.3925 | budget: M2 margin, reset end >= 0.1 | met |
+| tt_res_wcs_cap_bcs | ctia_op | m1_margin_top | 0.1863 | budget: M1 margin, top >= 0.1 | met |
+| tt_res_wcs_cap_bcs | ctia_op | m3_margin_top | 0.5169 | budget: M3 margin, top >= 0.1 | met |
+| tt_res_wcs_cap_bcs | ctia_op | m4_margin_top | 0.119 | budget: M4 margin, top >= 0.1 | met |
+| tt_res_wcs_cap_bcs | ctia_op | pd_shift_mv | 0.9234 | row pd_bias_hold <= 5 | met |
+| tt_res_wcs_cap_bcs | ctia_op | col_reset | 0.2954 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | a0_min | 6289 | budget: A0 >= 2000 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m1_margin_bot | 0.181 | budget: M1 margin, reset end >= 0.1 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m2_margin_bot | 0.3822 | budget: M2 margin, reset end >= 0.1 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m4_margin_bot | 0.1157 | budget: M4 margin, reset end >= 0.1 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m1_margin_top | 0.1859 | budget: M1 margin, top >= 0.1 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m3_margin_top | 0.1582 | budget: M3 margin, top >= 0.1 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m4_margin_top | 0.1136 | budget: M4 margin, top >= 0.1 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | pd_shift_mv | 0.166 | row pd_bias_hold <= 5 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | col_reset | 0.3033 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | a0_min | 5200 | budget: A0 >= 2000 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m1_margin_bot | 0.1693 | budget: M1 margin, reset end >= 0.1 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m2_margin_bot | 0.2904 | budget: M2 margin, reset end >= 0.1 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m1_margin_top | 0.1888 | budget: M1 margin, top >= 0.1 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m3_margin_top | 0.1685 | budget: M3 margin, top >= 0.1 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | m4_margin_top | 0.1137 | budget: M4 margin, top >= 0.1 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | pd_shift_mv | 0.171 | row pd_bias_hold <= 5 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | ctia_op | col_reset | 0.2951 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | a0_min | 5380 | budget: A0 >= 2000 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m1_margin_bot | 0.172 | budget: M1 margin, reset end >= 0.1 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m2_margin_bot | 0.2805 | budget: M2 margin, reset end >= 0.1 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m4_margin_bot | 0.1163 | budget: M4 margin, reset end >= 0.1 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m1_margin_top | 0.1775 | budget: M1 margin, top >= 0.1 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m3_margin_top | 0.8723 | budget: M3 margin, top >= 0.1 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m1_margin_top | 0.1803 | budget: M1 margin, top >= 0.1 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m3_margin_top | 0.8823 | budget: M3 margin, top >= 0.1 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | ctia_op | m4_margin_top | 0.1147 | budget: M4 margin, top >= 0.1 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 1.504 | row pd_bias_hold <= 5 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | col_reset | 0.3108 | budget: COL above the sink's 0.2 V >= 0.25 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | a0_min | 3986 | budget: A0 >= 2000 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m1_margin_bot | 0.1734 | budget: M1 margin, reset end >= 0.1 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m2_margin_bot | 0.1457 | budget: M2 margin, reset end >= 0.1 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 1.375 | row pd_bias_hold <= 5 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | ctia_op | col_reset | 0.3028 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | a0_min | 3950 | budget: A0 >= 2000 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m1_margin_bot | 0.1764 | budget: M1 margin, reset end >= 0.1 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m2_margin_bot | 0.1319 | budget: M2 margin, reset end >= 0.1 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m4_margin_bot | 0.1251 | budget: M4 margin, reset end >= 0.1 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m1_margin_top | 0.1819 | budget: M1 margin, top >= 0.1 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m3_margin_top | 0.26 | budget: M3 margin, top >= 0.1 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m1_margin_top | 0.1849 | budget: M1 margin, top >= 0.1 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m3_margin_top | 0.2739 | budget: M3 margin, top >= 0.1 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | ctia_op | m4_margin_top | 0.123 | budget: M4 margin, top >= 0.1 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 0.1665 | row pd_bias_hold <= 5 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | col_reset | 0.2989 | budget: COL above the sink's 0.2 V >= 0.25 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | pd_shift_mv | 0.246 | row pd_bias_hold <= 5 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | ctia_op | col_reset | 0.288 | budget: COL above the sink's 0.2 V >= 0.25 | met |
 | sf_3v0_cold | col_settle | sink_compliance_v | 0.1718 | budget: sink compliance <= 0.25 | met |
-| sf_3v0_cold | col_settle | t_settle_us | 2.076 | row settling (COL and hold) <= 4 | met |
+| sf_3v0_cold | col_settle | t_settle_us | 2.091 | row settling (COL and hold) <= 4 | met |
 | sf_3v0_hot | col_settle | sink_compliance_v | 0.2081 | budget: sink compliance <= 0.25 | met |
-| sf_3v0_hot | col_settle | t_settle_us | 2.154 | row settling (COL and hold) <= 4 | met |
+| sf_3v0_hot | col_settle | t_settle_us | 2.17 | row settling (COL and hold) <= 4 | met |
 | fs_3v0_cold | col_settle | sink_compliance_v | 0.17 | budget: sink compliance <= 0.25 | met |
-| fs_3v0_cold | col_settle | t_settle_us | 2.074 | row settling (COL and hold) <= 4 | met |
+| fs_3v0_cold | col_settle | t_settle_us | 2.089 | row settling (COL and hold) <= 4 | met |
 | fs_3v0_hot | col_settle | sink_compliance_v | 0.2063 | budget: sink compliance <= 0.25 | met |
-| fs_3v0_hot | col_settle | t_settle_us | 2.149 | row settling (COL and hold) <= 4 | met |
+| fs_3v0_hot | col_settle | t_settle_us | 2.165 | row settling (COL and hold) <= 4 | met |
 | ff_3v0_hot | col_settle | sink_compliance_v | 0.2053 | budget: sink compliance <= 0.25 | met |
-| ff_3v0_hot | col_settle | t_settle_us | 1.737 | row settling (COL and hold) <= 4 | met |
+| ff_3v0_hot | col_settle | t_settle_us | 1.754 | row settling (COL and hold) <= 4 | met |
 | ss_3v6_cold | col_settle | sink_compliance_v | 0.1725 | budget: sink compliance <= 0.25 | met |
-| ss_3v6_cold | col_settle | t_settle_us | 2.5 | row settling (COL and hold) <= 4 | met |
+| ss_3v6_cold | col_settle | t_settle_us | 2.515 | row settling (COL and hold) <= 4 | met |
 | tt_res_bcs_cap_wcs | col_settle | sink_compliance_v | 0.1859 | budget: sink compliance <= 0.25 | met |
-| tt_res_bcs_cap_wcs | col_settle | t_settle_us | 2.09 | row settling (COL and hold) <= 4 | met |
+| tt_res_bcs_cap_wcs | col_settle | t_settle_us | 2.106 | row settling (COL and hold) <= 4 | met |
 | tt_res_wcs_cap_bcs | col_settle | sink_compliance_v | 0.1859 | budget: sink compliance <= 0.25 | met |
-| tt_res_wcs_cap_bcs | col_settle | t_settle_us | 2.078 | row settling (COL and hold) <= 4 | met |
+| tt_res_wcs_cap_bcs | col_settle | t_settle_us | 2.093 | row settling (COL and hold) <= 4 | met |
 | ss_3v0_cold_res_bcs_cap_bcs | col_settle | sink_compliance_v | 0.1727 | budget: sink compliance <= 0.25 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | col_settle | t_settle_us | 1.688 | row settling (COL and hold) <= 4 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | col_settle | t_settle_us | 1.705 | row settling (COL and hold) <= 4 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | col_settle | sink_compliance_v | 0.169 | budget: sink compliance <= 0.25 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | col_settle | t_settle_us | 2.491 | row settling (COL and hold) <= 4 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | col_settle | t_settle_us | 2.505 | row settling (COL and hold) <= 4 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | col_settle | sink_compliance_v | 0.2053 | budget: sink compliance <= 0.25 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | col_settle | t_settle_us | 2.585 | row settling (COL and hold) <= 4 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | col_settle | t_settle_us | 2.6 | row settling (COL and hold) <= 4 | met |
 | sf_3v0_cold | tref_ron | ron_max_kohm | 2.006 | budget: TREF switch <= 10 | met |
 | sf_3v0_hot | tref_ron | ron_max_kohm | 2.36 | budget: TREF switch <= 10 | met |
 | fs_3v0_cold | tref_ron | ron_max_kohm | 2.175 | budget: TREF switch <= 10 | met |
@@ -205,16 +205,16 @@
 | ss_3v0_cold_res_bcs_cap_bcs | startup | t_settle_us | 1.992 | row bias_startup <= 20 | met |
 | ff_3v6_cold_res_wcs_cap_wcs | startup | t_settle_us | 1.99 | row bias_startup <= 20 | met |
 | ff_3v0_hot_res_wcs_cap_wcs | startup | t_settle_us | 1.992 | row bias_startup <= 20 | met |
-| sf_3v0_cold | cg | cg_uv_per_e | 12.1 | row conversion_gain 10 to 16 | met |
-| sf_3v0_hot | cg | cg_uv_per_e | 11.91 | row conversion_gain 10 to 16 | met |
-| fs_3v0_cold | cg | cg_uv_per_e | 12.15 | row conversion_gain 10 to 16 | met |
-| fs_3v0_hot | cg | cg_uv_per_e | 11.96 | row conversion_gain 10 to 16 | met |
-| ff_3v0_hot | cg | cg_uv_per_e | 13.16 | row conversion_gain 10 to 16 | met |
-| ss_3v6_cold | cg | cg_uv_per_e | 11.11 | row conversion_gain 10 to 16 | met |
-| tt_res_bcs_cap_wcs | cg | cg_uv_per_e | 11.07 | row conversion_gain 10 to 16 | met |
-| tt_res_wcs_cap_bcs | cg | cg_uv_per_e | 13.25 | row conversion_gain 10 to 16 | met |
-| ss_3v0_cold_res_bcs_cap_bcs | cg | cg_uv_per_e | 13.25 | row conversion_gain 10 to 16 | met |
-| ff_3v6_cold_res_wcs_cap_wcs | cg | cg_uv_per_e | 11.21 | row conversion_gain 10 to 16 | met |
-| ff_3v0_hot_res_wcs_cap_wcs | cg | cg_uv_per_e | 11 | row conversion_gain 10 to 16 | met |
+| sf_3v0_cold | cg | cg_uv_per_e | 12.82 | row conversion_gain 10 to 16 | met |
+| sf_3v0_hot | cg | cg_uv_per_e | 12.62 | row conversion_gain 10 to 16 | met |
+| fs_3v0_cold | cg | cg_uv_per_e | 12.87 | row conversion_gain 10 to 16 | met |
+| fs_3v0_hot | cg | cg_uv_per_e | 12.67 | row conversion_gain 10 to 16 | met |
+| ff_3v0_hot | cg | cg_uv_per_e | 13.97 | row conversion_gain 10 to 16 | met |
+| ss_3v6_cold | cg | cg_uv_per_e | 11.76 | row conversion_gain 10 to 16 | met |
+| tt_res_bcs_cap_wcs | cg | cg_uv_per_e | 11.72 | row conversion_gain 10 to 16 | met |
+| tt_res_wcs_cap_bcs | cg | cg_uv_per_e | 14.06 | row conversion_gain 10 to 16 | met |
+| ss_3v0_cold_res_bcs_cap_bcs | cg | cg_uv_per_e | 14.07 | row conversion_gain 10 to 16 | met |
+| ff_3v6_cold_res_wcs_cap_wcs | cg | cg_uv_per_e | 11.86 | row conversion_gain 10 to 16 | met |
+| ff_3v0_hot_res_wcs_cap_wcs | cg | cg_uv_per_e | 11.64 | row conversion_gain 10 to 16 | met |
 
-0 of 198 figures missed or failed.
+1 of 198 figures missed or failed.

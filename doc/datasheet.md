@@ -201,7 +201,7 @@ clips about 150 mV early, a fault of the model's clip level that is not mended y
 
 ![conversion gain over the corners](gain_corners.png)
 
-Conversion gain at each corner, the transistors (cg, array extracted) beside the model (model), from
+Conversion gain at each corner, the transistors (cg, signal path extracted) beside the model (model), from
 the sign-off run.
 
 ![read-noise contributors](noise_contributors.png)

@@ -422,6 +422,11 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    are about 20 um each, and COL, SHR, SHS, IBP and OUTN, all driven, pass OUTN's or OUTP's cap. Their
    estimates grew (COL 40 to 104 fF, SHR and SHS 32 to 96 fF, IBP 50 to 108 fF); settling stayed at
    2.57 us at worst (CI's sign-off run on commit fde1a83).
+3. `make crossings` on commit fde1a83 gave no CTIA phase margin at sf, 3.0 V, -20 C: the AC measure
+   found no unity-gain crossing. Cause: the loop bench held HR's switch open, so HR floated at the
+   operating point (a singular matrix); ngspice fell back to a transient operating point, which left
+   the CTIA off its point at that crossing. Fix: both branches track in the loop bench; 70.7 deg there
+   (`signoff sim` of the crossings' loop bench on a copy with the change).
 
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
