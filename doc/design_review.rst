@@ -289,7 +289,7 @@ and the datasheet.
        scratch copy of commit 1592cab with the holds merged: 1664 s for the 24 mismatch samples at
        -j 2, about 700 s for the other benches)
      - CI log's times
-     - fifth sign-off run: 1403 s on 8 cores, runs 1.76 h in all
+     - fifth sign-off run: 1403 s on 8 cores, runs 1.76 h in all; CI on 487a20d 1642 s, runs 2.23 h
    * - BR-1
      - the redesigned buffer's input capacitance (gate to body, about 155 fF) left the 3 us window
        0.36 mV of room at slow_hot, and 60 fF on a far buffer's input failed the settling row

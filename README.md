@@ -79,7 +79,7 @@ blocks have no layout yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 
 | test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 2.09 | | | | | extracted |
 | power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.0 | | | | | extracted |
 | buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 72.9 | 76.4 | 73.8 | 71.8 | 71.3 | buffer extracted |
-| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.5 | 70.0 | 72.2 | 72.3 | 70.9 | pixel schematic |
+| CTIA phase margin with follower and column (loop.ctia_pm_deg; CI's run on 487a20d) | >= 45 deg | 71.7 | 70.2 | 72.5 | 72.6 | 71.1 | pixel schematic |
 | whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 | 8 | extracted |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | extracted |
 | 10 mV VDD step between the sample openings: the holds' and buffers' share of OUTP - OUTN, mV (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.0144 | 0.0140 | 0.0137 | 0.0132 | 0.0108 | extracted |
@@ -185,12 +185,18 @@ the CI clone of commit fde1a83 while the datasheet's curves were redrawn in it):
 at the eleven crossings, the buffer's phase margin 69.0 deg at worst (ff, 3.0 V, 85 C), read noise
 22.22 e- at worst (sf, 3.0 V, 85 C). The CTIA's loop at sf, 3.0 V, -20 C gave no figure: the loop
 bench left HR floating (its switch open), the operating point fell back to ngspice's transient one,
-and the CTIA was left off its point. Both branches now track in the loop bench (commit after
-bb2cb14), and the same crossing reads 70.7 deg (`signoff sim crossings/kiecol_crossings.toml loop
+and the CTIA was left off its point. Both branches now track in the loop bench (commit
+487a20d), and the same crossing reads 70.7 deg (`signoff sim crossings/kiecol_crossings.toml loop
 --corner sf_3v0_cold` on a copy with that change); doc/crossings.md is that earlier run's and still
 shows the miss.
 
-**CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit fde1a83. @CI@
+**CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit fde1a83. CI ran again on a clean
+clone of commit 487a20d (shared/ beside it, an empty HOME), after the layout scripts took their
+helpers from layout/kit.py (each GDS unchanged, compared by XOR) and the loop bench's holds both
+tracked: exit 0 in 1642 s on 8 cores, its runs 2.23 h in all; SIGNOFF PASS on all five
+configurations; every figure of signoff/kiecol.toml the same as the fde1a83 run's (values.csv
+compared) except the CTIA's phase margin, which the table above takes from this run; input wiring
+1.80 fF; pytest 24 passed. The commit after it changes documents only.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus

@@ -13,7 +13,9 @@ Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit fd
 shared/ beside it, an empty HOME: `signoff run` on the four drawn blocks' configurations and on
 signoff/kiecol.toml (five corners, 24 mismatch samples, array, holds, buffers and column load
 extracted), SIGNOFF PASS each; gmin 1e-15 S in every run. **make linearity**, **make bright**,
-**make crossings**, **make sim**, **make testmode** and **make refnoise**: run on the same clone after it. Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
+**make crossings**, **make sim**, **make testmode** and **make refnoise**: run on the same clone after it.
+**CI on 487a20d**: the same run on the commit where the loop bench's holds both track; every figure
+equal but the CTIA's phase margin. Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
 from those runs' folders, and each PNG carries its run and commit in its corner. Figures cited from
 earlier runs name their commit.
 
@@ -128,7 +130,7 @@ estimated wire loads between blocks; "schematic" has no drawn block in its bench
 | drawn buffer alone, phase margin into 2 pF (buffer.pm_deg) | >= 45 deg | 71.27 | fast_cold | extracted | sign-off (kiecol_buffer) |
 | drawn holds alone, 3 us window against a long one (hold.settle_err_pct) | <= 0.1 % | 0.022 | slow_hot | extracted | sign-off (kiecol_cds) |
 | drawn column load alone, sink current over COL (sink.i_dev_pct) | <= 2 % | 0.429 | slow_hot | extracted | sign-off (kiecol_col_load) |
-| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.0 | slow_cold | schematic | sign-off |
+| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.2 | slow_cold | schematic | CI on 487a20d |
 | whole column in test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | every corner | extracted, logic in d_cosim | sign-off |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | every corner | extracted | sign-off |
 | pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0013 | tt, 24 samples | extracted | sign-off |
