@@ -31,8 +31,8 @@ Vshr shr 0 PWL(0 {vdd}  10u {vdd}  {10u+2n} 0  {t1} 0  {t1+2n} {vdd}  {t1+w} {vd
 Vshs shs 0 PWL(0 {vdd}  10u {vdd}  {10u+2n} 0  {t2} 0  {t2+2n} {vdd}  {t2+w} {vdd}  {t2+w+2n} 0
 +              {t4} 0  {t4+2n} {vdd}  {t4+w} {vdd}  {t4+w+2n} 0)
 Xcds col shr shs hr hs vdd vss cds
-Cwhr hr vss 29f                             $ hold to its buffer, the core netlist's estimate
-Cwhs hs vss 12f                             $ as hr
+Cwhr hr vss 29f                             $ hold to its buffer: the estimate before the holds were drawn, heavier than today's 3 fF
+Cwhs hs vss 12f                             $ as hr, 12 fF before
 
 * both buffers at unity gain into 2 pF, biased as in the column
 Iibp ibp 0 5u
