@@ -196,7 +196,7 @@ helpers from layout/kit.py (each GDS unchanged, compared by XOR) and the loop be
 tracked: exit 0 in 1642 s on 8 cores, its runs 2.23 h in all; SIGNOFF PASS on all five
 configurations; every figure of signoff/kiecol.toml the same as the fde1a83 run's (values.csv
 compared) except the CTIA's phase margin, which the table above takes from this run; input wiring
-1.80 fF; pytest 24 passed. The commit after it changes documents only.
+1.80 fF; pytest 24 passed. The two commits after it change documents and comments only.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
