@@ -1,11 +1,11 @@
 * kiecol bias: IBIAS = 5 uA mirrored into VBP (held), VCP, VCN, the column load's 4 uA and the buffers' ibp
 * Not self-biased: every branch follows IBIAS, so there is no zero-current state and no start-up circuit.
 .subckt bias ibias vs bhold vbp vcp vcn ibn ibp vdd vss
-* NMOS input diode and mirrors, L = 2 um for matching and ro
-XMn0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=1     $ 5 uA diode, 1.25 uA/sq
-XMn1 nbp ibias vss vss sg13_hv_nmos w=3.0u l=2u ng=1     $ 4 uA: 4/5 of Mn0 less 6% for its Vds of 2.5 V
-XMn2 vcp ibias vss vss sg13_hv_nmos w=1.6u l=2u ng=1     $ 2 uA into the VCP stack
-XMn3 ibp ibias vss vss sg13_hv_nmos w=3.8u l=2u ng=1     $ 5 uA into the ibp diode, less 5% for its Vds of 2.2 V
+* NMOS input diode and mirrors, L = 4 um: gm/ID 6 keeps the chain's current noise off the column load and buffers
+XMn0 ibias ibias vss vss sg13_hv_nmos w=4u l=4u ng=1     $ 5 uA diode, W/L 1: gm/ID 5.8 (7.9 at L 2 um), 0.92 V at tt
+XMn1 nbp ibias vss vss sg13_hv_nmos w=3.15u l=4u ng=1    $ 4 uA: 4/5 of Mn0 less 1.6% for its Vds of 2.5 V
+XMn2 vcp ibias vss vss sg13_hv_nmos w=1.75u l=4u ng=1    $ 2.17 uA into the VCP stack
+XMn3 ibp ibias vss vss sg13_hv_nmos w=3.93u l=4u ng=1    $ 5 uA into the ibp diode, less 1.8% for its Vds of 2.2 V
 
 * VBP: cascoded replica of the CTIA's M4 and M3 at 4 uA
 XMp4c nx4 nbp vdd vdd sg13_hv_pmos w=16u l=1.6u ng=2     $ copy of M4: same Vsd, so each M4 carries 4 uA

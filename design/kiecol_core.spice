@@ -47,7 +47,7 @@ Xls_bhold bhold bhold_h bhold_hb vddd vdd vss ls
 * (Metal2 or Metal3 between neighbours; the array's COL extracts at 0.12). The drawn blocks' own wiring is in
 * their extracted netlists. Blocks below the array's edge (doc/floorplan.md): level shifters 0-120 um, bias
 * 120-200, TREF switch 200-220, column load 220-298, OUTN's buffer turned over 298-694 (its Cc first), holds
-* 694-817, OUTP's buffer 817-1212 (its transistors first). The array's own lines are in its extracted netlist.
+* 694-821, OUTP's buffer 821-1216 (its transistors first). The array's own lines are in its extracted netlist.
 Cw_col col vss 104f             $ array to the column load, past OUTN's buffer to the hold switches, ~694 um
 Cw_tref tref vss 32f            $ TREF switch to the array, ~210 um
 Cw_vbp vbp vss 24f              $ bias to the array, ~160 um

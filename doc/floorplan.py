@@ -18,19 +18,19 @@ BLOCKS = [
     ("TREF\nswitch", 20.0, False),
     ("column\nload", 77.6, True),
     ("OUTN's buffer, turned over\nCc | transistors", 395.6, True),
-    ("holds\nHR | HS", 122.8, True),
+    ("holds\nHR | HS", 126.6, True),
     ("OUTP's buffer\ntransistors | Cc", 395.6, True),
 ]
 
 # lines along the column: name, from, to (um from the array's edge), lane
 LINES = [
     ("COL", -10, 298 + 395.6 + 8, 0),
-    ("IBP", 160, 298 + 395.6 + 122.8 + 10, 1),
+    ("IBP", 160, 298 + 395.6 + 126.6 + 10, 1),
     ("SHR, SHS", 60, 298 + 395.6 + 8, 2),
     ("HR", 298 + 395.6 - 10, 298 + 395.6 + 60, 3),
-    ("HS", 298 + 395.6 + 60, 298 + 395.6 + 122.8 + 10, 5),
-    ("OUTN", 298 + 395.6 - 10, 1212.0, 4),
-    ("OUTP", 1212.0 - 254.2, 1212.0, 5),
+    ("HS", 298 + 395.6 + 60, 298 + 395.6 + 126.6 + 10, 5),
+    ("OUTN", 298 + 395.6 - 10, 1216.2, 4),
+    ("OUTP", 1216.2 - 254.2, 1216.2, 5),
 ]
 
 fig, ax = plt.subplots(figsize=(10, 2.6))

@@ -11,7 +11,7 @@ from kit import LI, Cell, g, ly, pcell  # noqa: E402
 
 SCHEMATIC = "design/cds.spice"
 OUT = os.environ.get("GDS", "build/layout/cds.gds")
-LMAX = 19.0     # longest rppd stripe: 29 stripes of the 548 um resistor fit beside the lane
+LMAX = 21.0     # longest rppd stripe: 29 stripes of the 602 um resistor fit beside the lane
 
 
 def um(text):

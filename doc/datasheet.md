@@ -30,8 +30,8 @@ earlier runs name their commit.
  |   bias: IBIAS 5 uA -> VBP (held by BHOLD), VCP, VCN (on VS), the column load's and buffers'   |
  +--+--------------------------------------------------------------------------------------------+
     COL -- col_load (drawn; cascoded sink, 4 uA)
-    COL -- SHS -- 272 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF   holds, buffers drawn
-    COL -- SHR -- 272 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
+    COL -- SHS -- 300 kohm -- 1 pF (HS) -- buffer (two-stage Miller, unity) -- OUTP -- 2 pF   holds, buffers drawn
+    COL -- SHR -- 300 kohm -- 1 pF (HR) -- buffer (two-stage Miller, unity) -- OUTN -- 2 pF
                                                           Vout = OUTP - OUTN, rising with light
 ```
 

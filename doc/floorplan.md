@@ -16,10 +16,10 @@ the buffers' Miller caps, whose bottom plates swing with OUTP and OUTN.
 | TREF switch | 200 to 220 | 20, estimate | | TREF up |
 | column load | 220 to 298 | 77.6 | 23.85 x 77.60 | COL, IBN |
 | OUTN's buffer, turned over (Cc first) | 298 to 694 | 395.6 | 23.0 x 395.6 | HR in at its lower end; OUTN |
-| holds, HR's branch first | 694 to 817 | 122.8 | 22.69 x 122.78 | COL, SHR, SHS in at the upper end; HR up, HS down |
-| OUTP's buffer (transistors first) | 817 to 1212 | 395.6 | 23.0 x 395.6 | HS in at its upper end; OUTP |
+| holds, HR's branch first | 694 to 821 | 126.6 | 22.69 x 126.56 | COL, SHR, SHS in at the upper end; HR up, HS down |
+| OUTP's buffer (transistors first) | 821 to 1216 | 395.6 | 23.0 x 395.6 | HS in at its upper end; OUTP |
 
-About 1212 um in all (doc/floorplan.png, drawn by `make floorplan`). The drawn blocks' boxes are
+About 1216 um in all (doc/floorplan.png, drawn by `make floorplan`). The drawn blocks' boxes are
 those that `make layout` writes. Until the column is assembled, the wires between blocks are estimates
 in design/kiecol_core.spice at 0.15 fF/um along these positions, and each drawn block's own wiring
 comes from its extraction.
@@ -35,7 +35,7 @@ TREFH, TREFL, IBIAS and the logic lines enter each column at its level shifters.
 ## The drawn holds
 
 layout/cds.py draws the two branches as one cell placed twice along the column in one orientation:
-switch, one bent rppd (29 stripes, 547.6 um drawn, which the kit's model counts as 535 um, 272 kohm at
+switch, one bent rppd (29 stripes, 602.5 um drawn, which the kit's model counts as 590 um, 300 kohm at
 tt) and the 21.0 x 31.615 um cap (1.000 pF). Each 1 pF cap is 22.2 x 32.8 um with its Metal5 margin;
 a square of the same value (25.77 um) would not fit the pitch (RV-2). The script reads every size
 from design/cds.spice, so the drawn block follows the schematic. SHR and SHS run under the caps'
