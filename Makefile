@@ -123,8 +123,9 @@ check: rtl layout
 	@echo "== pytest: the tester's gain extraction"; $(MAKE) --no-print-directory test
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
-# the pixel array from the kit's PCells, its input node's wiring (LR-4) and its picture
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# the drawn blocks from the kit's PCells, the array's input node wiring (LR-4) and the blocks' pictures
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := $(KLAYOUT_RUN) -r
 .PHONY: layout input-wiring layout-plot floorplan
 layout:
 	$(KLAYOUT) layout/pixel_array.py
@@ -138,7 +139,7 @@ input-wiring: layout
 
 layout-plot: layout
 	for b in pixel_array buffer cds col_load; do \
-	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$$b -r layout/plot_layout.py || exit 1; \
+	  $(KLAYOUT_RUN) -rd block=$$b -r layout/plot_layout.py || exit 1; \
 	done
 
 # the column's floorplan (doc/floorplan.png)

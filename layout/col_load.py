@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LI, Cell, g, ly, pcell  # noqa: E402
+from kit import LI, Cell, Mos, g, ly, pcell  # noqa: E402
 
 # device sizes (design/col_load.spice): PCell, W, L, fingers; M1, M3, Mc1 and Mc3 as two halves each
 DEV = {
@@ -21,41 +21,6 @@ DEV = {
 OUT = os.environ.get("GDS", "build/layout/col_load.gds")
 
 
-class Mos:
-    """One MOS PCell at Activ origin (x, y). Even strips (A) join at a bottom bar, odd strips (B)
-    at a top bar above the gate bar; gates join in poly with one contact on side 'L' or 'R'."""
-
-    def __init__(self, cell, key, x, y, side="L"):
-        kind, w, l, ng = DEV[key]
-        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
-        act = max((s.dbbox() for s in c.shapes(LI["Activ"]).each()), key=lambda b: b.area())
-        self.aw, self.ah = act.width(), act.height()
-        strips = sorted((s.dbbox() for s in c.shapes(LI["M1"]).each()), key=lambda b: b.left)
-        gates = sorted((s.dbbox() for s in c.shapes(LI["GatPoly"]).each()), key=lambda b: b.left)
-        cell.put(c, x, y)
-        self.x, self.y = x, y
-        sx = [(x + b.left, x + b.right) for b in strips]
-        top, bot = y + self.ah, y
-        self.top, self.bot = top, bot
-        xc = x - 0.40 if side == "L" else x + self.aw + 0.40
-        gl, gr = min(x + gates[0].left, xc - 0.15), max(x + gates[-1].right, xc + 0.15)
-        cell.box("GatPoly", gl, top + 0.10, gr, top + 0.50)
-        cell.box("Cont", xc - 0.08, top + 0.22, xc + 0.08, top + 0.38)
-        cell.box("M1", xc - 0.15, top + 0.15, xc + 0.15, top + 0.45)
-        self.g = (xc, top + 0.30)
-        a, b = sx[0::2], sx[1::2]
-        for x1, x2 in a:
-            cell.box("M1", x1, bot - 0.55, x2, bot)
-        cell.box("M1", a[0][0], bot - 0.55, a[-1][1], bot - 0.30)
-        for x1, x2 in b:
-            cell.box("M1", x1, top, x2, top + 1.0)
-        cell.box("M1", b[0][0], top + 0.75, b[-1][1], top + 1.0)
-        self.a = ((a[0][0] + a[-1][1]) / 2, bot - 0.425)
-        self.b = ((b[0][0] + b[-1][1]) / 2, top + 0.875)
-        self.a_span = (a[0][0], a[-1][1])
-        self.b_span = (b[0][0], b[-1][1])
-
-
 X0 = 1.4                    # first device's Activ
 GAP = 1.3                   # between devices: room for a gate contact
 XVSS = 0.35                 # vss line (Metal2) along the left edge
@@ -68,7 +33,7 @@ def row(top, y, devices, rail="vss"):
     """One row of devices at Activ bottom y: a rail with taps below, straps for the A (source) nets
     between rail and devices, straps for the B (drain) and gate nets above. devices: (key, x, side,
     a_net, b_net, gate_net), nets "vss" on a dummy. Returns the row's top edge."""
-    drawn = [(Mos(top, key, x, y, side), a, b, gn) for key, x, side, a, b, gn in devices]
+    drawn = [(Mos(top, DEV[key], x, y, side), a, b, gn) for key, x, side, a, b, gn in devices]
     ah = max(m.ah for m, *_ in drawn)
     low = [n for n in dict.fromkeys(a for _, a, _, _ in drawn) if n not in ("vss", "vdd")]
     high = [n for n in dict.fromkeys(n for _, _, b, gn in drawn for n in (b, gn)) if n != "vss"]

@@ -43,3 +43,41 @@ class Cell:
             self.box(MET[m - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
         for m in range(lo, hi):
             self.box(VIA[m - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+class Mos:
+    """One MOS PCell, dev = (PCell, W, L, fingers), at Activ origin (x, y). Even strips (A) join at a
+    bottom bar, odd strips (B) at a top bar above the gate bar; gates join in poly with one contact on
+    side 'L' or 'R'."""
+
+    def __init__(self, cell, dev, x, y, side="L"):
+        kind, w, l, ng = dev
+        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        act = max((s.dbbox() for s in c.shapes(LI["Activ"]).each()), key=lambda b: b.area())
+        self.aw, self.ah = act.width(), act.height()
+        strips = sorted((s.dbbox() for s in c.shapes(LI["M1"]).each()), key=lambda b: b.left)
+        gates = sorted((s.dbbox() for s in c.shapes(LI["GatPoly"]).each()), key=lambda b: b.left)
+        cell.put(c, x, y)
+        self.x, self.y, self.bbox = x, y, c.dbbox().moved(pya.DVector(x, y))
+        sx = [(x + b.left, x + b.right) for b in strips]
+        top, bot = y + self.ah, y
+        self.top, self.bot, self.sx = top, bot, sx
+        # gate bar and contact
+        xc = x - 0.40 if side == "L" else x + self.aw + 0.40
+        gl, gr = min(x + gates[0].left, xc - 0.15), max(x + gates[-1].right, xc + 0.15)
+        cell.box("GatPoly", gl, top + 0.10, gr, top + 0.50)
+        cell.box("Cont", xc - 0.08, top + 0.22, xc + 0.08, top + 0.38)
+        cell.box("M1", xc - 0.15, top + 0.15, xc + 0.15, top + 0.45)
+        self.g = (xc, top + 0.30)
+        # A strips down to the bottom bar, B strips up to the top bar
+        a, b = sx[0::2], sx[1::2]
+        for x1, x2 in a:
+            cell.box("M1", x1, bot - 0.55, x2, bot)
+        cell.box("M1", a[0][0], bot - 0.55, a[-1][1], bot - 0.30)
+        for x1, x2 in b:
+            cell.box("M1", x1, top, x2, top + 1.0)
+        cell.box("M1", b[0][0], top + 0.75, b[-1][1], top + 1.0)
+        self.a = ((a[0][0] + a[-1][1]) / 2, bot - 0.425)
+        self.b = ((b[0][0] + b[-1][1]) / 2, top + 0.875)
+        self.a_span = (a[0][0], a[-1][1])
+        self.b_span = (b[0][0], b[-1][1])

@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Cell as KitCell, g, ly, pcell  # noqa: E402
+from kit import Cell as KitCell, Mos, g, ly, pcell  # noqa: E402
 
 # device sizes (design/ctia.spice, design/pixel.spice): PCell, W, L, fingers
 DEV = {
@@ -49,40 +49,6 @@ def act(key):
     return max((s.dbbox() for s in c.shapes(ly.layer(1, 0)).each()), key=lambda b: b.area())
 
 
-class Mos:
-    """One MOS PCell at Activ origin (x, y). Even strips (A) join at a bottom bar, odd strips (B)
-    at a top bar above the gate bar; gates join in poly with one contact on side 'L' or 'R'."""
-
-    def __init__(self, cell, key, x, y, side="L"):
-        kind, w, l, ng = DEV[key]
-        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
-        self.aw, self.ah = act(key).width(), act(key).height()
-        strips = sorted((s.dbbox() for s in c.shapes(ly.layer(8, 0)).each()), key=lambda b: b.left)
-        gates = sorted((s.dbbox() for s in c.shapes(ly.layer(5, 0)).each()), key=lambda b: b.left)
-        cell.put(c, x, y)
-        self.x, self.y, self.bbox = x, y, c.dbbox().moved(pya.DVector(x, y))
-        sx = [(x + b.left, x + b.right) for b in strips]
-        top, bot = y + self.ah, y
-        # gate bar and contact
-        xc = x - 0.40 if side == "L" else x + self.aw + 0.40
-        gl, gr = min(x + gates[0].left, xc - 0.15), max(x + gates[-1].right, xc + 0.15)
-        cell.box("GatPoly", gl, top + 0.10, gr, top + 0.50)
-        cell.box("Cont", xc - 0.08, top + 0.22, xc + 0.08, top + 0.38)
-        cell.box("M1", xc - 0.15, top + 0.15, xc + 0.15, top + 0.45)
-        self.g = (xc, top + 0.30)
-        # A strips down to the bottom bar, B strips up to the top bar
-        a, b = sx[0::2], sx[1::2]
-        for x1, x2 in a:
-            cell.box("M1", x1, bot - 0.55, x2, bot)
-        cell.box("M1", a[0][0], bot - 0.55, a[-1][1], bot - 0.30)
-        for x1, x2 in b:
-            cell.box("M1", x1, top, x2, top + 1.0)
-        cell.box("M1", b[0][0], top + 0.75, b[-1][1], top + 1.0)
-        self.a = ((a[0][0] + a[-1][1]) / 2, bot - 0.425)
-        self.b = ((b[0][0] + b[-1][1]) / 2, top + 0.875)
-        self.sx = sx
-
-
 def inverter(p, x, y):
     """PMOS at (x, y), NMOS 2.2 above on one vertical gate; drains on the left strip, sources right."""
     mp = pcell("pmosHV", w="0.3u", l="0.4u", ng=1)
@@ -105,15 +71,15 @@ def pixel():
     ah = {k: DEV[k][1] / DEV[k][3] for k in DEV}  # finger widths
     # reset switch and its dummy, stacked; the dummy's top bar level with M1's gate pad
     yr = yb + ah["M1"] - 2.775
-    mrst = Mos(p, "Mrst", xr, yr)                 # A out, B in, gate rsti
-    mdum = Mos(p, "Mdum", xr, yr + 1.9)           # A and B in, gate rstb
+    mrst = Mos(p, DEV["Mrst"], xr, yr)                 # A out, B in, gate rsti
+    mdum = Mos(p, DEV["Mdum"], xr, yr + 1.9)           # A and B in, gate rstb
     p.box("M1", xr + 0.07, yr + 1.35, xr + 1.06, yr + 1.6)
     p.box("M1", xr + 0.90, yr + 1.35, xr + 1.06, yr + 1.9)
     # amplifier: M1 M2 NMOS, M3 M4 PMOS in one NWell
-    m1 = Mos(p, "M1", xr + 2.03, yb)              # A n1, B vs, gate in
-    m2 = Mos(p, "M2", m1.x + m1.aw + 1.8, yb)     # A n1, B out, gate vcn
-    m3 = Mos(p, "M3", m2.x + m2.aw + 1.6, yb)     # A n3, B out, gate vcp
-    m4 = Mos(p, "M4", m3.x + m3.aw + 1.0, yb)     # A n3, B vdd, gate vbp
+    m1 = Mos(p, DEV["M1"], xr + 2.03, yb)              # A n1, B vs, gate in
+    m2 = Mos(p, DEV["M2"], m1.x + m1.aw + 1.8, yb)     # A n1, B out, gate vcn
+    m3 = Mos(p, DEV["M3"], m2.x + m2.aw + 1.6, yb)     # A n3, B out, gate vcp
+    m4 = Mos(p, DEV["M4"], m3.x + m3.aw + 1.0, yb)     # A n3, B vdd, gate vbp
     p.box("M1", m1.sx[0][0], yb - 0.55, m2.sx[-1][1], yb - 0.30)   # n1
     p.box("M1", m3.sx[0][0], yb - 0.55, m4.sx[-1][1], yb - 0.30)   # n3
     gx, gy = m1.g
@@ -150,8 +116,8 @@ def pixel():
     yt = m1.b[1] + 1.0                           # above M1's VS bar and its via
     sb = strips("Msel")[1::2]
     xcol = m2.b[0] + 0.8                          # COL over M2, clear of its out via
-    msel = Mos(p, "Msel", xcol - (sb[0].left + sb[-1].right) / 2, yt)  # A ns, B col, gate sel
-    msf = Mos(p, "Msf", m2.x - 0.35 - act("Msf").width(), yt)  # A ns, B vdd, gate out
+    msel = Mos(p, DEV["Msel"], xcol - (sb[0].left + sb[-1].right) / 2, yt)  # A ns, B col, gate sel
+    msf = Mos(p, DEV["Msf"], m2.x - 0.35 - act("Msf").width(), yt)  # A ns, B vdd, gate out
     p.box("M1", msf.sx[0][0], yt - 0.55, msel.sx[0][1], yt - 0.30)  # ns
     p.via(*msf.g, 1, 4)
     p.wire("M4", [(xo, yout), (m2.b[0], yout)], 0.4)
