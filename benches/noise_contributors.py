@@ -64,21 +64,31 @@ if not power:
     sys.exit("no noise generators found")
 
 
+# extracted cells by their instance path; their netlists number the devices from X0 each
+CELLS = {"n.xarr": "pixel_array", "n.xcore.xcds": "cds", "n.xcore.xbufs": "buffer", "n.xcore.xload": "col_load"}
+
+
 def drawn_names(power):
-    """The extracted array's devices (xarr.x88) named by gate and channel, their fingers summed."""
+    """Extracted devices (xarr.x88) named by their nets, gate first, their fingers summed."""
     cells = folder / "cells.spice"
     nets = {}
+    cell = None
     if cells.exists():
         for line in cells.read_text().splitlines():
             t = line.split()
-            if t and re.fullmatch(r"X\d+", t[0]) and len(t) > 4:
-                nets[t[0].lower()] = t[1:4]
+            if t and t[0].lower() == ".subckt":
+                cell = t[1]
+            elif t and t[0].lower() == ".ends":
+                cell = None
+            elif cell and re.fullmatch(r"X\d+", t[0]) and len(t) > 4:
+                nets[(cell, t[0].lower())] = ("r", t[1], t[2]) if "rppd" in t else tuple(t[1:4])
     merged = {}
     for name, p in power.items():
-        m = re.match(r"n\.xarr\.(x\d+)\.", name)
-        if m and m[1] in nets:
-            d, g, s = (re.sub(r"^(xpix\d)_.*_", r"\1_", n) for n in nets[m[1]])
-            name = "n.xarr." + "_".join([g] + sorted(n for n in (d, s) if n not in ("vdd", "vss", "vs"))) + ".drawn"
+        m = re.match(r"(n\.xarr|n\.xcore\.x\w+?)\.(x\d+)\.", name)
+        if m and (CELLS.get(m[1]), m[2]) in nets:
+            d, g, s = (re.sub(r"^(xpix\d)_.*_", r"\1_", n) for n in nets[(CELLS[m[1]], m[2])])
+            name = m[1] + "." + "_".join([d] + sorted((g, s)) if d == "r" else
+                                         [g] + sorted(n for n in (d, s) if n not in ("vdd", "vss", "vs"))) + ".drawn"
         merged[name] = merged.get(name, 0.0) + p
     return merged
 

@@ -15,8 +15,9 @@ caught), which also stands for every row above whose circuit RV-1 and RV-2 chang
 holds' resistors and caps, the wire estimates). The rows closed when the signal path was drawn
 (LR-20, LR-21, PC-3 to PC-5, BR-2, BR-3) cite the "fifth sign-off run": ``bash .ci/run`` on a
 clean clone of commit fde1a83 (2026-12-22; the four drawn blocks' configurations and the main one,
-SIGNOFF PASS each, array, holds, buffers and column load extracted): its figures are in the README
-and the datasheet.
+SIGNOFF PASS each, array, holds, buffers and column load extracted). The "sixth sign-off run" is the
+same on commit 5f2ecb8, after the hold resistors were made 10% longer and the bias block's NMOS mirrors
+L = 4 um for read noise: its figures are in the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +258,8 @@ and the datasheet.
      - input wiring report; cg at every corner; testmode at tt; noise at slow_hot_low_res
      - fifth sign-off run: input wiring 1.80 fF; cg 11.54 uV/e- at slow_hot, 14.23 at fast_cold;
        2.2% below a 10.0 fF schematic at tt (the aim was 4%); test gain 2.09% high at tt (the aim was
-       2%); both misses are about the double-counted share. Read noise 23.13 e- at worst (aim 23)
+       2%); both misses are about the double-counted share. Read noise 23.13 e- at worst (aim 23);
+       sixth sign-off run: 22.53 e- at worst (slow_hot_low_res), settling 2.83 us at worst
    * - PC-1
      - the pair of buffers cannot reach 7 e-; their output stage sets it
      - budget about 10 e- for the pair: M6 in weak inversion (96/0.5 um, gm7/gm6 0.19), Rz 0.6 to
@@ -275,13 +277,15 @@ and the datasheet.
      - layout/cds.py reads its sizes from design/cds.spice and both faults rebuild the layout
        (``build = "make layout"``), so each reaches the extracted holds
      - signoff faults
-     - fifth sign-off run: both caught (35.15 e- at slow_hot_low_res; the model 6.50 uV/e- at slow_hot)
+     - fifth sign-off run: both caught (35.15 e- at slow_hot_low_res; the model 6.50 uV/e- at slow_hot);
+       sixth: both caught (34.24 e-; 6.13 uV/e-)
    * - PC-4
      - "held error" read literally includes the hold's pedestal
      - kiecol_cds's hold bench reads each branch 0.5 us after its switch opens, after a 3 us window and
        after a 40 us one, and prints the pedestal beside the row
      - kiecol_cds's bench
-     - fifth sign-off run: 0.022% at worst (slow_hot; limit 0.1%); pedestal -0.69 and -0.70 mV at tt
+     - fifth sign-off run: 0.022% at worst (slow_hot; limit 0.1%); pedestal -0.69 and -0.70 mV at tt;
+       sixth sign-off run, the resistors 10% longer: 0.051% at worst (slow_hot)
    * - PC-5
      - three more block configurations in series push CI past its aim
      - make check runs the four block configurations side by side (-j 2 each), then the main one; one
@@ -289,7 +293,8 @@ and the datasheet.
        scratch copy of commit 1592cab with the holds merged: 1664 s for the 24 mismatch samples at
        -j 2, about 700 s for the other benches)
      - CI log's times
-     - fifth sign-off run: 1403 s on 8 cores, runs 1.76 h in all; CI on 487a20d 1642 s, runs 2.23 h
+     - fifth sign-off run: 1403 s on 8 cores, runs 1.76 h in all; CI on 487a20d 1642 s, runs 2.23 h;
+       sixth sign-off run 1456 s, runs 1.88 h
    * - BR-1
      - the redesigned buffer's input capacitance (gate to body, about 155 fF) left the 3 us window
        0.36 mV of room at slow_hot, and 60 fF on a far buffer's input failed the settling row

@@ -80,10 +80,12 @@ def gain_corners():
 def label(name):
     """A contributor's name as the noise bench prints it, in words."""
     words = {"arr_pd0_xpix0_n1": "pixel 0 M1 (input)", "arr_vbp_xpix0_n3": "pixel 0 M4 (load)",
-             "arr_pix0_rstb_pd0_pd0": "pixel 0 reset dummy",
-             "xcds_rs": "signal hold R", "xcds_rr": "reset hold R"}
-    for k, v in (("xbufs_", "both buffers' "), ("xbias_", "bias "),
-                 ("xload_", "column load ")):
+             "arr_pix0_rstb_pd0_pd0": "pixel 0 reset dummy", "arr_pix0_out_xpix0_ns": "pixel 0 follower",
+             "xcds_r_hs_xs": "signal hold R", "xcds_r_hr_xr": "reset hold R",
+             "xbufs_d2_out": "both buffers' M6", "xbufs_r_cz_d2": "both buffers' Rz",
+             "xbufs_ibp_out": "both buffers' M7", "xbufs_inp_d2_tail": "both buffers' M2",
+             "xbufs_inn_d1_tail": "both buffers' M1"}
+    for k, v in (("xbias_", "bias "), ("xload_", "column load ")):
         if name.startswith(k):
             return v + name[len(k):].upper()
     return words.get(name, name)

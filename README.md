@@ -47,8 +47,8 @@ block's place along the pitch, is `doc/floorplan.md`. Benches are plain ngspice 
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit fde1a83 with shared/ beside it and an empty
-HOME, 2026-12-22, exit 0 in 1403 s on 8 cores, its runs 1.76 h in all. Its `make check` ran `signoff
+Sign-off run: `bash .ci/run` on a clean clone of commit 5f2ecb8 with shared/ beside it and an empty
+HOME, 2026-12-22, exit 0 in 1456 s on 8 cores, its runs 1.88 h in all. Its `make check` ran `signoff
 run` on the four drawn blocks' configurations side by side (kiecol_array, kiecol_buffer, kiecol_cds,
 kiecol_col_load: SIGNOFF PASS each, DRC 0, LVS match, its row at every corner, the two layout faults
 caught), then on signoff/kiecol.toml: SIGNOFF PASS, 26 of 26 rows met at every corner (the stretch row
@@ -66,30 +66,30 @@ blocks have no layout yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 
 | row (bench.figure) | limit | tt | slow_cold | slow_hot | slow_hot_low_res | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
 | conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 12.78 | 11.72 | 11.54 | 11.54 | 14.23 | extracted |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.390 | 0.339 | 0.421 | 0.416 | 0.358 | extracted |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.393 | 0.340 | 0.420 | 0.418 | 0.360 | extracted |
 | photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.157 | 0.156 | 0.161 | 0.161 | 0.160 | extracted |
-| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 19.48 | 18.08 | 22.51 | 23.13 | 17.32 | extracted |
-| of which the two buffers (noise.noise_buffers_e) | | 8.18 | 8.07 | 9.81 | 9.75 | 6.86 | extracted |
+| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 18.99 | 17.66 | 21.95 | 22.53 | 16.88 | extracted |
+| of which the two buffers (noise.noise_buffers_e) | | 8.15 | 8.05 | 9.77 | 9.70 | 6.83 | extracted |
 | read noise, stretch row | <= 15 e- rms | missed | missed | missed | missed | missed | out of reach |
-| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.072 | 0.067 | 2.37 | 2.35 | 0.036 | extracted |
-| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0029 | 0.0020 | -0.0070 | -0.0070 | 0.0036 | extracted |
+| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.086 | 0.139 | 2.44 | 2.36 | 0.079 | extracted |
+| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0030 | 0.0024 | -0.0064 | -0.0064 | 0.0038 | extracted |
 | dark shot noise in 100 us, beside the read noise (noise.dark_shot_e) | stated | 1.12 | 0.15 | 13.78 | 13.78 | 0.15 | bench photodiode |
-| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.09 | 2.50 | 2.57 | 2.11 | 1.67 | extracted |
+| settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.31 | 2.75 | 2.83 | 2.34 | 1.85 | extracted |
 | its step (settle.step_v) | >= 1.0 V | 1.010 | 1.011 | 1.012 | 1.012 | 1.008 | extracted |
 | test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 2.09 | | | | | extracted |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.0 | | | | | extracted |
-| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 72.9 | 76.4 | 73.8 | 71.8 | 71.3 | buffer extracted |
-| CTIA phase margin with follower and column (loop.ctia_pm_deg; CI's run on 487a20d) | >= 45 deg | 71.7 | 70.2 | 72.5 | 72.6 | 71.1 | pixel schematic |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.3 | | | | | extracted |
+| buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 72.9 | 76.5 | 73.9 | 71.9 | 71.2 | buffer extracted |
+| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.6 | 70.1 | 72.3 | 72.5 | 71.0 | pixel schematic |
 | whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 | 8 | extracted |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | extracted |
-| 10 mV VDD step between the sample openings: the holds' and buffers' share of OUTP - OUTN, mV (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.0144 | 0.0140 | 0.0137 | 0.0132 | 0.0108 | extracted |
-| the same step, the whole column's OUTP - OUTN, mV (supply.column_step_mv) | stated | 0.381 | 0.362 | 0.367 | 0.368 | 0.408 | extracted |
+| 10 mV VDD step between the sample openings: the holds' and buffers' share of OUTP - OUTN, mV (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.0117 | 0.0109 | 0.0120 | 0.0112 | 0.0080 | extracted |
+| the same step, the whole column's OUTP - OUTN, mV (supply.column_step_mv) | stated | 0.404 | 0.384 | 0.387 | 0.387 | 0.434 | extracted |
 
 | drawn block (its configuration) | drawn box (um) | row, limit | worst, where |
 |---|---|---|---|
 | pixel_array (kiecol_array) | 23.41 x 160.00 | relative gain, test mode against photo charge, no mismatch (array.relgain_gap_pct), <= 1.5 % | 0.011 %, slow_hot |
 | buffer (kiecol_buffer) | 23.00 x 395.60 | phase margin at unity gain into 2 pF, 0.2, 0.9 and 1.7 V in (buffer.pm_deg), >= 45 deg | 71.27 deg, fast_cold |
-| cds (kiecol_cds) | 22.69 x 122.78 | held value after 3 us against a long window, worse branch (hold.settle_err_pct), <= 0.1 % | 0.022 %, slow_hot |
+| cds (kiecol_cds) | 22.69 x 126.56 | held value after 3 us against a long window, worse branch (hold.settle_err_pct), <= 0.1 % | 0.051 %, slow_hot |
 | col_load (kiecol_col_load) | 23.85 x 77.60 | sink current over COL 0.25 to 2.0 V against 1.0 V (sink.i_dev_pct), <= 2 % | 0.429 %, slow_hot |
 
 Every drawn block fits the column's 24.0 um pitch (the array's box is 24.01 um with its thick-oxide
@@ -100,19 +100,23 @@ The supply row is the project's own (the lock has none; RV-1). The supply bench 
 with and without a 10 mV VDD step 1 us after SHR opens, and splits the change of OUTP - OUTN into
 COL's own change as SHS opens (the pixel's share, supply.pixel_step_mv) and the rest, which the holds
 and buffers add. The buffers' input pairs have their bodies on their tails, so the holds and buffers
-add about 14 uV at most. The pixel's share, 0.38 to 0.42 mV for 10 mV, is not yet designed for and no
+add about 12 uV at most. The pixel's share, 0.40 to 0.44 mV for 10 mV, is not yet designed for and no
 row holds it (doc/failures.md; the datasheet states the supply noise it allows).
 
 The dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e- in 100 us, about
-2.2 mV) and almost nothing else. With ngspice's default gmin (1e-12 S) the bright bench's dark read
+2.2 mV) and almost nothing else (0.08 to 0.14 mV at the cold corners and tt). With ngspice's default gmin (1e-12 S) the bright bench's dark read
 at tt was 48 mV, through the held VBP; every run now sets 1e-15. The held VBP does not droop: at 85 C
 its hold switch's and dummy's junctions push about 0.11 pA into it (leak bench at slow_hot, and
 0.113 pA by hand from the kit's junction parameters), so it rises about 9 uV in 100 us. The read noise
-is the readout's own; at 85 C the dark current's shot noise adds beside it: 23.13 e- and 13.78 e- make
-26.9 e- in all. Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 20.98 e-
-(of which the holds' kT/C 8.79 e-), the two buffers 9.75 e-; largest devices pixel 0's M1 15.57 e-
-(contrib_arr_pd0_xpix0_n1_e), its M4 7.92 e-, the signal hold's resistor 7.80 e-, the buffers' M6
-4.56 e- and the bias block's mn3 3.63 e-. The 15 e- stretch row is out of reach for this topology: the
+is the readout's own; at 85 C the dark current's shot noise adds beside it: 22.53 e- and 13.78 e- make
+26.4 e- in all. Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 20.33 e-
+(of which the holds' kT/C 8.79 e-), the two buffers 9.70 e-; largest devices pixel 0's M1 15.27 e-
+(contrib_arr_pd0_xpix0_n1_e), the signal hold's resistor 7.83 e-, pixel 0's M4 7.58 e-, the buffers'
+M6 5.03 e- and their Rz 4.58 e- (the noise bench's post step on that run's folder, with the extracted
+devices named by their own cell's nets; the run's own post step named the array's and buffer's
+devices by the wrong cell, since every extracted cell numbers its devices from X0). The hold
+resistors are 10% longer and the bias block's NMOS mirrors at L = 4 um since commit 56b6137, which
+took the worst corner from 23.13 to 22.53 e- (doc/failures.md). The 15 e- stretch row is out of reach for this topology: the
 floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 
 | mismatch row, 24 fixed-seed samples at tt, extracted | limit | result |
@@ -120,17 +124,17 @@ floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 | pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0013 mV |
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.263 % |
 | relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.28 % (sample 12); least 0.40 % |
-| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 0.90 mV (mean 0.20 mV, samples from -1.00 to 3.34 mV) |
+| column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 0.90 mV (mean 0.21 mV, samples from -0.99 to 3.34 mV) |
 
 The column offset row is the project's own (the lock has no row for it); it is common to a column's
-eight pixels, so in a strip it is a column-to-column offset. One buffer alone gave 0.663 mV sigma on
-its schematic (buffer_offset, 24 samples at tt, `signoff sim` on the clone of commit 043b0dd, before
-the buffer was drawn).
+eight pixels, so in a strip it is a column-to-column offset. One drawn buffer alone gives 0.851 mV
+sigma (buffer_offset, 24 samples at tt, `signoff sim` on a clone of commit 5f2ecb8; 0.663 mV on its
+schematic at commit 043b0dd, other samples of the same statistics).
 
 | model and logic row (bench.figure), sign-off run | limit | result |
 |---|---|---|
 | model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 12.76 tt, 11.70 slow_cold, 11.51 slow_hot, 11.51 slow_hot_low_res, 14.20 fast_cold |
-| model against the transistors' read, extracted (model.cg_gap_pct) | <= 2 % | 0.238 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
+| model against the transistors' read, extracted (model.cg_gap_pct) | <= 2 % | 0.269 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
 | sequencer bench around the model (seqbench.failures, seqbench.checks) | 0, >= 8 | 0 failures, 95376 checks, every output's cycle against the timing table |
 | unknown outputs after reset, Icarus (seqreset.unknown_outputs) | 0 | 0 (72 cases, counted from RSTN's falling edge) |
 | kit's OpenROAD flow: routing violations (flow.route_violations) | 0 | 0 |
@@ -138,8 +142,8 @@ the buffer was drawn).
 | setup and hold slack, fast Liberty (1.32 V, -40 C) | >= 0 ns | 59.31 ns, 0.117 ns |
 | tester's pytest cases (tests/test_tester.py, make test) | pass | 24 passed (the five of the specification among them) |
 
-Faults in the sign-off run: the hold resistor's slip read 35.15 e- at slow_hot_low_res and the hold
-capacitor's slip gave the model 6.50 uV/e- at slow_hot (both patch design/cds.spice, from which
+Faults in the sign-off run: the hold resistor's slip read 34.24 e- at slow_hot_low_res and the hold
+capacitor's slip gave the model 6.13 uV/e- at slow_hot (both patch design/cds.spice, from which
 layout/cds.py takes its sizes, so the drawn holds are rebuilt with each slip); the swapped sample
 switches gave 1966 seqbench failures, TSTEP at cycle 18 4620 failures, DONE's synchronous reset 12
 unknown outputs. The layout faults: a TREF strap beside pixel 3's input read 5.11% in the array's row,
@@ -160,7 +164,7 @@ pitch: eight pixels at a 20.0 um pitch (23.41 x 160.00 um, Cf and Ct side by sid
 in every pixel, the via stack to the input between them), the buffer (23.00 x 395.60 um, its input
 pair in two common-centroid rows with dummies in a well on its tail, its mirror interdigitated in one
 row with dummies, Cc as one 21 x 253 um cmim), the two hold branches as one cell placed twice
-(22.69 x 122.78 um, one bent rppd each) and the column load (23.85 x 77.60 um, its matched pairs in
+(22.69 x 126.56 um, one bent rppd each) and the column load (23.85 x 77.60 um, its matched pairs in
 common-centroid rows with dummies). Each input node carries 1.80 fF of extracted wiring beyond its
 devices (limit 2 fF, LR-4): 0.48 to VSS, 0.37 to OUT, 0.19 to TREF, 0.76 to others (`make
 input-wiring`, in CI). The pictures (`make layout-plot`) are doc/pixel_array.png (two of the eight
@@ -171,8 +175,8 @@ floorplan is doc/floorplan.png (`make floorplan`).
 TREFL through 200 ohm with 10 pF each, IBIAS from a source of 200 Mohm with 0.3 V of compliance and
 1 pF of line, and each logic pin through 3 kohm into 50 fF. For 1 e- rms of read noise each (added in
 quadrature to the figures above), at slow_hot_low_res with the signal path extracted (`make refnoise`
-on the sign-off run's clone): VS may carry 1.54 nV/rtHz of white noise, TREFH 11.5 nV/rtHz, IBIAS
-0.36 pA/rtHz. VS
+on the sign-off run's clone): VS may carry 1.61 nV/rtHz of white noise, TREFH 12.0 nV/rtHz, IBIAS
+0.37 pA/rtHz. VS
 reaches the hold with a gain of about 5 (the input node's 40 fF to ground and TREF over Cf), so it
 needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5 uA carries about
 1 pA/rtHz, which would add about 3 e- in quadrature).

@@ -9,13 +9,12 @@ a real-number model of itself and the tester's gain extraction in Python. The pi
 column load, the two sample-and-hold branches and the buffer are drawn at the column's 24.0 um pitch;
 the bias block, the TREF switch and the level shifters are still schematic (doc/floorplan.md).
 
-Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit fde1a83, 2026-12-22,
+Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 5f2ecb8, 2026-12-22,
 shared/ beside it, an empty HOME: `signoff run` on the four drawn blocks' configurations and on
 signoff/kiecol.toml (five corners, 24 mismatch samples, array, holds, buffers and column load
 extracted), SIGNOFF PASS each; gmin 1e-15 S in every run. **make linearity**, **make bright**,
 **make crossings**, **make sim**, **make testmode** and **make refnoise**: run on the same clone after it.
-**CI on 487a20d**: the same run on the commit where the loop bench's holds both track; every figure
-equal but the CTIA's phase margin. Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
+Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
 from those runs' folders, and each PNG carries its run and commit in its corner. Figures cited from
 earlier runs name their commit.
 
@@ -69,7 +68,7 @@ reset. For row i: SEL_i and RST_i high; RST_i falls at t0 (BHOLD rises and freez
 HS's old charge on COL moves the reset sample by 2 to 3 mV); SHS high for 3 us, ending the integration
 time after SHR fell (100 us in the read-noise row; 13 us in the cg bench); SHS falls at least 100 ns
 before SEL_i (DR-12); OUTP - OUTN is valid from 4 us after SHS falls until the next SHR (settling
-<= 2.57 us at every corner).
+<= 2.83 us at every corner).
 
 **Test mode (TEST = 1).** TEST passes a two-flop synchroniser; the mode changes only between rows,
 when the pass-through inputs hold no row out of reset and no sample switch closed (that condition
@@ -119,18 +118,18 @@ estimated wire loads between blocks; "schematic" has no drawn block in its bench
 | row (bench.figure) | limit | figure, worst | corner | netlist | run |
 |---|---|---|---|---|---|
 | conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 11.54 (12.78 at tt, 14.23 at fast_cold) | slow_hot | extracted | sign-off |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.421 | slow_hot | extracted | sign-off |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.420 | slow_hot | extracted | sign-off |
 | photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.161 | slow_hot_low_res | extracted | sign-off |
-| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 23.13 (19.48 at tt) | slow_hot_low_res | extracted | sign-off |
-| read noise, stretch | <= 15 e- rms | out of reach: 17.32 at best (fast_cold) | every corner | extracted | sign-off |
-| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.57 (step 1.012 V) | slow_hot | extracted | sign-off |
+| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 22.53 (18.99 at tt) | slow_hot_low_res | extracted | sign-off |
+| read noise, stretch | <= 15 e- rms | out of reach: 16.88 at best (fast_cold) | every corner | extracted | sign-off |
+| settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.83 (step 1.012 V) | slow_hot | extracted | sign-off |
 | test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 2.09 | tt | extracted | sign-off |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.0 | tt | extracted | sign-off |
-| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 71.3 | fast_cold | buffer extracted | sign-off |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.3 | tt | extracted | sign-off |
+| buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 71.2 | fast_cold | buffer extracted | sign-off |
 | drawn buffer alone, phase margin into 2 pF (buffer.pm_deg) | >= 45 deg | 71.27 | fast_cold | extracted | sign-off (kiecol_buffer) |
-| drawn holds alone, 3 us window against a long one (hold.settle_err_pct) | <= 0.1 % | 0.022 | slow_hot | extracted | sign-off (kiecol_cds) |
+| drawn holds alone, 3 us window against a long one (hold.settle_err_pct) | <= 0.1 % | 0.051 | slow_hot | extracted | sign-off (kiecol_cds) |
 | drawn column load alone, sink current over COL (sink.i_dev_pct) | <= 2 % | 0.429 | slow_hot | extracted | sign-off (kiecol_col_load) |
-| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.2 | slow_cold | schematic | CI on 487a20d |
+| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.1 | slow_cold | schematic | sign-off |
 | whole column in test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | every corner | extracted, logic in d_cosim | sign-off |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | every corner | extracted | sign-off |
 | pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0013 | tt, 24 samples | extracted | sign-off |
@@ -138,9 +137,9 @@ estimated wire loads between blocks; "schematic" has no drawn block in its bench
 | relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.28 (sample 12) | tt, 24 samples | extracted | sign-off |
 | column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv; the project's row) | <= 1.5 mV | 0.90 | tt, 24 samples | extracted | sign-off |
 | drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.011 | slow_hot | extracted | sign-off (kiecol_array) |
-| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.014 | tt | extracted | sign-off |
+| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.012 | slow_hot | extracted | sign-off |
 | model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 11.51 (12.76 at tt) | slow_hot | model | sign-off |
-| model against transistors (model.cg_gap_pct) | <= 2 % | 0.238 | slow_hot | model and extracted | sign-off |
+| model against transistors (model.cg_gap_pct) | <= 2 % | 0.269 | slow_hot | model and extracted | sign-off |
 | sequencer bench (seqbench.failures) | 0 | 0 | | logic | sign-off |
 | its checks (seqbench.checks) | >= 8 | 95376 | | logic | sign-off |
 | unknown outputs after reset (seqreset.unknown_outputs) | 0 | 0 | | logic | sign-off |
@@ -167,9 +166,9 @@ pedestal and the buffers' own offset):
 | pixel offset after CDS, pixel to pixel | 0.0013 mV sigma (24 samples) | nothing needed |
 | hold pedestal | -0.93 mV in each branch (-0.68 to -1.13 mV over the corners; -0.69 and -0.70 mV in the drawn holds' own bench) | the same in HS and HR: cancels in OUTP - OUTN |
 | each buffer's systematic offset | -0.15 mV (-0.09 to -0.17 mV over the corners) | the same in both buffers: cancels |
-| column offset, OUTP - OUTN, random | 0.90 mV sigma, mean 0.20 mV (24 samples; -1.00 to 3.34 mV) | nothing in the column; a strip must take it out per column |
-| one buffer's random offset | 0.663 mV sigma (buffer_offset on the schematic buffer, 24 samples, clone of commit 043b0dd) | part of the column offset |
-| dark read, 100 us | 0.07 mV at tt, 2.4 mV at 85 C | the photodiode's dark current (below) |
+| column offset, OUTP - OUTN, random | 0.90 mV sigma, mean 0.21 mV (24 samples; -0.99 to 3.34 mV) | nothing in the column; a strip must take it out per column |
+| one buffer's random offset | 0.851 mV sigma (buffer_offset on the drawn buffer, 24 samples, `signoff sim` on a clone of commit 5f2ecb8; 0.663 mV on its schematic at commit 043b0dd) | part of the column offset |
+| dark read, 100 us | 0.09 mV at tt, 2.4 mV at 85 C | the photodiode's dark current (below) |
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
 the 16-column strip it becomes a column-to-column offset of about 0.9 mV sigma, some 70 e- at the tt
@@ -179,10 +178,10 @@ The random part comes from the two buffers, whose input pairs (80/1.5 um, 120 um
 
 ## Dark read and the held bias
 
-A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.07 mV at tt,
-0.07 mV at slow_cold, 2.37 mV at slow_hot, 2.35 mV at slow_hot_low_res and 0.04 mV at fast_cold
+A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.09 mV at tt,
+0.14 mV at slow_cold, 2.44 mV at slow_hot, 2.36 mV at slow_hot_low_res and 0.08 mV at fast_cold
 (sign-off run). At 85 C it is the bench photodiode's dark current (304 fA, 190 e- in 100 us, about
-2.2 mV), not the readout. The held VBP moves by 2.9 uV at tt and rises by 7.0 uV at 85 C over that
+2.2 mV), not the readout. The held VBP moves by 3.0 uV at tt and rises by 6.4 uV at 85 C over that
 read (cg.vbp_droop_mv; the transient resolves VBP to about 3 uV). Its real leakage at 85 C is the
 generation current of the hold switch's and dummy's junctions, 107 fA into the node (leak bench at
 slow_hot, `signoff sim` on commit 81bd2b8, the bias block unchanged since; 113 fA by hand from the
@@ -194,9 +193,9 @@ kit's JUNCAP200 parameters, mostly at the 0.6 um gate edges): VBP on its 1.23 pF
 ![output against charge](output_vs_charge.png)
 
 Output against charge by the model at tt (make linearity), with its parameters from the model bench's
-block simulations and the noise bench's read noise (19.48 e-) drawn on each read (seed 1): 12.90
+block simulations and the noise bench's read noise (18.99 e-) drawn on each read (seed 1): 12.90
 uV/e- over 0 to 1.0 V, full scale (1.0 V) at 77.8 ke-; below, each read's distance from the straight
-line over that 1.0 V, 0.37% of 1.0 V at most by the model (0.390% on the transistors, ramp at tt).
+line over that 1.0 V, 0.37% of 1.0 V at most by the model (0.393% on the transistors, ramp at tt).
 The curve is the follower's (its body effect); the model tops out at 1.65 V, where its table of the
 CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.80 V, make bright): the model
 clips about 150 mV early, a fault of the model's clip level that is not mended yet.
@@ -209,17 +208,18 @@ the sign-off run.
 ![read-noise contributors](noise_contributors.png)
 
 The ten largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
-sign-off run): 23.13 e- in all. Pixel 0's input transistor M1 leads (15.57 e-, mostly its flicker
-noise), then the CTIA's load M4 (7.92 e-), the signal hold's resistor (7.80 e-, the hold's kT/C as
-.noise sees it), a buffer's second-stage M6 (4.56 e-), the bias block's mn3 (3.63 e-) and the nulling
-resistor between cz and d2 (3.49 e-); the extracted netlists name the devices by their nets. The two
-buffers give 9.75 e- together, 13.86 e- before their redesign.
+sign-off run, its folder's post step re-run with each extracted device named by its own cell's
+nets): 22.53 e- in all. Pixel 0's input transistor M1 leads (15.27 e-, mostly its flicker noise), then
+the signal hold's resistor (7.83 e-, the hold's kT/C as .noise sees it), the CTIA's load M4 (7.58 e-),
+the buffers' second-stage M6 (5.03 e-, both buffers) and their nulling resistors Rz (4.58 e-), and
+pixel 0's reset dummy (3.49 e-, its junctions' shot noise at 85 C). The two buffers give 9.70 e-
+together, 13.86 e- before their redesign.
 
 ![settling](settling.png)
 
 OUTP through the settle bench at tt (sign-off run): full-scale steps from the row-select edge, each
-held on 2 pF, each 1.01 V (the charge set from the corner's own gain); within 0.1% in 2.09 us at tt,
-2.57 us at worst (slow_hot).
+held on 2 pF, each 1.01 V (the charge set from the corner's own gain); within 0.1% in 2.31 us at tt,
+2.83 us at worst (slow_hot).
 
 ![test-mode record](testmode_record.png)
 
@@ -241,7 +241,7 @@ them.
 ![buffer](buffer.png) ![holds](cds.png) ![column load](col_load.png)
 
 The buffer's transistors and the end of its Cc (23.00 x 395.60 um in all), the two hold branches
-(22.69 x 122.78 um) and the column load (23.85 x 77.60 um), each from its script under layout/ and
+(22.69 x 126.56 um) and the column load (23.85 x 77.60 um), each from its script under layout/ and
 signed off alone (DRC, LVS, its row at every corner). Their places along the column are in
 doc/floorplan.md.
 
@@ -251,8 +251,8 @@ The benches feed the references through stated source impedances (benches/column
 20 ohm with 100 pF on chip, TREFH and TREFL through 200 ohm with 10 pF each, IBIAS from a source of
 200 Mohm with 0.3 V of compliance and 1 pF of line, each logic pin through 3 kohm into 50 fF. For 1 e-
 rms of added read noise each (in quadrature), at slow_hot_low_res with the signal path extracted
-(make refnoise on the sign-off run's clone): VS may carry 1.54 nV/rtHz of white noise, TREFH
-11.5 nV/rtHz, IBIAS 0.36 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet,
+(make refnoise on the sign-off run's clone): VS may carry 1.61 nV/rtHz of white noise, TREFH
+12.0 nV/rtHz, IBIAS 0.37 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet,
 filtered reference; a plain 5 uA mirror for IBIAS carries about 1 pA/rtHz, which would add about 3 e-:
 filter it. TREFH and TREFL
 set the test gain through dV: the tester's record carries the dV it applied.
@@ -265,11 +265,11 @@ and 2.3 us before SHS opens, and takes the difference of OUTP - OUTN (sign-off r
 
 | corner | whole column (supply.column_step_mv) | COL's own change (pixel_step_mv) | holds and buffers (hold_buffer_step_mv, the row, <= 0.1 mV) |
 |---|---|---|---|
-| tt | 0.381 mV | 0.396 mV | 0.0144 mV |
-| slow_cold | 0.362 | 0.376 | 0.0140 |
-| slow_hot | 0.367 | 0.381 | 0.0137 |
-| slow_hot_low_res | 0.368 | 0.381 | 0.0132 |
-| fast_cold | 0.408 | 0.419 | 0.0108 |
+| tt | 0.404 mV | 0.416 mV | 0.0117 mV |
+| slow_cold | 0.384 | 0.395 | 0.0109 |
+| slow_hot | 0.387 | 0.399 | 0.0120 |
+| slow_hot_low_res | 0.387 | 0.399 | 0.0112 |
+| fast_cold | 0.434 | 0.442 | 0.0080 |
 
 The holds and buffers pass about 1/700 of a step: the buffers' input pairs have their bodies on
 their tails, which follow the inputs (with the bodies on VDD the review's deck read 1.16 mV at tt).
@@ -277,9 +277,9 @@ The pixel passes about 1/25: the held VBP follows VDD by about 97% (its line's e
 to VSS), so each CTIA's load current moves; the reset dummy's gate sits at VDD while it integrates;
 the follower's drain is on VDD (scratch decks at tt, doc/failures.md). No row holds the pixel's share
 yet. Allowed supply noise, for 1 e- rms added to a read: a VDD change between the two samples of
-0.31 mV moves a read by 1 e- at slow_hot (11.54 uV/e-, 0.367 mV of output for 10 mV); for supply noise
-that is independent at the two samples (below the CDS weight's band, 100 us apart), 0.22 mV rms at
-worst (slow_hot), 0.24 mV at tt. The holds and buffers alone would allow about 6 mV rms. These follow
+0.30 mV moves a read by 1 e- at slow_hot (11.54 uV/e-, 0.387 mV of output for 10 mV); for supply noise
+that is independent at the two samples (below the CDS weight's band, 100 us apart), 0.21 mV rms at
+worst (slow_hot), 0.22 mV at tt. The holds and buffers alone would allow about 6 mV rms. These follow
 from the sign-off run's steps by scaling: 1 e- over the column's step per mV, and a further 1/sqrt(2)
 for independent noise at the two samples. The bench steps VDD only; faster
 supply noise, above the hold's band, was not simulated.
@@ -289,10 +289,10 @@ supply noise, above the hold's band, was not simulated.
 A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, the
 signal path extracted, on the sign-off run's clone): the bench's full-scale rate is 133 pA (1.0 V in
 100 us at 12 uV/e-; 1.08 V at this gain). From the
-dark read (0.09 mV), the output rises with light to 1.80 V at 2x that rate, where the CTIA runs out
+dark read (0.07 mV), the output rises with light to 1.80 V at 2x that rate, where the CTIA runs out
 of swing, and turns back from there: the charge gathered before the reset sample eats the signal
-(1.78 V at 3x, 1.75 V at 4x, 1.61 V at 8x, 1.34 V at 16x, 0.60 V at 37x), and at 100x the CTIA is
-already at its top at the reset sample and the pixel reads black (0.003 V): a very bright pixel reads
+(1.78 V at 3x, 1.75 V at 4x, 1.62 V at 8x, 1.34 V at 16x, 0.61 V at 37x), and at 100x the CTIA is
+already at its top at the reset sample and the pixel reads black (0.005 V): a very bright pixel reads
 dark (eclipse). With ngspice's default gmin the same deck's dark read was 48 mV (LR-12). Anti-eclipse is
 a later mode.
 
@@ -300,8 +300,8 @@ a later mode.
 
 The read noise above is the readout's own. The bench photodiode carries a dark current of 2 fA at
 27 C, doubling every 8 C; its shot noise over 100 us adds beside the read noise: 1.12 e- at tt, 0.15 e-
-at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 23.13 e- and
-13.78 e- make 26.9 e- in all. A real photodiode's dark current sets its own figure.
+at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 22.53 e- and
+13.78 e- make 26.4 e- in all. A real photodiode's dark current sets its own figure.
 
 ## The model
 
@@ -320,8 +320,8 @@ gain then follows from Q / Cf_eff (1 - 1/(A0 beta)) with beta = Cf_eff / (Cf_eff
 the amplifier's input): nothing is taken from a charge read. The bench then runs the cg bench's
 transistor read and the same read on the model in Icarus. At tt: Cf_eff 10.26 fF, Ct_eff 10.20 fF, A0 8010, beta 0.034 (the amplifier's
 input 256 fF), follower 0.821, hold 1.0001, buffers 1.0000 and -0.15 mV each; 12.758 against 12.783
-uV/e- on the transistors (0.20%), 0.238% at worst (slow_hot). Under the hold capacitor's planted slip
-the model reads 6.50 uV/e- at slow_hot, so it follows a hold that does not settle. The model's hold assumes complete
+uV/e- on the transistors (0.20%), 0.269% at worst (slow_hot). Under the hold capacitor's planted slip
+the model reads 6.13 uV/e- at slow_hot, so it follows a hold that does not settle. The model's hold assumes complete
 settling in its window, which the settling row ensures; its noise is off in the gain comparison.
 
 ## The test-mode record and the tester

@@ -428,12 +428,36 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    the CTIA off its point at that crossing. Fix: both branches track in the loop bench; 70.7 deg there
    (`signoff sim` of the crossings' loop bench on a copy with the change).
 
+## Read noise with the signal path drawn (design/bias.spice, design/cds.spice)
+The figures are from `signoff sim signoff/kiecol.toml noise --corner slow_hot_low_res` on scratch copies
+of commit 264792c: 23.13 e- with the signal path extracted, 22.37 e- with the array's schematic in its
+place, against the aim of 23 e- at every corner.
+1. M4 at a lower gm/ID (array schematic): 16/2.4 um gave 22.13 e-, 16/3.2 um 21.98 e- (M4 7.85 to 6.63 e-),
+   8/1.6 um 22.20 e- (its flicker four times that of 16/3.2 um). Not taken: 16/3.2 um is 3.2 um wider
+   than the drawn M4, and the array is 23.41 um of the 24.0 um pitch; 16/2.4 um would also not fit.
+   At W/L 5 M4's saturation margin fell from 0.115 to 0.080 V at slow_cold (ctia_op); Mp4r at 1.9 um
+   brought it back to 0.109 V, and M3's margin at the top fell to 0.120 V at slow_hot.
+2. The bias chain's current noise reaches the column load's sink and the buffers' tails one to one
+   (Mn3, Mn0, Mp0 and Mp2 gave 3.9, 3.4, 2.6 and 2.6 e-). Fix: the NMOS mirrors Mn0..Mn3 at L = 4 um
+   with their widths trimmed back to the same currents (gm/ID of the diode 7.9 to 5.8): 22.12 e-.
+3. The column's noise band is set by the holds' RC, and the hold row had margin (0.022% at slow_hot
+   against 0.1%). Fix: the hold resistors 10% longer (602.5 um drawn, 300 kohm at tt, 29 stripes of
+   20.8 um, the holds 3.8 um taller): 21.78 e- with the array's schematic, 22.53 e- extracted. The
+   hold row reads 0.051% at slow_hot (kiecol_cds, hold at every corner) and settling 2.83 us at
+   slow_hot (settle, extracted). CI's sign-off run on commit 5f2ecb8 gave the same figures.
+4. The noise bench's post step named some extracted devices wrongly: the README called the buffers'
+   Rz their M6, and the datasheet called pixel 0's reset dummy (3.49 e-) the nulling resistor. Cause:
+   it mapped device numbers to nets over the whole cells file, and every extracted cell numbers its
+   devices from X0, so the buffer's X6 (Rz) overwrote the array's X6 (the dummy). Fix: each device is
+   looked up in its own cell (array, holds, buffers, column load) and named by its nets, its fingers
+   summed; on the run's folder the buffers' M6 is 5.03 e- and their Rz 4.58 e-.
+
 ## Limits still missed, and their attempts
-- read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
-  at fast_cold, the signal path drawn and extracted with M1 at 16/0.6 um (CI's sign-off run on commit
-  fde1a83); 24.19 and 17.96 e- on commit 043b0dd with the array alone drawn and M1 at 12/0.6 um. The
-  aim of 23 e- at every corner, set when the signal path was drawn, is missed by 0.13 e- at
-  slow_hot_low_res (M1 at 12, 16 and 24 um tried, section "Cf and Ct trimmed"). The
+- read_noise_stretch (15 e-, a stretch row), out of reach: now 22.53 e- at slow_hot_low_res and 16.88 e-
+  at fast_cold, the signal path drawn and extracted (CI's sign-off run on commit 5f2ecb8); 23.13 and
+  17.32 e- on commit fde1a83 before the hold resistors and bias mirrors were changed (section "Read
+  noise with the signal path drawn"), which meets the aim of 23 e- at every corner; 24.19 and 17.96 e-
+  on commit 043b0dd with the array alone drawn and M1 at 12/0.6 um. The
   attempts below were made at 24.53 e- at slow_hot_low_res, 20.68 e- at tt (signoff sim
   noise, schematic, 2026-12-21). Largest parts at slow_hot_low_res: CTIA M1 16.0 e- (its flicker alone
   13.8 e-), the holds' kT/C 8.6 e-, CTIA M4 7.8 e-, the two buffers 12.9 e- together.
