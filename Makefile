@@ -132,6 +132,8 @@ layout:
 	$(KLAYOUT) layout/buffer.py
 	$(KLAYOUT) layout/cds.py
 	$(KLAYOUT) layout/col_load.py
+	$(KLAYOUT) layout/tref_sw.py
+	$(KLAYOUT) layout/ls.py
 
 input-wiring: layout
 	signoff extract signoff/kiecol_array.toml pixel_array

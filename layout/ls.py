@@ -1,0 +1,162 @@
+# kiecol ls: one level shifter as a row cell that tiles along the column, flipped on every other row.
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LI, Cell, g, ly, pcell  # noqa: E402
+
+# device sizes (design/ls.spice): PCell, W, L
+DEV = {
+    "MNI": ("nmos", 0.5, 0.13),
+    "MPI": ("pmos", 1, 0.13),
+    "MN1": ("nmosHV", 2, 0.45),
+    "MN2": ("nmosHV", 2, 0.45),
+    "MP1": ("pmosHV", 0.3, 2),
+    "MP2": ("pmosHV", 0.3, 2),
+    "MNO": ("nmosHV", 1, 0.45),
+    "MPO": ("pmosHV", 2, 0.4),
+    "MNB": ("nmosHV", 1, 0.45),
+    "MPB": ("pmosHV", 2, 0.4),
+}
+OUT = os.environ.get("GDS", "build/layout/ls.gds")
+
+WIDTH = 24.0    # column pitch
+H = 6.75        # row pitch: vss rail at the bottom edge, vdd and vddd rails at the top edge
+YN = 0.75       # NMOS Activ bottom: 0.40 um from the substrate tie's pSD (pSD.j1)
+YP = 3.99       # PMOS Activ bottom: NWell 0.62 um past the 2 um NMOS and 0.62 um round the PMOS
+XA, XB, XC, XD, XE = 2.0, 7.1, 10.38, 12.4, 14.2   # NMOS Activ left edge of each column
+XSS, XDDD, XDD = 0.35, 1.0, 23.65                  # vertical Metal2 supply lines
+
+
+class Dev:
+    """One MOS PCell at Activ origin (x, y): its Activ box and the left and right Metal1 strips."""
+
+    def __init__(self, cell, key, x, y):
+        kind, w, l = DEV[key]
+        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
+        cell.put(c, x, y)
+        a = max((s.dbbox() for s in c.shapes(LI["Activ"]).each()), key=lambda b: b.area())
+        p = max((s.dbbox() for s in c.shapes(LI["GatPoly"]).each()), key=lambda b: b.area())
+        s = sorted((s.dbbox() for s in c.shapes(LI["M1"]).each()), key=lambda b: b.left)
+        self.bot, self.top, self.right = y, y + a.height(), x + a.width()
+        self.poly = (x + p.left, x + p.right)
+        self.left_strip = (x + s[0].left, x + s[0].right)
+        self.right_strip = (x + s[-1].left, x + s[-1].right)
+
+
+def contact(c, xc, yc, *join):
+    """Gate contact at (xc, yc) on a 0.3 um pad, with a poly box join = (x1, y1, x2, y2) to its gate."""
+    c.box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+    c.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    c.box("M1", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+    if join:
+        c.box("GatPoly", *join)
+
+
+def column(c, n, p):
+    """One poly column from an NMOS gate to the PMOS gate above it."""
+    c.box("GatPoly", max(n.poly[0], p.poly[0]), n.top, min(n.poly[1], p.poly[1]), p.bot - 0.1)
+
+
+def main():
+    c = Cell("ls")
+
+    # devices: NMOS row on the vss rail, PMOS row under the vdd and vddd rails
+    mni, mpi = Dev(c, "MNI", XA, YN), Dev(c, "MPI", XA, YP)
+    mn1, mn2 = Dev(c, "MN1", XB, YN), Dev(c, "MN2", XC, YN)
+    # MP1 and MP2 sit left of their NMOS so that the drain strips line up
+    mp1 = Dev(c, "MP1", XB - 1.55, YP)
+    mp2 = Dev(c, "MP2", XC - 1.55, YP)
+    mno, mpo = Dev(c, "MNO", XD, YN), Dev(c, "MPO", XD, YP)
+    mnb, mpb = Dev(c, "MNB", XE, YN), Dev(c, "MPB", XE, YP)
+
+    # rails and supply lines
+    c.box("M1", 0.15, 0, WIDTH - 0.15, 0.3)                       # vss
+    c.box("M1", 0.8, H - 0.3, 3.1, H)                             # vddd
+    c.box("M1", 5.3, H - 0.3, WIDTH - 0.15, H)                    # vdd
+    for x in (XSS, XDDD, XDD):
+        c.box("M2", x - 0.2, 0, x + 0.2, H)
+    c.via(XSS, 0.15, 1, 2, pad=0.3)
+    c.via(XDDD, H - 0.15, 1, 2, pad=0.3)
+    c.via(XDD, H - 0.15, 1, 2, pad=0.3)
+
+    # substrate tie under the thick-oxide devices; n-ties in both wells under the top rails
+    c.put(pcell("ptap1", w="10.5u", l="0.3u"), 5.3, 0)
+    for x1, x2 in ((XA, XA + 0.81), (5.6, 15.25)):
+        c.box("Activ", x1, H - 0.3, x2, H)
+        n = int((x2 - x1 - 0.14 + 0.18) // 0.36)
+        x0 = (x1 + x2) / 2 - (n * 0.36 - 0.18) / 2
+        for i in range(n):
+            c.box("Cont", x0 + i * 0.36, H - 0.23, x0 + i * 0.36 + 0.16, H - 0.07)
+
+    # wells and thick oxide; the well edges meet the flipped neighbour's, so both run past the top edge
+    c.box("NWell", XA - 0.31, YP - 0.31, XA + 1.12, H + 0.31)     # vddd, around the thin-oxide PMOS
+    c.box("NWell", XB - 1.55 - 0.62, YP - 0.62, mpb.right + 0.62, H + 0.62)
+    c.box("TGO", 4.7, -0.3, 16.3, H + 0.62)
+
+    # sources to the rails: MNI and MPI on their right strips, the rest on their left strips
+    for d in (mn1, mn2, mno, mnb):
+        c.box("M1", d.left_strip[0], 0.15, d.left_strip[1], d.bot)
+    c.box("M1", mni.right_strip[0], 0.15, mni.right_strip[1], mni.bot)
+    for d in (mp1, mp2, mpo, mpb):
+        c.box("M1", d.left_strip[0], d.top, d.left_strip[1], H - 0.15)
+    c.box("M1", mpi.right_strip[0], mpi.top, mpi.right_strip[1], H - 0.15)
+
+    # drains: each NMOS strip up to its PMOS strip
+    c.box("M1", mni.left_strip[0], mni.top, mni.left_strip[1], mpi.bot)                          # inb
+    for n, p in ((mn1, mp1), (mn2, mp2), (mno, mpo), (mnb, mpb)):                                  # n1 n2 out outb
+        c.box("M1", min(n.right_strip[0], p.right_strip[0]), n.top, max(n.right_strip[1], p.right_strip[1]), p.bot)
+
+    # input inverter's gate, then in along Metal1 to MN1's gate
+    yin = 3.10
+    column(c, mni, mpi)
+    contact(c, XA + 0.70, yin, mni.poly[0], yin - 0.15, XA + 0.70, yin + 0.15)
+    contact(c, XB + 0.53, yin, mn1.poly[0], mn1.top, mn1.poly[1], yin + 0.15)
+    c.box("M1", XA + 0.55, yin - 0.15, XB + 0.68, yin + 0.15)
+
+    # inb on Metal2 to MN2's gate
+    contact(c, XC + 0.53, yin, mn2.poly[0], mn2.top, mn2.poly[1], yin + 0.15)
+    c.via(XA + 0.15, yin, 1, 2, pad=0.3)
+    c.via(XC + 0.53, yin, 1, 2, pad=0.3)
+    c.box("M2", XA, yin - 0.15, XC + 0.68, yin + 0.15)
+
+    # output inverters' gates: one poly column each, contact on the left
+    yn1, yn2 = 2.30, 3.75
+    column(c, mno, mpo)
+    column(c, mnb, mpb)
+    contact(c, XD - 0.20, yn1, XD - 0.20, yn1 - 0.15, mno.poly[1], yn1 + 0.15)
+    contact(c, XE - 0.30, yn2, XE - 0.30, yn2 - 0.15, mnb.poly[1], yn2 + 0.15)
+
+    # n2 on Metal2: MP1's gate below it, MN2's drain, MNB and MPB's gate
+    contact(c, XB - 0.45, yn2)
+    xd2 = (mn2.right_strip[0] + mn2.right_strip[1]) / 2
+    for x in (XB - 0.45, xd2, XE - 0.30):
+        c.via(x, yn2, 1, 2, pad=0.3)
+    c.box("M2", XB - 0.60, yn2 - 0.15, XE - 0.15, yn2 + 0.15)
+
+    # n1 on Metal2: MN1's drain to MNO and MPO's gate, then up the gap to MP2's gate above it
+    xd1 = (mn1.right_strip[0] + mn1.right_strip[1]) / 2
+    for x in (xd1, XD - 0.20):
+        c.via(x, yn1, 1, 2, pad=0.3)
+    c.box("M2", xd1 - 0.15, yn1 - 0.15, XD - 0.05, yn1 + 0.15)
+    yg2 = 4.65
+    contact(c, XC + 0.10, yg2, XC - 0.05, mp2.top, XC + 0.25, yg2)
+    c.box("M1", XC - 0.05, yg2 - 0.15, XD - 0.30, yg2 + 0.15)
+    c.box("M1", XD - 0.60, yn1 - 0.15, XD - 0.30, yg2 + 0.15)
+
+    # port labels
+    text = {"in": (8, XA + 3.0, yin), "out": (8, mno.right_strip[0] + 0.08, 2.8),
+            "outb": (8, mnb.right_strip[0] + 0.08, 2.8),
+            "vss": (10, XSS, H / 2), "vddd": (10, XDDD, H / 2), "vdd": (10, XDD, H / 2)}
+    for name, (layer, x, y) in text.items():
+        c.c.shapes(ly.layer(layer, 25)).insert(pya.DText(name, pya.DTrans(g(x), g(y))))
+
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    ly.write(OUT)
+    box = c.c.dbbox()
+    print(f"ls: row pitch {H:.2f} um, drawn {box.width():.2f} x {box.height():.2f} um -> {OUT}")
+
+
+main()
