@@ -23,9 +23,9 @@ DEV = {
 OUT = os.environ.get("GDS", "build/layout/ls.gds")
 
 WIDTH = 24.0    # column pitch
-H = 6.75        # row pitch: vss rail at the bottom edge, vdd and vddd rails at the top edge
-YN = 0.75       # NMOS Activ bottom: 0.40 um from the substrate tie's pSD (pSD.j1)
-YP = 3.99       # PMOS Activ bottom: NWell 0.62 um past the 2 um NMOS and 0.62 um round the PMOS
+YN = 0.60       # NMOS Activ bottom: 0.40 um from the substrate tie's pSD (pSD.j1)
+YP = YN + 3.24  # PMOS Activ bottom: NWell 0.62 um past the 2 um NMOS and 0.62 um round the PMOS
+H = YP + 2.58   # row pitch: the n-tie 0.03 um past the 2 um PMOS's pSD (pSD.d1)
 XA, XB, XC, XD, XE = 2.0, 7.1, 10.38, 12.4, 14.2   # NMOS Activ left edge of each column
 XSS, XDDD, XDD = 0.35, 1.0, 23.65                  # vertical Metal2 supply lines
 
@@ -72,37 +72,36 @@ def main():
     mno, mpo = Dev(c, "MNO", XD, YN), Dev(c, "MPO", XD, YP)
     mnb, mpb = Dev(c, "MNB", XE, YN), Dev(c, "MPB", XE, YP)
 
-    # rails and supply lines
-    c.box("M1", 0.15, 0, WIDTH - 0.15, 0.3)                       # vss
-    c.box("M1", 0.8, H - 0.3, 3.1, H)                             # vddd
-    c.box("M1", 5.3, H - 0.3, WIDTH - 0.15, H)                    # vdd
+    # rails, ties and vias centred on the edges, where the flipped neighbour draws the same shapes
+    c.box("M1", 0.15, -0.15, WIDTH - 0.15, 0.15)                  # vss
+    c.box("M1", 0.8, H - 0.15, 3.1, H + 0.15)                     # vddd
+    c.box("M1", 5.3, H - 0.15, WIDTH - 0.15, H + 0.15)            # vdd
     for x in (XSS, XDDD, XDD):
         c.box("M2", x - 0.2, 0, x + 0.2, H)
-    c.via(XSS, 0.15, 1, 2, pad=0.3)
-    c.via(XDDD, H - 0.15, 1, 2, pad=0.3)
-    c.via(XDD, H - 0.15, 1, 2, pad=0.3)
-
-    # substrate tie under the thick-oxide devices; n-ties in both wells under the top rails
-    c.put(pcell("ptap1", w="10.5u", l="0.3u"), 5.3, 0)
+    c.via(XSS, 0, 1, 2, pad=0.3)
+    c.via(XDDD, H, 1, 2, pad=0.3)
+    c.via(XDD, H, 1, 2, pad=0.3)
+    c.put(pcell("ptap1", w="10.5u", l="0.3u"), 5.3, -0.15)
     for x1, x2 in ((XA, XA + 0.81), (5.6, 15.25)):
-        c.box("Activ", x1, H - 0.3, x2, H)
+        c.box("Activ", x1, H - 0.15, x2, H + 0.15)
         n = int((x2 - x1 - 0.14 + 0.18) // 0.36)
         x0 = (x1 + x2) / 2 - (n * 0.36 - 0.18) / 2
         for i in range(n):
-            c.box("Cont", x0 + i * 0.36, H - 0.23, x0 + i * 0.36 + 0.16, H - 0.07)
+            c.box("Cont", x0 + i * 0.36, H - 0.08, x0 + i * 0.36 + 0.16, H + 0.08)
 
-    # wells and thick oxide; the well edges meet the flipped neighbour's, so both run past the top edge
-    c.box("NWell", XA - 0.31, YP - 0.31, XA + 1.12, H + 0.31)     # vddd, around the thin-oxide PMOS
-    c.box("NWell", XB - 1.55 - 0.62, YP - 0.62, mpb.right + 0.62, H + 0.62)
-    c.box("TGO", 4.7, -0.3, 16.3, H + 0.62)
+    # wells and thick oxide, past the edges into the flipped neighbour's own
+    c.box("NWell", XA - 0.31, YP - 0.31, XA + 1.12, H + 0.46)     # vddd, around the thin-oxide PMOS
+    c.box("NWell", XB - 1.55 - 0.62, YP - 0.62, mpb.right + 0.62, H + 0.77)
+    c.box("pSD", XB - 1.55 - 0.18, YP - 0.4, mpb.right + 0.18, mpb.top + 0.4)   # one implant over the row (pSD.b)
+    c.box("TGO", 4.7, -0.45, 16.3, H + 0.77)
 
     # sources to the rails: MNI and MPI on their right strips, the rest on their left strips
     for d in (mn1, mn2, mno, mnb):
-        c.box("M1", d.left_strip[0], 0.15, d.left_strip[1], d.bot)
-    c.box("M1", mni.right_strip[0], 0.15, mni.right_strip[1], mni.bot)
+        c.box("M1", d.left_strip[0], 0, d.left_strip[1], d.bot)
+    c.box("M1", mni.right_strip[0], 0, mni.right_strip[1], mni.bot)
     for d in (mp1, mp2, mpo, mpb):
-        c.box("M1", d.left_strip[0], d.top, d.left_strip[1], H - 0.15)
-    c.box("M1", mpi.right_strip[0], mpi.top, mpi.right_strip[1], H - 0.15)
+        c.box("M1", d.left_strip[0], d.top, d.left_strip[1], H)
+    c.box("M1", mpi.right_strip[0], mpi.top, mpi.right_strip[1], H)
 
     # drains: each NMOS strip up to its PMOS strip
     c.box("M1", mni.left_strip[0], mni.top, mni.left_strip[1], mpi.bot)                          # inb
@@ -110,7 +109,7 @@ def main():
         c.box("M1", min(n.right_strip[0], p.right_strip[0]), n.top, max(n.right_strip[1], p.right_strip[1]), p.bot)
 
     # input inverter's gate, then in along Metal1 to MN1's gate
-    yin = 3.10
+    yin = YN + 2.35
     column(c, mni, mpi)
     contact(c, XA + 0.70, yin, mni.poly[0], yin - 0.15, XA + 0.70, yin + 0.15)
     contact(c, XB + 0.53, yin, mn1.poly[0], mn1.top, mn1.poly[1], yin + 0.15)
@@ -123,7 +122,7 @@ def main():
     c.box("M2", XA, yin - 0.15, XC + 0.68, yin + 0.15)
 
     # output inverters' gates: one poly column each, contact on the left
-    yn1, yn2 = 2.30, 3.75
+    yn1, yn2 = YN + 1.55, YP - 0.24
     column(c, mno, mpo)
     column(c, mnb, mpb)
     contact(c, XD - 0.20, yn1, XD - 0.20, yn1 - 0.15, mno.poly[1], yn1 + 0.15)
@@ -141,14 +140,14 @@ def main():
     for x in (xd1, XD - 0.20):
         c.via(x, yn1, 1, 2, pad=0.3)
     c.box("M2", xd1 - 0.15, yn1 - 0.15, XD - 0.05, yn1 + 0.15)
-    yg2 = 4.65
+    yg2 = YP + 0.66
     contact(c, XC + 0.10, yg2, XC - 0.05, mp2.top, XC + 0.25, yg2)
     c.box("M1", XC - 0.05, yg2 - 0.15, XD - 0.30, yg2 + 0.15)
     c.box("M1", XD - 0.60, yn1 - 0.15, XD - 0.30, yg2 + 0.15)
 
     # port labels
-    text = {"in": (8, XA + 3.0, yin), "out": (8, mno.right_strip[0] + 0.08, 2.8),
-            "outb": (8, mnb.right_strip[0] + 0.08, 2.8),
+    text = {"in": (8, XA + 3.0, yin), "out": (8, mno.right_strip[0] + 0.08, YN + 2.05),
+            "outb": (8, mnb.right_strip[0] + 0.08, YN + 2.05),
             "vss": (10, XSS, H / 2), "vddd": (10, XDDD, H / 2), "vdd": (10, XDD, H / 2)}
     for name, (layer, x, y) in text.items():
         c.c.shapes(ly.layer(layer, 25)).insert(pya.DText(name, pya.DTrans(g(x), g(y))))

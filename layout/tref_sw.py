@@ -81,6 +81,7 @@ def main():
     for i in range(n):
         c.box("Cont", x0 + i * 0.36, yt + 0.07, x0 + i * 0.36 + 0.16, yt + 0.23)
     c.box("NWell", XH - 0.62, YP - 0.62, pl.right + 0.62, yt + 0.92)
+    c.box("pSD", XH - 0.18, YP - 0.4, pl.right + 0.18, ph.top + 0.4)     # one implant over both PMOS (pSD.b)
     c.box("TGO", x1, -0.3, x2, yt + 0.92)
 
     # port labels on Metal1
