@@ -23,10 +23,13 @@ DEV = {
 OUT = os.environ.get("GDS", "build/layout/ls.gds")
 
 WIDTH = 24.0    # column pitch
+# The well steps down over the output inverters, whose NMOS are half as wide as MN1 and MN2.
 YN = 0.60       # NMOS Activ bottom: 0.40 um from the substrate tie's pSD (pSD.j1)
-YP = YN + 3.24  # PMOS Activ bottom: NWell 0.62 um past the 2 um NMOS and 0.62 um round the PMOS
-H = YP + 2.58   # row pitch: the n-tie 0.03 um past the 2 um PMOS's pSD (pSD.d1)
-XA, XB, XC, XD, XE = 2.0, 7.1, 10.38, 12.4, 14.2   # NMOS Activ left edge of each column
+YP = YN + 3.24  # MPI, MP1, MP2 Activ bottom: NWell 0.62 um past the 2 um NMOS and 0.62 um round the PMOS
+YO = YN + 2.24  # MPO, MPB Activ bottom: as YP past the 1 um NMOS
+H = YO + 2.58   # row pitch: the n-tie 0.03 um past the 2 um PMOS's pSD (pSD.d1)
+XA, XB, XC, XD, XE = 2.0, 7.1, 10.38, 12.8, 14.55  # NMOS Activ left edge of each column
+XSTEP = XC + 1.13 + 0.62                           # the well's step, 0.62 um past MN2 and MP2
 XSS, XDDD, XDD = 0.35, 1.0, 23.65                  # vertical Metal2 supply lines
 
 
@@ -69,8 +72,8 @@ def main():
     # MP1 and MP2 sit left of their NMOS so that the drain strips line up
     mp1 = Dev(c, "MP1", XB - 1.55, YP)
     mp2 = Dev(c, "MP2", XC - 1.55, YP)
-    mno, mpo = Dev(c, "MNO", XD, YN), Dev(c, "MPO", XD, YP)
-    mnb, mpb = Dev(c, "MNB", XE, YN), Dev(c, "MPB", XE, YP)
+    mno, mpo = Dev(c, "MNO", XD, YN), Dev(c, "MPO", XD, YO)
+    mnb, mpb = Dev(c, "MNB", XE, YN), Dev(c, "MPB", XE, YO)
 
     # rails, ties and vias centred on the edges, where the flipped neighbour draws the same shapes
     c.box("M1", 0.15, -0.15, WIDTH - 0.15, 0.15)                  # vss
@@ -81,8 +84,8 @@ def main():
     c.via(XSS, 0, 1, 2, pad=0.3)
     c.via(XDDD, H, 1, 2, pad=0.3)
     c.via(XDD, H, 1, 2, pad=0.3)
-    c.put(pcell("ptap1", w="10.5u", l="0.3u"), 5.3, -0.15)
-    for x1, x2 in ((XA, XA + 0.81), (5.6, 15.25)):
+    c.put(pcell("ptap1", w="10.8u", l="0.3u"), 5.3, -0.15)
+    for x1, x2 in ((XA, XA + 0.81), (5.6, mpb.right - 0.05)):
         c.box("Activ", x1, H - 0.15, x2, H + 0.15)
         n = int((x2 - x1 - 0.14 + 0.18) // 0.36)
         x0 = (x1 + x2) / 2 - (n * 0.36 - 0.18) / 2
@@ -91,9 +94,12 @@ def main():
 
     # wells and thick oxide, past the edges into the flipped neighbour's own
     c.box("NWell", XA - 0.31, YP - 0.31, XA + 1.12, H + 0.46)     # vddd, around the thin-oxide PMOS
-    c.box("NWell", XB - 1.55 - 0.62, YP - 0.62, mpb.right + 0.62, H + 0.77)
-    c.box("pSD", XB - 1.55 - 0.18, YP - 0.4, mpb.right + 0.18, mpb.top + 0.4)   # one implant over the row (pSD.b)
-    c.box("TGO", 4.7, -0.45, 16.3, H + 0.77)
+    c.box("NWell", XB - 1.55 - 0.62, YP - 0.62, XSTEP, H + 0.77)
+    c.box("NWell", XSTEP, YO - 0.62, mpb.right + 0.62, H + 0.77)
+    # one implant over each group of PMOS (pSD.b)
+    c.box("pSD", XB - 1.55 - 0.18, YP - 0.4, mp2.right + 0.18, mp2.top + 0.4)
+    c.box("pSD", XD - 0.18, YO - 0.4, mpb.right + 0.18, mpb.top + 0.4)
+    c.box("TGO", 4.7, -0.45, 16.6, H + 0.77)
 
     # sources to the rails: MNI and MPI on their right strips, the rest on their left strips
     for d in (mn1, mn2, mno, mnb):
@@ -126,14 +132,15 @@ def main():
     column(c, mno, mpo)
     column(c, mnb, mpb)
     contact(c, XD - 0.20, yn1, XD - 0.20, yn1 - 0.15, mno.poly[1], yn1 + 0.15)
-    contact(c, XE - 0.30, yn2, XE - 0.30, yn2 - 0.15, mnb.poly[1], yn2 + 0.15)
+    contact(c, XE - 0.30, yn1, XE - 0.30, yn1 - 0.15, mnb.poly[1], yn1 + 0.15)
 
-    # n2 on Metal2: MP1's gate below it, MN2's drain, MNB and MPB's gate
+    # n2 on Metal2: MP1's gate below it, MN2's drain, then down beside MPO to MNB and MPB's gate
     contact(c, XB - 0.45, yn2)
     xd2 = (mn2.right_strip[0] + mn2.right_strip[1]) / 2
     for x in (XB - 0.45, xd2, XE - 0.30):
         c.via(x, yn2, 1, 2, pad=0.3)
     c.box("M2", XB - 0.60, yn2 - 0.15, XE - 0.15, yn2 + 0.15)
+    c.box("M1", XE - 0.45, yn1 - 0.15, XE - 0.15, yn2 + 0.15)
 
     # n1 on Metal2: MN1's drain to MNO and MPO's gate, then up the gap to MP2's gate above it
     xd1 = (mn1.right_strip[0] + mn1.right_strip[1]) / 2
@@ -146,8 +153,8 @@ def main():
     c.box("M1", XD - 0.60, yn1 - 0.15, XD - 0.30, yg2 + 0.15)
 
     # port labels
-    text = {"in": (8, XA + 3.0, yin), "out": (8, mno.right_strip[0] + 0.08, YN + 2.05),
-            "outb": (8, mnb.right_strip[0] + 0.08, YN + 2.05),
+    text = {"in": (8, XA + 3.0, yin), "out": (8, mno.right_strip[0] + 0.08, YN + 1.6),
+            "outb": (8, mnb.right_strip[0] + 0.08, YN + 1.6),
             "vss": (10, XSS, H / 2), "vddd": (10, XDDD, H / 2), "vdd": (10, XDD, H / 2)}
     for name, (layer, x, y) in text.items():
         c.c.shapes(ly.layer(layer, 25)).insert(pya.DText(name, pya.DTrans(g(x), g(y))))

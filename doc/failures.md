@@ -428,6 +428,18 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    the CTIA off its point at that crossing. Fix: both branches track in the loop bench; 70.7 deg there
    (`signoff sim` of the crossings' loop bench on a copy with the change).
 
+## Drawn TREF switch and level shifter (layout/tref_sw.py, layout/ls.py)
+1. Both blocks failed DRC on pSD.b at their first runs (`signoff run signoff/kiecol_tref_sw.toml --only
+   drc,lvs -j 2` and the same for kiecol_ls, commit 6653b3f); LVS matched. Cause: each PMOS PCell draws
+   its own pSD 0.40 um past its Activ, which left 0.29 um between the switch's two PMOS and 0.24 um
+   between MP1 and MP2, under the 0.31 um minimum. Fix: one pSD box over each group of PMOS.
+2. The level shifter passed DRC alone but not as a column of rows: eight copies (two columns of four
+   rows, every other row flipped) gave 174 Cnt.b and 10 V1.b errors (`signoff run --only drc` of a
+   scratch configuration over the tiled GDS, the layout of commit 6653b3f with fix 1). Cause: the tie
+   contacts and rail vias sat just inside the cell's edges, so the flipped neighbour's copies came
+   0.14 um and 0.11 um from them. Fix: rails, ties and vias centred on the edges, where the neighbour's
+   coincide with them. The row pitch fell from 6.75 to 6.42 um with the substrate tie's pSD.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
   at fast_cold, the signal path drawn and extracted with M1 at 16/0.6 um (CI's sign-off run on commit
