@@ -93,13 +93,13 @@ def main():
             c.box("Cont", x0 + i * 0.36, H - 0.08, x0 + i * 0.36 + 0.16, H + 0.08)
 
     # wells and thick oxide, past the edges into the flipped neighbour's own
-    c.box("NWell", XA - 0.31, YP - 0.31, XA + 1.12, H + 0.46)     # vddd, around the thin-oxide PMOS
+    c.box("NWell", XA - 0.31, YP - 0.31, XA + 1.12, H + 0.46)     # vddd: 1.8 um of PWell to the vdd well (NW.b1)
     c.box("NWell", XB - 1.55 - 0.62, YP - 0.62, XSTEP, H + 0.77)
     c.box("NWell", XSTEP, YO - 0.62, mpb.right + 0.62, H + 0.77)
     # one implant over each group of PMOS (pSD.b)
     c.box("pSD", XB - 1.55 - 0.18, YP - 0.4, mp2.right + 0.18, mp2.top + 0.4)
     c.box("pSD", XD - 0.18, YO - 0.4, mpb.right + 0.18, mpb.top + 0.4)
-    c.box("TGO", 4.7, -0.45, 16.6, H + 0.77)
+    c.box("TGO", 4.7, -0.45, 16.6, H + 0.77)                     # the input inverter stays thin-oxide
 
     # sources to the rails: MNI and MPI on their right strips, the rest on their left strips
     for d in (mn1, mn2, mno, mnb):
