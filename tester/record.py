@@ -68,8 +68,9 @@ def read_positive(rec, words, n):
     if key == "dv" and value * CT_DRAWN < sys.float_info.min:
         raise RecordError(f"line {n}: dv {words[1]} V times Ct {CT_DRAWN * 1e15:g} fF underflows: "
                           "not a step in volts")
-    if key == "ct" and ct_fault(value):
-        raise RecordError(f"line {n}: {ct_fault(value)}")
+    fault = {"dv": dv_fault, "ct": ct_fault}[key](value)
+    if fault:
+        raise RecordError(f"line {n}: {fault}")
     rec[key], rec[key + "_line"] = value, n
 
 
@@ -252,9 +253,6 @@ def report(rec):
                 f"{GAIN_MIN:g} to {GAIN_MAX:g} uV/e-"] if any(faults.values()) else []
     if all(v < 0 for v in g.values()):
         problems.append("every gain negative: zero and step reads swapped?")
-    dv = dv_fault(rec["dv"])
-    if dv:
-        problems.append(f"line {rec['dv_line']}: {dv}")
     lines.append("column FAIL: " + "; ".join(problems) if problems else
                  f"column PASS: {PIXELS} of {PIXELS} pixels inside {GAIN_MIN:g} to {GAIN_MAX:g} uV/e-")
     return lines, 1 if problems else 0

@@ -45,24 +45,32 @@ def test_known_gain_synthetic_record():
     assert out.strip().endswith("column PASS: 8 of 8 pixels inside 10 to 16 uV/e-")
 
 
-def test_halved_dv_caught():
-    # the dv line says half the step applied: every gain doubles and leaves the window
-    rec = record("record_halved_dv.rec")
-    g = tester.gains(rec)
-    for k, built in enumerate(KNOWN_GAINS):
-        assert abs(g[k] - 2 * built) < 2 * TOLERANCE
-        assert tester.pixel_fault(g[k]) == "above 16 uV/e-"
-    assert "halved dV?" in tester.dv_fault(rec["dv"])
-    code, out, _ = run("record_halved_dv.rec")
-    assert code == 1
-    assert "column FAIL: 8 of 8 pixels outside 10 to 16 uV/e-" in out
-    assert "line 4: dv 0.3 V is 0.50 x the tester's programmed TREF step 0.6 V" in out
-    # a column at 6.2 to 7.6 uV/e- whose doubled gains fall inside the window: the dv check alone
-    rec = record("record_halved_dv_inside.rec")
-    assert not any(tester.pixel_fault(v) for v in tester.gains(rec).values())
-    code, out, _ = run("record_halved_dv_inside.rec")
-    assert code == 1
-    assert "column FAIL: line 4: dv 0.3 V" in out and "halved dV?" in out
+@pytest.mark.parametrize("case, message", [
+    ("record_halved_dv.rec",
+     "line 4: dv 0.3 V is 0.50 x the tester's programmed TREF step 0.6 V (held within 5%): "
+     "halved dV? every gain reads doubled"),
+    ("record_halved_dv_inside.rec",
+     "line 4: dv 0.3 V is 0.50 x the tester's programmed TREF step 0.6 V (held within 5%): "
+     "halved dV? every gain reads doubled"),
+    ("record_dv_decimal_slip.rec",
+     "line 4: dv 0.06 V is 0.10 x the tester's programmed TREF step 0.6 V (held within 5%): "
+     "a decimal slip, 1 decade low?"),
+], ids=["halved", "halved_inside_window", "one_decade"])
+def test_dv_slip_refused(case, message):
+    # a dv line that is not the programmed step refuses the record, as a ct line does
+    assert message in refusal(case)
+    code, out, err = run(case)
+    assert code == 2 and out == ""
+    assert f"{case} refused: {message}" in err
+
+
+def test_halved_dv_inside_window_would_pass():
+    # a column at 6.2 to 7.6 uV/e-: with the record's halved dv its gains would read doubled, inside
+    # the window, which is why the dv line is checked at all
+    text = (CASES / "record_halved_dv_inside.rec").read_text().replace("\ndv 0.3\n", "\ndv 0.6\n")
+    g = tester.gains(tester.read_record(text))
+    assert all(tester.pixel_fault(v) == "below 10 uV/e-" for v in g.values())
+    assert all(10 <= 2 * v <= 16 for v in g.values())
 
 
 @pytest.mark.parametrize("case, message", [

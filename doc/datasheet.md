@@ -329,10 +329,11 @@ settling in its window, which the settling row ensures; its noise is off in the 
 `seqrun` writes the record that the tester reads; its format is in tester/README.md (`format
 kiecol-testmode 1`: dv, ct, one line a pixel with V_zero and V_step, and an end line with the count).
 `python3 -m tester RECORD` prints each pixel's gain, judges it against 10 to 16 uV/e-, names the worst
-pixel, checks dv against the programmed 0.6 V step within 5%, and refuses a garbled or truncated
-record, naming the line. The gain is scaled by the drawn Ct (10.0 fF), a constant of the product held
-in the tester, not by the record's ct line: that line is checked against the drawn value within 5%
-and a record that states another is refused with the slip named (a halved Ct, a decimal slip). `make testmode` runs the test mode by the sequencer and the tester on its
+pixel, and refuses a garbled or truncated record, naming the line. The gain is scaled by the
+record's dv and by the drawn Ct (10.0 fF), a constant of the product held in the tester, not by the
+record's ct line. The dv line is checked against the programmed 0.6 V step and the ct line against
+the drawn value, each within 5%, and a record that states another is refused (exit 2) with the slip
+named (a halved dV or Ct, a decimal slip). `make testmode` runs the test mode by the sequencer and the tester on its
 record; `make test` runs the tester's pytest cases.
 
 ## The sequencer

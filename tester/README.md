@@ -7,8 +7,8 @@ read). It prints each pixel's conversion gain, judges it against the specificati
 
     python3 -m tester RECORD        # from the project's root
 
-Exit 0: every pixel inside the window. Exit 1: the column fails (a pixel outside the window, or
-a dv that is not the programmed step). Exit 2: the record is refused (garbled or truncated, or a ct
+Exit 0: every pixel inside the window. Exit 1: the column fails (a pixel outside the window).
+Exit 2: the record is refused (garbled or truncated, a dv that is not the programmed step, or a ct
 that is not the drawn Ct), with one line on stderr naming the record's line and what is wrong.
 
 ## Record format (`kiecol-testmode 1`)
@@ -47,16 +47,18 @@ the product held in the tester, never the record's line. With dV = 0.6 V, 12 uV/
 
 - Each pixel: 10 <= gain <= 16 uV/e-. A negative gain is flagged "zero and step reads swapped?",
   a zero gain "TREF step not applied?".
-- dv against the tester's programmed TREF step, 0.6 V, held within 5%. This catches a record whose
-  dv line says half the applied step: every gain reads doubled, which leaves a good column outside
-  the window but can lift a column at 5 to 8 uV/e- into it. The 5% is a check against slips
-  (halved, doubled, units), not a calibration.
+- dv against the tester's programmed TREF step, 0.6 V, held within 5%. A mismatch refuses the record
+  and names the slip ("halved dV?", "doubled dV?", "a decimal slip, 1 decade low?"). A dv line that
+  says half the applied step would read every gain doubled, which leaves a good column outside the
+  window but can lift a column at 5 to 8 uV/e- into it. The 5% is a check against slips (halved,
+  doubled, units), not a calibration.
 - ct against the drawn Ct, 10 fF, held within 5%, the same way. A mismatch refuses the record and
   names the slip: "halved Ct?", "doubled Ct?", or "a decimal slip, 1 decade low?" for `ct 1e-15`.
   Were the gain scaled by that line, a column truly at 6.1 to 7.6 uV/e- recorded with `ct 5e-15`
   would read 12.2 to 15.2 and pass.
 - Refused: a missing or wrong format line or version, an unknown keyword, a wrong field count, a
-  number that does not parse, dv or ct not positive, a dv so small that dV Ct underflows, a read beyond 3.6 V (not in volts?), a pixel
+  number that does not parse, dv or ct not positive, a dv so small that dV Ct underflows, a dv or
+  ct off its value by more than 5%, a read beyond 3.6 V (not in volts?), a pixel
   index outside 0..7, a pixel twice, a second dv, ct or format line, no end line, an end count that
   differs from the pixel lines or from 8 (the missing pixels are named), anything after the end line.
 
