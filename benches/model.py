@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """model: the real-number model on block simulations at this corner, against the transistors' read."""
+import math
 import os
 import pathlib
 import re
@@ -124,8 +125,13 @@ def main():
     a0 = interp(v_mid, [(t, a) for t, a, _ in amp])
     cin = interp(v_mid, [(t, c) for t, _, c in amp])
     beta = cf_eff / (cf_eff + ct_eff + CPD + cin)
+    # top of the swing: where the amplifier's own gain falls to 1, on a log scale between two points
     above = [(t, a) for t, a, _ in amp if t > v_mid]
-    v_top = next((t for t, a in above if a * beta < 20), above[-1][0] if above else v_mid)
+    v_top = above[-1][0] if above else v_mid
+    for (t0, g0), (t1, g1) in zip(above, above[1:]):
+        if g1 < 1 <= g0:
+            v_top = t0 + (t1 - t0) * math.log(g0) / math.log(g0 / g1)
+            break
 
     # follower with the column load; the holds; the buffer
     out = block("sf")
@@ -145,7 +151,7 @@ def main():
         "a0": (a0, f"amp: open-loop gain at {v_mid:.3f} V, the read's middle"),
         "beta": (beta, f"cf_eff / (cf_eff + ct_eff + 30 fF photodiode + the amplifier's input, {cin * 1e15:.1f} fF)"),
         "v_rst": (v_rst, "ctia: mean of the eight drawn pixels' outputs after release"),
-        "v_top": (v_top, "amp: output level where A0 beta falls to 20"),
+        "v_top": (v_top, "amp: output level where the amplifier's own gain falls to 1, the top of its swing"),
         "dv": (DV, "TREFH - TREFL"),
         "col_idle": (col_idle, "sf: the column with no row selected"),
         "g_hold_s": (g_hold_s, f"hold: HS against COL, 0.2 to 1.8 V (residue {res_s * 1e6:.0f} uV)"),

@@ -17,7 +17,7 @@ Cac nac in 1
 * at 100 kHz M1's drain still swings with M1's own gain, as at DC: Cgd1's Miller share is in cin
 
 .control
-foreach t 0.8 0.9 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2
+foreach t 0.8 0.9 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6
   alterparam tgt = $t
   reset
   ac dec 1 1 100k
