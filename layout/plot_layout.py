@@ -6,11 +6,12 @@ BLOCK = globals().get("block", "pixel_array")
 GDS = f"build/layout/{BLOCK}.gds"
 PNG = f"doc/{BLOCK}.png"
 LYP = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-# the array's two bottom pixels; the buffer's transistors, Rz and the end of Cc; the holds and load whole
+# the array's two bottom pixels; the buffer's transistors, Rz and the end of Cc; the holds, load and bias whole
 VIEW = {"pixel_array": (lambda b: (b.bottom, b.bottom + 2.1 * 20.0), 600, 930),
         "buffer": (lambda b: (b.top - 152.0, b.top), 300, 1900),
         "cds": (lambda b: (b.bottom, b.top), 200, 1000),
-        "col_load": (lambda b: (b.bottom, b.top), 300, 930)}
+        "col_load": (lambda b: (b.bottom, b.top), 300, 930),
+        "bias": (lambda b: (b.bottom, b.top), 300, 1100)}
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
