@@ -151,6 +151,7 @@ def main():
         top.box("M1", 21.9, y + 0.03, RAIL["vdd"] + 0.2, y + 0.97)
         top.via(RAIL["vdd"], y + 0.5, 1, 3)
     top.box("NWell", 4.5, 0.15, 22.5, 33.05)
+    top.box("TGO", 4.5, 2.0, 22.5, 31.35)
 
     # NMOS mirrors in one row turned upright, dummies at both ends, the reference in the middle
     ymir = 37.3
@@ -177,8 +178,10 @@ def main():
     top.via(xg, yj, 1, 2, pad=0.3)
     # substrate tie below the mirror, to the vss rail under the trunks
     top.put(pcell("ptap1", w="22u", l="1u"), 0.9, 35.3)
-    top.box("M1", RAIL["vss"] - 0.2, 35.33, 1.0, 36.27)
+    top.box("M1", RAIL["vss"] - 0.2, 35.33, 1.3, 36.27)
     top.via(RAIL["vss"], 35.8, 1, 3)
+
+    top.box("TGO", xm - 0.65, ymir - 0.55, 23.0, yhi - 0.2)
 
     # VCN stack beside the mirror
     pads = row(top, 39.0, [(MN2C, 10.5, ["nr1", "vcn"], "vcn")], ["nr1", "vcn"], ["vcn"])
@@ -188,7 +191,7 @@ def main():
     # Chold, and beside it the hold switch, its dummy and the BHOLD inverter
     xh, yh = 4.7, 70.1
     top.put(pcell("cmim", w=f"{CHOLD[0]}u", l=f"{CHOLD[1]}u"), xh, yh)
-    for y in (72.0, 76.5, 81.0, 86.0):
+    for y in (72.0, 75.0, 81.0, 86.0):
         top.put(pcell("via_stack", b_layer="Metal2", t_layer="Metal5"), xh + CHOLD[0] + 0.3, y)
         stack_pads(top, xh + CHOLD[0] + 0.3, y)
     yt = yh + CHOLD[1] + 1.2
@@ -207,8 +210,10 @@ def main():
     pads += row(top, 83.1, [(MHD, 1.6, ["vbp", "vbp"], "bholdb")], ["vbp"], ["bholdb"])
     lines(top, pads, taps)
     top.box("NWell", 0.75, 74.75, 3.35, 84.1)
+    top.box("TGO", 1.0, 71.5, 3.4, 73.5)
+    top.box("TGO", 0.9, 76.9, 3.4, 84.4)
 
-    # trunks, rails and the thick-oxide region
+    # trunks and rails
     height = yt + 1.1
     for net in BOTTOM:
         taps[net].append(0.0)
@@ -220,7 +225,6 @@ def main():
         top.box("M3", X[net] - 0.15, max(0.0, min(ys) - 0.2), X[net] + 0.15, min(height, max(ys) + 0.2))
     for x in RAIL.values():
         top.box("M3", x - 0.25, 0.0, x + 0.25, height)
-    top.box("TGO", 0.8, 0.1, 23.2, height - 0.1)
 
     # ports
     text = {n: (X[n], 0.2) for n in BOTTOM}
