@@ -30,10 +30,10 @@ MHIN = ("nmosHV", 0.3, 0.45, 1)
 CIBP = (21, 31.615)
 CHOLD = (18.2, 18.2)
 
-# rails and trunks on Metal3 along the column; ibias and bholdb share a track at different heights
+# rails and trunks on Metal3 along the column; ibias and vbp share a track at different heights
 RAIL = {"vss": 0.45, "vdd": 23.55}
-X = {"ibias": 1.25, "bholdb": 1.25, "nbp": 2.05, "vcp": 2.85, "ibp": 3.65, "bhold": 4.45, "vbp": 6.0,
-     "nx4": 10.2, "ibn": 11.2, "nr4": 12.0, "nr1": 14.0, "vcn": 18.2, "vs": 19.0}
+X = {"ibias": 1.25, "vbp": 1.25, "nbp": 2.05, "vcp": 2.85, "ibp": 3.65, "bholdb": 4.45,
+     "nx4": 10.2, "ibn": 11.2, "nr4": 12.0, "nr1": 14.0, "vcn": 18.2, "vs": 19.0, "bhold": 21.4}
 BOTTOM = ("ibias", "ibp", "bhold", "ibn")
 TOP = ("vbp", "vcp", "vcn", "vs")
 
@@ -195,23 +195,30 @@ def main():
         top.put(pcell("via_stack", b_layer="Metal2", t_layer="Metal5"), xh + CHOLD[0] + 0.3, y)
         stack_pads(top, xh + CHOLD[0] + 0.3, y)
     yt = yh + CHOLD[1] + 1.2
-    top.put(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), X["vbp"], yt)
-    stack_pads(top, X["vbp"], yt)
-    top.box("TM1", X["vbp"] - 0.82, yt - 4.2, X["vbp"] + 0.82, yt + 0.82)
+    xt = 6.0
+    top.put(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), xt, yt)
+    stack_pads(top, xt, yt)
+    top.box("TM1", xt - 0.82, yt - 4.2, xt + 0.82, yt + 0.82)
+    top.box("M2", X["vbp"] - 0.2, yt - 0.2, xt, yt + 0.2)
+    top.via(X["vbp"], yt, 2, 3)
     taps["vbp"] = [yt]
     top.put(pcell("ptap1", w="2u", l="1u"), 1.0, 69.6)
     top.box("M1", RAIL["vss"] - 0.2, 69.63, 1.1, 70.57)
     top.via(RAIL["vss"], 70.1, 1, 3)
     pads = row(top, 72.2, [(MHIN, 1.6, ["vss", "bholdb"], "bhold")], ["bholdb", "vss"], ["bhold"])
     top.put(pcell("ntap1", w="2u", l="1u"), 1.0, 75.0)
-    top.box("M1", 1.67, 75.9, 1.83, 76.5)
-    pads += row(top, 77.6, [(MHIP, 1.6, ["vdd", "bholdb"], "bhold")], ["bholdb", "vdd"], ["bhold"])
-    pads += row(top, 80.5, [(MHS, 1.6, ["vbp", "nbp"], "bhold")], ["nbp", "vbp"], ["bhold"])
-    pads += row(top, 83.1, [(MHD, 1.6, ["vbp", "vbp"], "bholdb")], ["vbp"], ["bholdb"])
+    # The inverter's PMOS sits between dummy and switch, and VBP leaves on the left, BHOLD on the right,
+    # so that no VBP wire runs beside or across a BHOLD wire.
+    pads += row(top, 77.0, [(MHD, 1.6, ["vbp", "vbp"], "bholdb")], ["vbp"], ["bholdb"])
+    pads += row(top, 79.9, [(MHIP, 1.6, ["vdd", "bholdb"], "bhold")], ["bholdb", "vdd"], ["bhold"])
+    pads += row(top, 82.8, [(MHS, 1.6, ["vbp", "nbp"], "bhold")], ["vbp", "nbp"], ["bhold"])
     lines(top, pads, taps)
+    top.box("M1", 1.0, 75.5, 1.16, 78.8)
+    top.via(1.08, 78.8, 1, 2, pad=0.3)
+    top.box("M2", 0.93, 78.65, 1.75, 78.95)
     top.box("NWell", 0.75, 74.75, 3.35, 84.1)
     top.box("TGO", 1.0, 71.5, 3.4, 73.5)
-    top.box("TGO", 0.9, 76.9, 3.4, 84.4)
+    top.box("TGO", 0.9, 76.35, 3.4, 84.4)
 
     # trunks and rails
     height = yt + 1.1
