@@ -428,6 +428,25 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    the CTIA off its point at that crossing. Fix: both branches track in the loop bench; 70.7 deg there
    (`signoff sim` of the crossings' loop bench on a copy with the change).
 
+## Drawn bias (layout/bias.py, signoff/kiecol_bias.toml)
+1. The first layout failed DRC in four rules (`signoff run signoff/kiecol_bias.toml --only drawn -j 2` on
+   commit 62cb19a); LVS matched. NW.e1 (9 markers): one thick-oxide box over the whole block took in
+   the n-taps, and an n-tap inside ThickGateOx needs 0.62 um of NWell around it, not the PCell's 0.24 um.
+   TGO.a (3): the same box ended across the substrate ties. M1.b: the strap from the wide p-tap to the
+   VSS rail stopped 0.11 um short of the tap's Metal1, which the 22 um PCell starts 0.21 um in from its
+   edge, not 0.08 um as the narrow one does. V2.b (2): one of Chold's bottom-plate via stacks sat on
+   the VDD line beside that line's own Via2 at the rail. Fix: one thick-oxide box over each device
+   group, clear of every tap; the strap overlaps the tap's Metal1; that via stack moved off the line.
+   DRC and LVS then passed (commit 4f983f7).
+2. The drawn hold switch stepped VBP by 1.195 mV as BHOLD rose, against 0.252 mV for the schematic
+   (benches/bias_start.spice at tt, run by hand with the extracted netlist in place of
+   design/bias.spice). Cause: wiring from BHOLD to VBP, which Mhd does not cancel. On commit 4f983f7 it
+   was 1.04 fF: Mhs's gate line ran beside a VBP line, and the VBP lines crossed BHOLD's trunk, which
+   also ran beside IBP's (3.7 fF). Putting the inverter's PMOS between Mhd and Mhs halved it (0.48 fF,
+   the 1.195 mV above). Fix: VBP leaves the switch and its dummy on the left, BHOLD on the right, and
+   BHOLD's trunk runs at the right edge, away from every bias line: 0.09 fF, and the step is 0.331 mV
+   (commit 7ba7fcb, the same deck).
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
   at fast_cold, the signal path drawn and extracted with M1 at 16/0.6 um (CI's sign-off run on commit
