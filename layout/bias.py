@@ -118,7 +118,8 @@ def main():
     top = Cell("bias")
     taps = {}
 
-    # Cibp over the PMOS group; its bottom plate (Metal5) on vdd at the right, its top plate (ibp) above it
+    # Cibp, its bottom plate to the vdd rail, its top plate reached above it
+    # The PMOS group sits under Cibp: the plate is vdd, and every net below it is a PMOS node referred to vdd.
     xc, yc = 2.1, 1.0
     top.put(pcell("cmim", w=f"{CIBP[0]}u", l=f"{CIBP[1]}u"), xc, yc)
     for y in (5.0, 16.8, 28.6):
@@ -153,7 +154,7 @@ def main():
     top.box("NWell", 4.5, 0.15, 22.5, 33.05)
     top.box("TGO", 4.5, 2.0, 22.5, 31.35)
 
-    # NMOS mirrors in one row turned upright, dummies at both ends, the reference in the middle
+    # NMOS mirrors in one row turned upright, dummies at Mn3's size at both ends, the reference in the middle
     ymir = 37.3
     mirror = Cell("mirror")
     devices = [(MN3, ["vss", "vss"], None), (MN2, ["vss", "vcp"], "ibias"), (MN1, ["vss", "nbp"], "ibias"),
@@ -180,7 +181,6 @@ def main():
     top.put(pcell("ptap1", w="22u", l="1u"), 0.9, 35.3)
     top.box("M1", RAIL["vss"] - 0.2, 35.33, 1.3, 36.27)
     top.via(RAIL["vss"], 35.8, 1, 3)
-
     top.box("TGO", xm - 0.65, ymir - 0.55, 23.0, yhi - 0.2)
 
     # VCN stack beside the mirror
@@ -213,6 +213,7 @@ def main():
     pads += row(top, 79.9, [(MHIP, 1.6, ["vdd", "bholdb"], "bhold")], ["bholdb", "vdd"], ["bhold"])
     pads += row(top, 82.8, [(MHS, 1.6, ["vbp", "nbp"], "bhold")], ["vbp", "nbp"], ["bhold"])
     lines(top, pads, taps)
+    # n-tap to Mhip's vdd line
     top.box("M1", 1.0, 75.5, 1.16, 78.8)
     top.via(1.08, 78.8, 1, 2, pad=0.3)
     top.box("M2", 0.93, 78.65, 1.75, 78.95)
