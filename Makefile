@@ -107,18 +107,20 @@ refnoise: layout
 ls-weak:
 	signoff sim signoff/kiecol.toml ls_delay --corner slow_cold
 
-# CI's test command: the drawn blocks' configurations side by side, then the main one, each whole; then
-# the input node's wiring (LR-4). Each run's log is printed whole, in order, after the runs end.
+# CI's test command: every configuration at once, the main one on all cores and each drawn block's on one
+# (the column's on two, for its settling runs), so that the short block runs fill the main one's gaps; then
+# the input node's wiring (LR-4). Each run's log is printed whole, blocks first, after the runs end.
 BLOCK_CONFIGS := $(filter-out signoff/kiecol.toml,$(CONFIGS))
 check: rtl layout
-	@status=0; pids=(); for c in $(BLOCK_CONFIGS); do \
-	  signoff run $$c -j 2 > build/signoff-$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
+	@status=0; pids=(); for c in $(CONFIGS); do \
+	  case $$c in signoff/kiecol.toml) j=$$(nproc);; signoff/kiecol_column.toml) j=2;; *) j=1;; esac; \
+	  echo "signoff run $$c -j $$j" > build/signoff-$$(basename $$c .toml).log; \
+	  signoff run $$c -j $$j >> build/signoff-$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	for p in $${pids[@]}; do wait $$p || status=1; done; \
-	for c in $(BLOCK_CONFIGS); do echo "== signoff run $$c -j 2"; cat build/signoff-$$(basename $$c .toml).log; done; \
-	[ $$status = 0 ] || { echo "== a block configuration failed"; exit 1; }
-	@set -o pipefail; echo "== signoff run signoff/kiecol.toml"; \
-	  signoff run signoff/kiecol.toml 2>&1 | tee build/signoff-kiecol.log
+	for c in $(BLOCK_CONFIGS) signoff/kiecol.toml; do echo "== $$(head -1 build/signoff-$$(basename $$c .toml).log)"; \
+	  tail -n +2 build/signoff-$$(basename $$c .toml).log; done; \
+	[ $$status = 0 ] || { echo "== a configuration failed"; exit 1; }
 	@echo "== input node wiring of the drawn array (LR-4)"; $(MAKE) --no-print-directory input-wiring
 	@echo "== pytest: the tester's gain extraction"; $(MAKE) --no-print-directory test
 	@echo "== open items (signoff/pending)"; cat signoff/pending
