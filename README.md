@@ -185,22 +185,13 @@ needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5
 run's clone): pixels 1 to 7 read 12.65 to 12.96 uV/e- against the dark pixel 0, over outputs of 0.09
 to 0.68 V. `make testmode` runs the sequencer's test mode and the tester on its record: 13.07 uV/e- in
 every pixel, DONE at 209 us (same clone). Crossings (`make crossings`, doc/crossings.md, on
-the CI clone of commit fde1a83 while the datasheet's curves were redrawn in it): 197 of 198 figures met
-at the eleven crossings, the buffer's phase margin 69.0 deg at worst (ff, 3.0 V, 85 C), read noise
-22.22 e- at worst (sf, 3.0 V, 85 C). The CTIA's loop at sf, 3.0 V, -20 C gave no figure: the loop
-bench left HR floating (its switch open), the operating point fell back to ngspice's transient one,
-and the CTIA was left off its point. Both branches now track in the loop bench (commit
-487a20d), and the same crossing reads 70.7 deg (`signoff sim crossings/kiecol_crossings.toml loop
---corner sf_3v0_cold` on a copy with that change); doc/crossings.md is that earlier run's and still
-shows the miss.
+the CI clone of commit 5f2ecb8 after the datasheet's curves were redrawn in it, with the noise bench's
+post step of commit 56aac8a in its tree): 198 of 198 figures met at the eleven crossings, the buffer's
+phase margin 69.0 deg at worst (ff, 3.0 V, 85 C), the CTIA's 69.7 deg (ff, 3.6 V, -20 C, resistors and
+caps wcs), read noise 21.63 e- at worst (sf, 3.0 V, 85 C).
 
-**CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit fde1a83. CI ran again on a clean
-clone of commit 487a20d (shared/ beside it, an empty HOME), after the layout scripts took their
-helpers from layout/kit.py (each GDS unchanged, compared by XOR) and the loop bench's holds both
-tracked: exit 0 in 1642 s on 8 cores, its runs 2.23 h in all; SIGNOFF PASS on all five
-configurations; every figure of signoff/kiecol.toml the same as the fde1a83 run's (values.csv
-compared) except the CTIA's phase margin, which the table above takes from this run; input wiring
-1.80 fF; pytest 24 passed. The two commits after it change documents and comments only.
+**CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit 5f2ecb8: input wiring 1.80 fF,
+pytest 24 passed.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
