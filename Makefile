@@ -132,6 +132,7 @@ layout:
 	$(KLAYOUT) layout/buffer.py
 	$(KLAYOUT) layout/cds.py
 	$(KLAYOUT) layout/col_load.py
+	$(KLAYOUT) layout/column.py
 
 input-wiring: layout
 	signoff extract signoff/kiecol_array.toml pixel_array

@@ -17,7 +17,7 @@ Vtstep tstep 0 0
 * DC paths for .op: noiseless 1e15 H, open above 0.05 Hz
 Lcf pd0 xarr.xpix0.out 1e15
 Lvbp xcore.xbias.nbp vbp 1e15
-Lhr col xcore.hr 1e15
+Lhr col hr 1e15
 Iin pd0 0 dc 0 ac 1
 * kelvin; the bench photodiode's dark current (benches/photodiode.spice)
 Btempk tempk 0 V = temper + 273.15
@@ -32,21 +32,21 @@ set idk = "$&v(idark_t)"
 
 * gain to HS at 1 kHz; sampled noise bandwidth
 ac dec 40 10 1e9
-meas ac zt find vm(xcore.hs) at=1e3
+meas ac zt find vm(hs) at=1e3
 let gq = zt * 2 * pi * 1e3
 set gq = "$&gq"
 let cg_ac = gq * 1.602176634e-19 * 1e6
 echo "cg_uv_per_e_ac = $&cg_ac"
 let f = real(frequency)
 let n = length(f)
-let hn2 = (vm(xcore.hs) * 2 * pi * f / gq)^2
+let hn2 = (vm(hs) * 2 * pi * f / gq)^2
 let nbw = mean((f[1, n - 1] - f[0, n - 2]) * (hn2[1, n - 1] + hn2[0, n - 2]) / 2) * (n - 1)
 let nbw_mhz = nbw / 1e6
 echo "noise_bw_mhz = $&nbw_mhz"
 
 * CDS weight 4 sin^2(pi f T), T = 100 us: on a linear grid of 100 points a period over 50 Hz..10.05 kHz
 * (one period), at its mean of 2 above (0.1% in power against an exact integral); below 50 Hz it is < 1e-3.
-noise v(xcore.hs) Iin lin 101 50 10050 1
+noise v(hs) Iin lin 101 50 10050 1
 setplot noise1
 set filetype = binary
 write noise_low.raw
@@ -58,7 +58,7 @@ let ilo = mean((f[1, n - 1] - f[0, n - 2]) * (sw[1, n - 1] + sw[0, n - 2]) / 2) 
 let wmean = mean((f[1, n - 1] - f[0, n - 2]) * (w[1, n - 1] + w[0, n - 2]) / 2) * (n - 1) / (f[n - 1] - f[0])
 echo "cds_weight_mean = $&wmean"
 set ilo = "$&ilo"
-noise v(xcore.hs) Iin dec 40 10050 1e9 1
+noise v(hs) Iin dec 40 10050 1e9 1
 setplot noise4
 set ihi = "$&onoise_total"
 echo "* chain at HS, 10.05 kHz to 1 GHz, weight 2" > noise_devices.txt

@@ -17,7 +17,7 @@ Vtstep tstep 0 0
 * DC paths for .op: 1e15 H, open above 0.05 Hz
 Lcf pd0 xarr.xpix0.out 1e15
 Lvbp xcore.xbias.nbp vbp 1e15
-Lhr col xcore.hr 1e15
+Lhr col hr 1e15
 * ac inputs: pd0 and IBIAS here; VS and TREFH at the fixture's sources, behind its impedance
 Iin pd0 0 dc 0 ac 0
 Iacb vdd ibias dc 0 ac 0
@@ -27,18 +27,18 @@ op
 * transfers to HS and OUTN; refnoise.py weights them and divides by the gain
 alter @Iin[acmag] = 1
 ac dec 100 10 1e9
-wrdata sens_q.txt vm(xcore.hs) vm(outn)
+wrdata sens_q.txt vm(hs) vm(outn)
 alter @Iin[acmag] = 0
 alter @Vvs[acmag] = 1
 ac dec 100 10 1e9
-wrdata sens_vs.txt vm(xcore.hs) vm(outn)
+wrdata sens_vs.txt vm(hs) vm(outn)
 alter @Vvs[acmag] = 0
 alter @Vtrefh[acmag] = 1
 ac dec 100 10 1e9
-wrdata sens_tref.txt vm(xcore.hs) vm(outn)
+wrdata sens_tref.txt vm(hs) vm(outn)
 alter @Vtrefh[acmag] = 0
 alter @Iacb[acmag] = 1
 ac dec 100 10 1e9
-wrdata sens_ibias.txt vm(xcore.hs) vm(outn)
+wrdata sens_ibias.txt vm(hs) vm(outn)
 .endc
 .end

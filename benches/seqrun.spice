@@ -25,7 +25,7 @@ Apins [clk_a rstn_a test_a lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo
 + v(sel4_h) v(sel5_h) v(sel6_h) v(sel7_h)
 + v(rst0_h) v(rst1_h) v(rst2_h) v(rst3_h)
 + v(rst4_h) v(rst5_h) v(rst6_h) v(rst7_h)
-+ v(xcore.shr_h) v(xcore.shs_h) v(xcore.tstep_h)
++ v(shr_h) v(shs_h) v(tstep_h)
 + v(xarr.xpix0.out) v(xarr.xpix1.out) v(xarr.xpix2.out) v(xarr.xpix3.out)
 + v(xarr.xpix4.out) v(xarr.xpix5.out) v(xarr.xpix6.out) v(xarr.xpix7.out)
 
@@ -82,13 +82,13 @@ if done_max > thr
     meas tran tz when v(valid)=thr fall=$z1
     meas tran ts when v(valid)=thr fall=$z2
     * sample instants: SHR's fall, and the two SHS falls
-    meas tran tr when v(xcore.shr_h)=thh fall=$k1
-    meas tran t1 when v(xcore.shs_h)=thh fall=$z1
-    meas tran t2 when v(xcore.shs_h)=thh fall=$z2
+    meas tran tr when v(shr_h)=thh fall=$k1
+    meas tran t1 when v(shs_h)=thh fall=$z1
+    meas tran t2 when v(shs_h)=thh fall=$z2
     * edge order: SEL_k's fall, RST_k's rise, TSTEP's fall
     meas tran tsel when v(sel{$k}_h)=thh fall=1
     meas tran trr when v(rst{$k}_h)=thh rise=1
-    meas tran ttf when v(xcore.tstep_h)=thh fall=$k1
+    meas tran ttf when v(tstep_h)=thh fall=$k1
     * reads 100 ns before each valid window ends
     let tzr = tz - 100n
     let tsr = ts - 100n

@@ -31,7 +31,7 @@ Vtstep tstep 0 0
 Vbhold bhold 0 0   $ VBP tracks
 
 .options method=gear reltol=1e-4 gmin=1e-15
-.save v(vdd) v(vbp) v(vcp) v(vcn) v(xcore.ibn) v(xcore.xload.vcn) v(xcore.ibp)
+.save v(vdd) v(vbp) v(vcp) v(vcn) v(ibn) v(xcore.xload.vcn) v(ibp)
 * every node from 0 V
 .tran 10n 50u 0 50n uic
 .control
@@ -39,7 +39,7 @@ run
 * t_settle_us: from t = 0 until the last bias node is within 1% of its value at 50 us
 let tmax = 0
 let bad = 0
-foreach nd vbp vcp vcn xcore.ibn xcore.xload.vcn xcore.ibp
+foreach nd vbp vcp vcn ibn xcore.xload.vcn ibp
   let vv = v($nd)
   let vf = vv[length(vv) - 1]
   let tol = abs(vf) * 0.01

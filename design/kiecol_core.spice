@@ -14,13 +14,18 @@ Xarr pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 col rst0_h rst1_h rst2_h rst3_h rst4_h rst5
 + sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h tref vs vbp vcp vcn vdd vss pixel_array
 Xper col tref vbp vcp vcn vs trefh trefl ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h
-+ rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h shr shs tstep bhold outp outn vdd vddd vss kiecol_periph
++ rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h shr shs tstep bhold outp outn vdd vddd vss
++ shr_h shs_h bhold_h tstep_h tstep_hb hr hs ibn ibp kiecol_periph
+Xwires col tref vbp vcp vcn ibn ibp hs hr shr_h shs_h bhold_h tstep_h tstep_hb outp outn
++ sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h
++ vss kiecol_wires
 .ends kiecol_core
 
 * the periphery: level shifters, column load, sample-and-hold, buffers, bias, TREF switch
 .subckt kiecol_periph col tref vbp vcp vcn vs trefh trefl ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h
 + rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h shr shs tstep bhold outp outn vdd vddd vss
++ shr_h shs_h bhold_h tstep_h tstep_hb hr hs ibn ibp
 * level shifters: _h on VDD, _hb its inverse
 Xls_sel0 sel0 sel0_h sel0_hb vddd vdd vss ls
 Xls_sel1 sel1 sel1_h sel1_hb vddd vdd vss ls
@@ -43,7 +48,20 @@ Xls_shs shs shs_h shs_hb vddd vdd vss ls
 Xls_tstep tstep tstep_h tstep_hb vddd vdd vss ls
 Xls_bhold bhold bhold_h bhold_hb vddd vdd vss ls
 
-* wire estimates between blocks until the column is assembled: the length along the column at 0.15 fF/um
+Xload col ibn vdd vss col_load
+Xcds col shr_h shs_h hr hs vdd vss cds
+* buffers at unity gain (inn = out), wired here so the loop bench can break the loop
+Xbufp hs outp outp ibp vdd vss buffer
+Xbufn hr outn outn ibp vdd vss buffer
+Xbias ibias vs bhold_h vbp vcp vcn ibn ibp vdd vss bias
+Xtref trefh trefl tstep_h tstep_hb tref vdd vss tref_sw
+.ends kiecol_periph
+
+.subckt kiecol_wires col tref vbp vcp vcn ibn ibp hs hr shr_h shs_h bhold_h tstep_h tstep_hb outp outn
++ sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h
++ vss
+* The drawn column (kiecol_column.spice) has no estimates: its extraction carries the wires.
+* wire estimates between blocks, where the column is simulated as blocks: the length along the column at 0.15 fF/um
 * (Metal2 or Metal3 between neighbours; the array's COL extracts at 0.12). The drawn blocks' own wiring is in
 * their extracted netlists. Blocks below the array's edge (doc/floorplan.md): level shifters 0-120 um, bias
 * 120-200, TREF switch 200-220, column load 220-298, OUTN's buffer turned over 298-694 (its Cc first), holds
@@ -82,12 +100,4 @@ Cw_rst4 rst4_h vss 21f
 Cw_rst5 rst5_h vss 24f
 Cw_rst6 rst6_h vss 27f
 Cw_rst7 rst7_h vss 30f
-
-Xload col ibn vdd vss col_load
-Xcds col shr_h shs_h hr hs vdd vss cds
-* buffers at unity gain (inn = out), wired here so the loop bench can break the loop
-Xbufp hs outp outp ibp vdd vss buffer
-Xbufn hr outn outn ibp vdd vss buffer
-Xbias ibias vs bhold_h vbp vcp vcn ibn ibp vdd vss bias
-Xtref trefh trefl tstep_h tstep_hb tref vdd vss tref_sw
-.ends kiecol_periph
+.ends kiecol_wires
