@@ -6,13 +6,16 @@ BLOCK = globals().get("block", "pixel_array")
 GDS = f"build/layout/{BLOCK}.gds"
 PNG = f"doc/{BLOCK}.png"
 LYP = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-# the array's two bottom pixels; the buffer's transistors, Rz and the end of Cc; the holds and load whole;
-# the column whole, turned on its side with the array on the right
+# the array's two bottom pixels; the buffer's transistors, Rz and the end of Cc; the other blocks whole,
+# the column turned on its side with the array on the right
 VIEW = {"pixel_array": (lambda b: (b.bottom, b.bottom + 2.1 * 20.0), 600, 930),
         "buffer": (lambda b: (b.top - 152.0, b.top), 300, 1900),
         "cds": (lambda b: (b.bottom, b.top), 200, 1000),
         "col_load": (lambda b: (b.bottom, b.top), 300, 930),
+        "tref_sw": (lambda b: (b.bottom, b.top), 300, 500),
+        "ls": (lambda b: (b.bottom, b.top), 930, 320),
         "column": (lambda b: (b.bottom, b.top), 2400, 70)}
+TURNED = ("column",)
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
@@ -27,7 +30,7 @@ cell = source.dbbox()
 span, width, height = VIEW[BLOCK]
 bottom, top = span(cell)
 box = pya.DBox(cell.left, bottom, cell.right, top)
-if width > height:
+if BLOCK in TURNED:
     turned = cv.layout().create_cell(BLOCK + "_turned")
     turned.insert(pya.DCellInstArray(source.cell_index(), pya.DCplxTrans(1, 270, False, 0, 0)))
     cv.cell = turned
