@@ -126,7 +126,7 @@ def main():
         if name != "vdd":
             top.vline(4, x, y, yl - 1.0 if name == "col" else ylt)
         top.via(x, y, 3, 4)
-        top.hline(3, y, min(x, LANE[name]), max(x, LANE[name]))
+        top.hline(3, y, min(x, LANE[name]), max(x, LANE[name]), w=0.4)
         top.via(LANE[name], y, 2, 3)
         top.vline(2, LANE[name], yht, y, w=0.4)
 
