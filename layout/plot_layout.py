@@ -12,6 +12,7 @@ VIEW = {"pixel_array": (lambda b: (b.bottom, b.bottom + 2.1 * 20.0), 600, 930),
         "buffer": (lambda b: (b.top - 152.0, b.top), 300, 1900),
         "cds": (lambda b: (b.bottom, b.top), 200, 1000),
         "col_load": (lambda b: (b.bottom, b.top), 300, 930),
+        "bias": (lambda b: (b.bottom, b.top), 300, 1100),
         "tref_sw": (lambda b: (b.bottom, b.top), 300, 500),
         "ls": (lambda b: (b.bottom, b.top), 930, 320),
         "column": (lambda b: (b.bottom, b.top), 2400, 70)}
