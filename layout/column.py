@@ -30,22 +30,40 @@ HOLD_PIN = {"hr": (1.9, 26.865), "hs": (1.9, 90.145)}
 # column load (layout/col_load.py)
 LOAD = {"col": 22.85, "ibn": 22.3, "vss": 0.35, "vdd": (20.4, 70.35)}
 
+# the upper blocks' x offsets, so that every block stays inside the array's box
+X_TREF, X_BIAS, X_LS = 11.0, -0.1, -0.15
+GAP_TREF = 8.0          # between the TREF switch and the bias: eight jog levels
+GAP_LS = 7.0            # between the bias and the level shifters: six jog levels
+# Metal4 tracks through the bias, over none of its Metal3 trunks
+TREF_B, COL_B = 7.2, 8.6
+SW = {"bhold": 15.0, "tstep_hb": 16.4, "shr": SHR, "shs": 20.0, "tstep": 21.0}
+# level shifter rows from the bias up: the four that feed the periphery, then each row's select and reset
+ROWS = ["tstep", "bhold", "shs", "shr"] + [f"{n}{i}" for i in range(8) for n in ("sel", "rst")]
+# row lines on Metal5 over the array's right half, where its Metal4 is free; select lines start at 14 um
+# and reset lines at 16.87 um on Metal3, so the select lines take the left tracks
+ROW_X = {f"sel{i}": 16.72 + 0.42 * i for i in range(8)}
+ROW_X.update({f"rst{i}": 20.08 + 0.42 * i for i in range(8)})
+ROW_Y = {"sel": 13.475, "rst": 12.35}    # the row lines' y in a pixel (layout/pixel_array.py)
+
 MLAYER = {1: "M1", 2: "M2", 3: "M3", 4: "M4", 5: "M5"}
 TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25)}
 
 
 def block(name):
-    """A drawn block as a cell of this layout. Its labels are dropped, because the two buffers'
-    inp, inn and out would name different nets alike; the column labels its own ports."""
+    """A drawn block as a cell of this layout, and its port labels by name. The labels are dropped from the
+    cell, because the two buffers' inp, inn and out would name different nets alike; the column labels its
+    own ports."""
     src = pya.Layout()
     src.read(f"{BUILD}/{name}.gds")
     c = ly.create_cell(name)
     c.copy_tree(src.top_cell())
+    ports = {}
     for li in ly.layer_indexes():
         texts = [s for s in c.shapes(li).each() if s.is_text()]
         for s in texts:
+            ports[s.text_string] = (s.dtext.x, s.dtext.y)
             c.shapes(li).erase(s)
-    return c
+    return c, ports
 
 
 class Column(Cell):
@@ -56,13 +74,25 @@ class Column(Cell):
     def hline(self, m, y, x1, x2, w=0.3):
         self.box(MLAYER[m], min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
 
+    def via1(self, x, y, hi):
+        """Via1 onto a Metal1 strip or rail of a block, no Metal1 pad, then vias up to Metal hi."""
+        self.box("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.via(x, y, 2, hi)
+
+    def via45(self, x, y):
+        """Via4 under a 0.2 um Metal5 row line that encloses it, on a Metal4 pad."""
+        self.box("M4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
     def label(self, name, m, x, y):
         self.c.shapes(ly.layer(*TEXT[MLAYER[m]])).insert(pya.DText(name, pya.DTrans(g(x), g(y))))
 
 
 def main():
     top = Column("column")
-    cells = {n: block(n) for n in ("buffer", "cds", "col_load", "pixel_array")}
+    blocks = {n: block(n) for n in ("buffer", "cds", "col_load", "tref_sw", "bias", "ls", "pixel_array")}
+    cells = {n: c for n, (c, _) in blocks.items()}
+    port = {n: p for n, (_, p) in blocks.items()}
     height = {n: c.dbbox().height() for n, c in cells.items()}
 
     # placement from the bottom: OUTP's buffer, the holds and OUTN's buffer turned over, the load
@@ -94,7 +124,14 @@ def main():
         top.hline(5, f(STRAP), BUF["inn"], BUF["out"], w=0.4)
 
     # vss: one Metal4 line from the load to the column's foot, tied to every block on the way
-    top.vline(4, VSS, 0.3, yl - 1.8, w=0.6)
+    yt = ylt + GAP + 0.3                              # TREF switch's origin
+    yb = yt + cells["tref_sw"].dbbox().top + GAP_TREF    # bias's lower edge
+    ybt = yb + height["bias"]
+    pitch = 2 * port["ls"]["vss"][1]                  # the level shifter's supply labels sit mid-row
+    ys = ybt + GAP_LS + 0.3                           # first level shifter row
+    yst = ys + len(ROWS) * pitch                      # last row's upper edge
+    ya = yst + 0.3 + 3.0 + 0.8                        # the array's origin; its thick oxide reaches 0.8 below
+    top.vline(4, VSS, 0.3, yb + 0.5, w=0.6)
     top.vline(2, LOAD["vss"], yl - 2.0, yl, w=0.4)
     top.hline(2, yl - 1.8, LOAD["vss"], VSS, w=0.4)
     top.via(VSS, yl - 1.8, 2, 4)
@@ -108,7 +145,7 @@ def main():
     xl, yr = LOAD["vdd"]
     top.via(xl, yl + yr, 1, 4)
     top.hline(4, yl + yr, xl, VDD)
-    top.vline(4, VDD, yn - 1.6 - 0.7 * 3, yl + yr + 0.15)
+    top.vline(4, VDD, yn - 1.6 - 0.7 * 3, yb + 0.5)
     xv, yv = BUF["vdd"]
     top.via(xv, bn(yv), 3, 4)
     top.hline(4, bn(yv), xv, VDD)
@@ -124,14 +161,14 @@ def main():
     for i, (name, x) in enumerate((("col", COL), ("shr", SHR), ("shs", SHS), ("vdd", VDD))):
         y = yn - 1.6 - 0.7 * i
         if name != "vdd":
-            top.vline(4, x, y, yl - 1.0 if name == "col" else ylt)
+            top.vline(4, x, y, yl - 1.0 if name == "col" else yb - 5.7 if name == "shs" else ybt + 2.6)
         top.via(x, y, 3, 4)
         top.hline(3, y, min(x, LANE[name]), max(x, LANE[name]), w=0.4)
         top.via(LANE[name], y, 2, 3)
         top.vline(2, LANE[name], yht, y, w=0.4)
 
     # ibp: Metal4 over the load and OUTN's buffer, Metal3 through the holds, to each buffer's ibp line
-    top.vline(4, IBP, bn(BUF["ibp_y"]), ylt)
+    top.vline(4, IBP, bn(BUF["ibp_y"]), yb - 3.6)
     top.via(IBP, bn(BUF["ibp_y"]), 2, 4)
     top.vline(4, IBP, yht + 0.6, bn(BUF["ibp_y"]))
     top.via(IBP, yht + 0.6, 3, 4)
@@ -155,15 +192,170 @@ def main():
     top.hline(4, yo, OUTN, OUTN_HOLD)
     top.vline(4, OUTN, 0.15, yo)
 
-    # the array above the periphery; the bias, TREF switch and level shifters are not drawn yet
-    ya = ylt + GAP + 20.0 + GAP + 80.0 + GAP + 120.0 + GAP + 0.8
+    # the upper blocks: TREF switch, bias, level shifters, array
+    top.put(cells["tref_sw"], X_TREF, yt)
+    top.put(cells["bias"], X_BIAS, yb)
+    for i in range(len(ROWS)):
+        top.put(cells["ls"], X_LS, ys + pitch * (i + i % 2), mirror=bool(i % 2))
     top.put(cells["pixel_array"], 0, ya)
+
+    def tr(name):                                     # a TREF switch port
+        x, y = port["tref_sw"][name]
+        return X_TREF + x, yt + y
+
+    def bi(name):                                     # a bias port's x
+        return X_BIAS + port["bias"][name][0]
+
+    def ls(row, name, y=None):                        # a level shifter port in a row, at its own y or y
+        x, y0 = port["ls"][name]
+        y = y0 if y is None else y
+        return X_LS + x, ys + pitch * row + (pitch - y if row % 2 else y)
+
+    def ar(name):                                     # an array line's x
+        return port["pixel_array"][name][0]
+
+    # Below the bias, one jog level each: bhold, ibn, col, tref, ibp, tstep_hb, tstep, shs.
+    level = {n: yb - 0.8 - 0.7 * i for i, n in enumerate(("bhold", "ibn", "col", "tref", "ibp", "tstep_hb",
+                                                          "tstep", "shs"))}
+    y = level["bhold"]                                # bhold_h into the bias's lower edge
+    top.vline(4, SW["bhold"], y, ybt + 1.2)
+    top.via(SW["bhold"], y, 2, 4)
+    top.hline(2, y, bi("bhold"), SW["bhold"])
+    top.via(bi("bhold"), y, 2, 3)
+    top.vline(3, bi("bhold"), y, yb)
+    y = level["ibn"]                                  # ibn to the load's trunk
+    top.vline(3, bi("ibn"), y, yb)
+    top.via(bi("ibn"), y, 2, 3)
+    top.hline(2, y, bi("ibn"), LOAD["ibn"])
+    top.via(LOAD["ibn"], y, 2, 3)
+    top.vline(3, LOAD["ibn"], ylt, y, w=0.2)       # 0.2 um as the load's trunks, clear of col's vias
+    y = level["col"]                                  # col from the load's trunk
+    top.vline(3, LOAD["col"], ylt, y, w=0.2)
+    top.via(LOAD["col"], y, 2, 3)
+    top.hline(2, y, COL_B, LOAD["col"])
+    top.via(COL_B, y, 2, 4)
+    top.vline(4, COL_B, y, ybt + 4.0)
+    y = level["tref"]                                 # tref up from the switch
+    xt, yp0 = tr("tref")
+    top.via1(xt, yp0, 3)
+    top.vline(3, xt, yp0, y)
+    top.via(xt, y, 3, 4)
+    top.hline(4, y, TREF_B, xt)
+    top.vline(4, TREF_B, y, ybt + 4.7)
+    y = level["ibp"]                                  # ibp from the bias down to the buffers
+    top.vline(3, bi("ibp"), y, yb)
+    top.via(bi("ibp"), y, 2, 3)
+    top.hline(2, y, bi("ibp"), IBP)
+    top.via(IBP, y, 2, 4)
+    for name, pin in (("tstep_hb", "tstepb"), ("tstep", "tstep")):   # the switch's gates
+        y = level[name]
+        top.vline(4, SW[name], y, ybt + 1.2 + 0.7 * list(SW).index(name))
+        top.via(SW[name], y, 2, 4)
+        xg, yg = tr(pin)
+        top.hline(2, y, xg, SW[name])
+        top.via(xg, y, 2, 3)
+        top.vline(3, xg, yg, y)
+        top.via1(xg, yg, 3)
+    y = level["shs"]
+    top.vline(4, SW["shs"], y, ybt + 3.3)
+    top.hline(4, y, SHS, SW["shs"])
+
+    # supplies of the bias and the TREF switch
+    top.via(X_BIAS + port["bias"]["vss"][0] + 0.15, yb + 0.5, 3, 4)
+    xd = X_BIAS + port["bias"]["vdd"][0]
+    top.via(xd, yb + 0.5, 3, 4)
+    top.hline(4, yb + 0.5, VDD, xd)
+    xs, y0 = tr("vss")
+    top.via1(xs, y0, 2)
+    top.hline(2, y0, VSS, xs)
+    top.via(VSS, y0, 2, 4)
+    xs, y0 = tr("vdd")
+    top.via1(xs, y0, 2)
+    top.hline(2, y0, xs, VDD - 0.6)
+    top.via(VDD - 0.6, y0, 2, 4)
+    top.hline(4, y0, VDD - 0.6, VDD)
+
+    # Between the bias and the level shifters: the array's biases cross on Metal2 jogs, col and tref change
+    # layer, the level shifters' lines to the periphery come down from Metal5, and the supplies join.
+    xv, xd = X_BIAS + port["bias"]["vss"][0], X_BIAS + port["bias"]["vdd"][0]
+    xsl, xdl = X_LS + port["ls"]["vss"][0], X_LS + port["ls"]["vdd"][0]
+    top.box("M3", xv - 0.25, ybt, xv + 0.25, ybt + 0.75)
+    top.box("M3", xd - 0.25, ybt, xd + 0.25, ybt + 0.75)
+    top.box("M2", xsl - 0.2, ybt + 0.25, xsl + 0.2, ys)
+    top.box("M2", xdl - 0.2, ybt + 0.25, xdl + 0.2, ys)
+    for x in ((xv - 0.25 + xsl + 0.2) / 2, (xd + 0.25 + xdl - 0.2) / 2):
+        top.box("V2", x - 0.095, ybt + 0.405, x + 0.095, ybt + 0.595)
+    for i, (name, sw) in enumerate((("vbp", "bhold"), ("vcp", "tstep_hb"), ("vcn", "shr"), ("vs", "shs"))):
+        y = ybt + 1.2 + 0.7 * i
+        top.vline(3, bi(name), ybt, y)
+        top.via(bi(name), y, 2, 3)
+        top.hline(2, y, bi(name), ar(name))
+        top.via(ar(name), y, 2, 3)
+        top.vline(3, ar(name), y, yst + 1.0)
+        top.via(SW[sw], y, 4, 5)
+    y = ybt + 4.0
+    top.via(COL_B, y, 3, 4)
+    top.hline(3, y, COL_B, ar("col"))
+    top.vline(3, ar("col"), y, yst + 1.0)
+    top.via(SW["tstep"], y, 4, 5)
+    y = ybt + 4.7
+    top.via(TREF_B, y, 4, 5)
+    top.hline(5, y, TREF_B, ar("tref"), w=0.4)
+    top.vline(5, ar("tref"), y, ya, w=0.8)
+
+    # Level shifter outputs: the periphery's four down on Metal5, the row lines up on Metal5 to their rows.
+    # The out strip is 0.21 um wide at its label: a 0.29 um pad centred on it keeps 0.2 um from the next Metal1.
+    for row, name in enumerate(ROWS):
+        xo, yo = ls(row, "out")
+        xo -= 0.025
+        top.box("M1", xo - 0.145, yo - 0.15, xo + 0.145, yo + 0.15)
+        top.via1(xo, yo, 4)
+        top.label(name, 1, *ls(row, "in"))
+        if name in SW:
+            top.hline(4, yo, xo, SW[name])
+            top.via(SW[name], yo, 4, 5)
+            top.vline(5, SW[name], ybt + 1.2 + 0.7 * list(SW).index(name), yo)
+            continue
+        x = ROW_X[name]
+        top.hline(4, yo, xo, x)
+        top.via45(x, yo)
+        yr = ya + ROW_Y[name[:3]] + 20.0 * int(name[3])
+        top.box("M5", x - 0.1, yo - 0.15, x + 0.1, yr + 0.15)
+        top.via(x, yr, 3, 4)
+        top.box("V4", x - 0.095, yr - 0.095, x + 0.095, yr + 0.095)
+    xo, yo = ls(0, "outb", 1.0)                         # tstep_hb from the first row's inverse output, below out
+    top.box("M1", xo - 0.15, yo - 0.15, xo + 0.15, yo + 0.15)
+    top.via1(xo, yo, 4)
+    top.hline(4, yo, xo, SW["tstep_hb"])
+    top.via(SW["tstep_hb"], yo, 4, 5)
+    top.vline(5, SW["tstep_hb"], ybt + 1.2 + 0.7, yo)
+
+    # Above the level shifters: the biases and col up into the array's Metal2 lines, vdd across on Metal2,
+    # vss across on Metal4 to the array's right edge.
+    y = yst + 1.0
+    for name in ("vs", "vcn", "col", "vcp", "vbp"):
+        top.via(ar(name), y, 2, 3)
+        top.vline(2, ar(name), y, ya, w=0.4)
+    top.vline(2, xdl, yst, y, w=0.4)
+    top.hline(2, y, ar("vdd"), xdl, w=0.4)
+    top.vline(2, ar("vdd"), y, ya, w=0.4)
+    y = yst + 1.8
+    top.vline(2, xsl, yst, y, w=0.4)
+    top.via(xsl, y, 2, 4)
+    top.hline(4, y, xsl, ar("vss"), w=0.4)
+    top.via(ar("vss"), y, 2, 4)
+    top.vline(2, ar("vss"), y, ya, w=0.4)
 
     # ports
     top.label("outp", 5, 12.0, yp + 0.3)
     top.label("outn", 4, OUTN, 0.3)
     top.label("vss", 4, VSS, 0.3)
     top.label("vdd", 2, LANE["vdd"], yh + 0.3)
+    top.label("vddd", 2, X_LS + port["ls"]["vddd"][0], ys + 3.0)
+    top.label("vs", 3, ar("vs"), ys + 3.0)
+    top.label("ibias", 3, bi("ibias"), yb + 0.2)
+    top.label("trefh", 1, *tr("trefh"))
+    top.label("trefl", 1, *tr("trefl"))
     for i in range(8):
         top.label(f"pd{i}", 1, 3.03, ya + 9.6 + 20.0 * i)
 
