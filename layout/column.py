@@ -13,13 +13,12 @@ GAP = 5.0       # between blocks, for the jogs
 
 # tracks along the column (x, um), chosen from each block's metal use
 VSS = 0.9       # Metal4 on the left edge, over the holds' bottom-plate via stacks
-OUTN = 2.8      # Metal4 down OUTP's buffer, left of its Cc plate's inner field
+OUTN = 2.8      # Metal4 down OUTP's buffer, clear of its vss trunk
 OUTN_HOLD = 8.8  # Metal3 through the holds, the line of OUTN's own inn trunk
 IBP = 10.4      # Metal4 between the buffers' inn and tail trunks, Metal3 through the holds
 COL = 13.6      # Metal4 between tail and inp trunks of OUTN's buffer
 SHR, SHS = 17.0, 18.2   # Metal4, over no trunk of OUTN's buffer
 VDD = 22.0      # Metal4 beside OUTN's buffer's out trunk
-HOLD_IN = 15.2  # HR and HS on Metal4 to the buffers' inp trunks
 STRAP = 375.0   # buffer's own y of the Metal5 strap from out to inn (unity gain)
 
 # buffer ports in its own frame (layout/buffer.py)
@@ -95,7 +94,8 @@ def main():
     port = {n: p for n, (_, p) in blocks.items()}
     height = {n: c.dbbox().height() for n, c in cells.items()}
 
-    # placement from the bottom: OUTP's buffer, the holds and OUTN's buffer turned over, the load
+    # placement from the foot: OUTP's buffer, the holds and OUTN's buffer turned over, the load, the TREF
+    # switch, the bias, the level shifters and the array
     yp = 0.0
     top.put(cells["buffer"], 0, yp)
     yh = yp + height["buffer"] + GAP                  # holds' lower edge
@@ -107,6 +107,13 @@ def main():
     yl = ynt + GAP
     ylt = yl + height["col_load"]
     top.put(cells["col_load"], 0, yl)
+    yt = ylt + GAP + 0.3                              # TREF switch's origin; its oxide reaches 0.3 below
+    yb = yt + cells["tref_sw"].dbbox().top + GAP_TREF    # bias's lower edge
+    ybt = yb + height["bias"]
+    pitch = 2 * port["ls"]["vss"][1]                  # the level shifter's supply labels sit mid-row
+    ys = ybt + GAP_LS + 0.3                           # first level shifter row
+    yst = ys + len(ROWS) * pitch                      # last row's upper edge
+    ya = yst + 0.3 + 3.0 + 0.8                        # the array's origin; its oxide reaches 0.8 below
 
     def bp(y):                                        # OUTP's buffer's own y to the column's
         return yp + y
@@ -123,14 +130,7 @@ def main():
             top.via(x, f(STRAP), 3, 5)
         top.hline(5, f(STRAP), BUF["inn"], BUF["out"], w=0.4)
 
-    # vss: one Metal4 line from the load to the column's foot, tied to every block on the way
-    yt = ylt + GAP + 0.3                              # TREF switch's origin
-    yb = yt + cells["tref_sw"].dbbox().top + GAP_TREF    # bias's lower edge
-    ybt = yb + height["bias"]
-    pitch = 2 * port["ls"]["vss"][1]                  # the level shifter's supply labels sit mid-row
-    ys = ybt + GAP_LS + 0.3                           # first level shifter row
-    yst = ys + len(ROWS) * pitch                      # last row's upper edge
-    ya = yst + 0.3 + 3.0 + 0.8                        # the array's origin; its thick oxide reaches 0.8 below
+    # vss: one Metal4 line from the bias to the column's foot, tied to every block on the way
     top.vline(4, VSS, 0.3, yb + 0.5, w=0.6)
     top.vline(2, LOAD["vss"], yl - 2.0, yl, w=0.4)
     top.hline(2, yl - 1.8, LOAD["vss"], VSS, w=0.4)
@@ -141,7 +141,7 @@ def main():
         top.via(BUF["vss"], yv, 3, 4)
         top.hline(4, yv, VSS - 0.3, BUF["vss"] + 0.2, w=0.4)
 
-    # vdd: the load's rail, down past OUTN's buffer to the holds' lane, then into OUTP's buffer
+    # vdd: from the bias past the load's rail and OUTN's buffer to the holds' lane, then into OUTP's buffer
     xl, yr = LOAD["vdd"]
     top.via(xl, yl + yr, 1, 4)
     top.hline(4, yl + yr, xl, VDD)
@@ -180,10 +180,10 @@ def main():
     # HR up to OUTN's buffer, HS down to OUTP's: from each hold's via stack on Metal4 to the inp trunk
     for pin, edge, yv in (("hr", yn, yn - 0.5), ("hs", yp + height["buffer"], yh - 0.6)):
         x0, y0 = HOLD_PIN[pin]
-        top.hline(4, hd(y0), x0, HOLD_IN)
-        top.vline(4, HOLD_IN, min(hd(y0), yv), max(hd(y0), yv))
-        top.via(HOLD_IN, yv, 3, 4)
-        top.vline(3, HOLD_IN, min(edge, yv), max(edge, yv), w=0.4)
+        top.hline(4, hd(y0), x0, BUF["inp"])
+        top.vline(4, BUF["inp"], hd(y0), yv)
+        top.via(BUF["inp"], yv, 3, 4)
+        top.vline(3, BUF["inp"], edge, yv, w=0.4)
 
     # OUTN: its buffer's inn trunk on through the holds, then Metal4 down to the column's foot
     yo = yh - 1.8

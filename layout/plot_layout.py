@@ -36,6 +36,7 @@ if BLOCK in TURNED:
     turned.insert(pya.DCellInstArray(source.cell_index(), pya.DCplxTrans(1, 270, False, 0, 0)))
     cv.cell = turned
     view.max_hier()
+    view.set_config("text-visible", "false")         # a hundred port names would hide the column
     box = pya.DBox(bottom, -cell.right, top, -cell.left)
 view.zoom_box(box.enlarged(1.0, 1.0))
 view.save_image(PNG, width, height)

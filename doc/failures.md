@@ -440,6 +440,16 @@ commit 381e6bf or on scratch copies of it, the array extracted.
    0.14 um and 0.11 um from them. Fix: rails, ties and vias centred on the edges, where the neighbour's
    coincide with them. The row pitch fell from 6.75 to 6.42 um with the substrate tie's pSD.
 
+## Column assembly (layout/column.py, signoff/kiecol_column.toml)
+1. The column's first DRC (`signoff run signoff/kiecol_column.toml --only drc`, the four blocks drawn
+   before the merges, commit 388efaf) failed M3.b twice, below OUTN's buffer. Cause: vdd's Metal3 jog
+   from the hold lane to its Metal4 track is 0.45 um long, and a 0.3 um line between two 0.4 um via pads
+   0.05 um apart leaves a notch. Fix: every jog there as wide as its pads (commit c2bb3e6).
+2. With the first level shifter merged (commit 6653b3f), the column failed DRC where the flipped rows
+   share their rails: 21 pSD.b, 559 Cnt.b and 29 V1.b errors (`signoff run --only drc,lvs`, LVS already
+   matching). This is the tiling fault of item 2 under "Drawn TREF switch and level shifter". Fix: that
+   branch merged again (rails centred on the row edges, 5.42 um pitch); DRC then passed at commit fc86bac.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 23.13 e- at slow_hot_low_res and 17.32 e-
   at fast_cold, the signal path drawn and extracted with M1 at 16/0.6 um (CI's sign-off run on commit

@@ -1,9 +1,8 @@
 # Column floorplan
 
 A column is 24.0 um wide, so that sixteen columns stand side by side, and its blocks stack along it
-below the pixel array. The array, the column load, the holds and the two buffers are drawn
-(layout/*.py) and each fits the pitch; the level shifters, the bias and the TREF switch are still
-schematic, and their heights below are estimates. The order keeps every held node short and away from
+below the pixel array. Every block is drawn (layout/*.py) and fits the pitch. The table gives the
+floorplan as first estimated; the drawn positions are under "The assembled column" below. The order keeps every held node short and away from
 the buffers' Miller caps, whose bottom plates swing with OUTP and OUTN.
 
 ![floorplan](floorplan.png)
@@ -20,9 +19,10 @@ the buffers' Miller caps, whose bottom plates swing with OUTP and OUTN.
 | OUTP's buffer (transistors first) | 821 to 1216 | 395.6 | 23.0 x 395.6 | HS in at its upper end; OUTP |
 
 About 1216 um in all (doc/floorplan.png, drawn by `make floorplan`). The drawn blocks' boxes are
-those that `make layout` writes. Until the column is assembled, the wires between blocks are estimates
-in design/kiecol_core.spice at 0.15 fF/um along these positions, and each drawn block's own wiring
-comes from its extraction.
+those that `make layout` writes. Where the column is simulated as blocks (signoff/kiecol.toml), the
+wires between them are estimates at 0.15 fF/um along these positions (kiecol_wires in
+design/kiecol_core.spice), and each drawn block's own wiring comes from its extraction. The assembled
+column (signoff/kiecol_column.toml) is extracted whole, wires included.
 
 Each buffer's transistors face the holds, so HS and HR are about 20 um each (3 fF). The price is that
 OUTN's buffer stands between the array and the holds: COL (104 fF), SHR and SHS (96 fF each) and IBP
@@ -31,6 +31,44 @@ is held: COL is driven by the selected follower, SHR and SHS by their level shif
 bias block's diode, and OUTN moves only while HR is sampled, when HS is not yet held. VDD and VSS run
 the whole height on both edges and are shared with the neighbours. A strip shares nothing else: VS,
 TREFH, TREFL, IBIAS and the logic lines enter each column at its level shifters.
+
+## The assembled column
+
+layout/column.py reads the drawn blocks from build/layout/, stacks them in the order above and draws the
+wires between them as straight segments with vias. The blocks stand 5 um apart, 8 um below the bias and
+7 um above it, where most lines change track. The column is 1403.8 um tall. Its box is 24.01 um wide
+because of the array's thick-oxide layer, and all metal lies between 0 and 23.7 um. The level shifters
+are twenty rows of one cell, every other row turned over so that neighbours share their rails.
+
+| block, as drawn | from the array's edge (um) | height (um) |
+|---|---|---|
+| level shifters (20 rows at 5.42 um) | 4.1 to 112.5 | 108.4 |
+| bias | 119.8 to 210.4 | 90.6 |
+| TREF switch (11 um from the left edge) | 218.4 to 228.5 | 10.1 |
+| column load | 233.5 to 311.1 | 77.6 |
+| OUTN's buffer, turned over | 316.1 to 711.7 | 395.6 |
+| holds, turned over (HR's branch first) | 716.7 to 843.2 | 126.6 |
+| OUTP's buffer | 848.2 to 1243.8 | 395.6 |
+
+The tracks were chosen from each block's metal use. The bias leaves only Metal4 free (Metal3 trunks,
+Metal5 cap plates), the buffers only Metal4 beside or under their Miller caps, and the holds Metal3 and
+Metal4 under their grounded plates.
+
+| line | its tracks, from the array down (x in um) |
+|---|---|
+| SEL0..7, RST0..7 | Metal5, 0.2 um wide on a 0.42 um pitch, from each level shifter up to its row's Metal3 line at the array's right edge: selects at 16.72 to 19.66, resets at 20.08 to 23.02, none over VBP's line |
+| VBP, VCP, VCN, VS | the array's own x (16.21, 12.55, 7.09, 6.04) on Metal3 over the level shifters, crossed on Metal2 jogs above the bias to its Metal3 ports |
+| TREF | Metal5 at 9.18 over the level shifters, Metal4 at 7.2 through the bias, Metal3 into the switch |
+| COL | Metal3 at 10.22, Metal4 at 8.6 through the bias, the load's trunk, Metal4 at 13.6 past OUTN's buffer, the holds' lane |
+| SHR_H, SHS_H | Metal5 from their level shifters, Metal4 at 17.0 and 20.0 through the bias, 17.0 and 18.2 past the load and OUTN's buffer, then the holds' lanes |
+| IBP | Metal4 at 10.4 from below the bias past the load and OUTN's buffer, Metal3 through the holds, into each buffer's ibp line |
+| IBN | Metal3 from the bias, a Metal2 jog, the load's trunk at 22.3 |
+| OUTN | its buffer's inn trunk (Metal3 at 8.8) on through the holds, Metal4 at 2.8 past OUTP's buffer to the foot |
+| VSS | the level shifters' Metal2 line, the bias's rail, Metal4 at 0.9 to the foot; Metal4 across to the array's line at its right edge |
+| VDD | the level shifters' Metal2 line, the bias's rail, Metal4 at 22.0 to the holds' lane and into OUTP's buffer; Metal2 across to the array's line |
+
+HR and HS leave their holds' via stacks on Metal4 and reach the buffers' inp trunks at 15.2 um. Each
+buffer's out is strapped to its inn on Metal5 over the input pair.
 
 ## The drawn holds
 
