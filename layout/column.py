@@ -17,7 +17,7 @@ OUTN = 2.8      # Metal4 down OUTP's buffer, clear of its vss trunk
 OUTN_HOLD = 8.8  # Metal3 through the holds, the line of OUTN's own inn trunk
 IBP = 10.4      # Metal4 between the buffers' inn and tail trunks, Metal3 through the holds
 COL = 13.6      # Metal4 between tail and inp trunks of OUTN's buffer
-SHR, SHS = 17.0, 18.2   # Metal4, over no trunk of OUTN's buffer
+SHR, SHS = 17.0, 19.4   # Metal4, over no trunk of OUTN's buffer, 2.4 um apart
 VDD = 22.0      # Metal4 beside OUTN's buffer's out trunk
 STRAP = 375.0   # buffer's own y of the Metal5 strap from out to inn (unity gain)
 
@@ -39,9 +39,9 @@ SW = {"bhold": 15.0, "tstep_hb": 16.4, "shr": SHR, "shs": 20.0, "tstep": 21.0}
 # level shifter rows from the bias up: the four that feed the periphery, then each row's select and reset
 ROWS = ["tstep", "bhold", "shs", "shr"] + [f"{n}{i}" for i in range(8) for n in ("sel", "rst")]
 # row lines on Metal5 over the array's right half, where its Metal4 is free; select lines start at 14 um
-# and reset lines at 16.87 um on Metal3, so the select lines take the left tracks
-ROW_X = {f"sel{i}": 16.72 + 0.42 * i for i in range(8)}
-ROW_X.update({f"rst{i}": 20.08 + 0.42 * i for i in range(8)})
+# and reset lines at 16.87 um on Metal3, so the select lines take the left tracks, the first 0.6 um from VBP
+ROW_X = {f"sel{i}": 17.0 + 0.42 * i for i in range(8)}
+ROW_X.update({f"rst{i}": 20.36 + 0.42 * i for i in range(8)})
 ROW_Y = {"sel": 13.475, "rst": 12.35}    # the row lines' y in a pixel (layout/pixel_array.py)
 
 MLAYER = {1: "M1", 2: "M2", 3: "M3", 4: "M4", 5: "M5"}
@@ -285,7 +285,8 @@ def main():
     top.box("M2", xdl - 0.2, ybt + 0.25, xdl + 0.2, ys)
     for x in ((xv - 0.25 + xsl + 0.2) / 2, (xd + 0.25 + xdl - 0.2) / 2):
         top.box("V2", x - 0.095, ybt + 0.405, x + 0.095, ybt + 0.595)
-    for i, (name, sw) in enumerate((("vbp", "bhold"), ("vcp", "tstep_hb"), ("vcn", "shr"), ("vs", "shs"))):
+    top.via(SW["bhold"], ybt + 1.2, 4, 5)
+    for i, (name, sw) in enumerate((("vcp", "tstep_hb"), ("vcn", "shr"), ("vs", "shs")), 1):
         y = ybt + 1.2 + 0.7 * i
         top.vline(3, bi(name), ybt, y)
         top.via(bi(name), y, 2, 3)
@@ -331,9 +332,10 @@ def main():
     top.vline(5, SW["tstep_hb"], ybt + 1.2 + 0.7, yo)
 
     # Above the level shifters: the biases and col up into the array's Metal2 lines, vdd across on Metal2,
-    # vss across on Metal4 to the array's right edge.
+    # vss across on Metal4 to the array's right edge. VBP, which is held, passes the level shifters on the
+    # left edge, away from the row lines, and crosses on Metal4 to its line.
     y = yst + 1.0
-    for name in ("vs", "vcn", "col", "vcp", "vbp"):
+    for name in ("vs", "vcn", "col", "vcp"):
         top.via(ar(name), y, 2, 3)
         top.vline(2, ar(name), y, ya, w=0.4)
     top.vline(2, xdl, yst, y, w=0.4)
@@ -345,6 +347,12 @@ def main():
     top.hline(4, y, xsl, ar("vss"), w=0.4)
     top.via(ar("vss"), y, 2, 4)
     top.vline(2, ar("vss"), y, ya, w=0.4)
+    y = yst + 2.6
+    top.vline(3, bi("vbp"), ybt, y)
+    top.via(bi("vbp"), y, 3, 4)
+    top.hline(4, y, bi("vbp"), ar("vbp"))
+    top.via(ar("vbp"), y, 2, 4)
+    top.vline(2, ar("vbp"), y, ya, w=0.4)
 
     # ports
     top.label("outp", 5, 12.0, yp + 0.3)
