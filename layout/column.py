@@ -39,7 +39,7 @@ SW = {"bhold": 15.0, "tstep_hb": 16.4, "shr": SHR, "shs": 20.0, "tstep": 21.0}
 # level shifter rows from the bias up: the four that feed the periphery, then each row's select and reset
 ROWS = ["tstep", "bhold", "shs", "shr"] + [f"{n}{i}" for i in range(8) for n in ("sel", "rst")]
 # row lines on Metal5 over the array's right half, where its Metal4 is free; select lines start at 14 um
-# and reset lines at 16.87 um on Metal3, so the select lines take the left tracks, the first 0.6 um from VBP
+# and reset lines at 16.87 um on Metal3, so the select lines take the left tracks, the first 0.5 um clear of VBP
 ROW_X = {f"sel{i}": 17.0 + 0.42 * i for i in range(8)}
 ROW_X.update({f"rst{i}": 20.36 + 0.42 * i for i in range(8)})
 ROW_Y = {"sel": 13.475, "rst": 12.35}    # the row lines' y in a pixel (layout/pixel_array.py)

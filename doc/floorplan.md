@@ -56,11 +56,12 @@ Metal4 under their grounded plates.
 
 | line | its tracks, from the array down (x in um) |
 |---|---|
-| SEL0..7, RST0..7 | Metal5, 0.2 um wide on a 0.42 um pitch, from each level shifter up to its row's Metal3 line at the array's right edge: selects at 16.72 to 19.66, resets at 20.08 to 23.02, none over VBP's line |
-| VBP, VCP, VCN, VS | the array's own x (16.21, 12.55, 7.09, 6.04) on Metal3 over the level shifters, crossed on Metal2 jogs above the bias to its Metal3 ports |
+| SEL0..7, RST0..7 | Metal5, 0.2 um wide on a 0.42 um pitch, from each level shifter up to its row's Metal3 line at the array's right edge: selects at 17.0 to 19.94, resets at 20.36 to 23.30, the nearest 0.5 um clear of VBP's line |
+| VBP | Metal3 on the left edge (1.15) from the bias's port past the level shifters, away from the row lines, then Metal4 across to the array's line (16.21) |
+| VCP, VCN, VS | the array's own x (12.55, 7.09, 6.04) on Metal3 over the level shifters, crossed on Metal2 jogs above the bias to its Metal3 ports |
 | TREF | Metal5 at 9.18 over the level shifters, Metal4 at 7.2 through the bias, Metal3 into the switch |
 | COL | Metal3 at 10.22, Metal4 at 8.6 through the bias, the load's trunk, Metal4 at 13.6 past OUTN's buffer, the holds' lane |
-| SHR_H, SHS_H | Metal5 from their level shifters, Metal4 at 17.0 and 20.0 through the bias, 17.0 and 18.2 past the load and OUTN's buffer, then the holds' lanes |
+| SHR_H, SHS_H | Metal5 from their level shifters, Metal4 at 17.0 and 20.0 through the bias, 17.0 and 19.4 past the load and OUTN's buffer, then the holds' lanes |
 | IBP | Metal4 at 10.4 from below the bias past the load and OUTN's buffer, Metal3 through the holds, into each buffer's ibp line |
 | IBN | Metal3 from the bias, a Metal2 jog, the load's trunk at 22.3 |
 | OUTN | its buffer's inn trunk (Metal3 at 8.8) on through the holds, Metal4 at 2.8 past OUTP's buffer to the foot |
@@ -69,6 +70,23 @@ Metal4 under their grounded plates.
 
 HR and HS leave their holds' via stacks on Metal4 and reach the buffers' inp trunks at 15.2 um. Each
 buffer's out is strapped to its inn on Metal5 over the input pair.
+
+`signoff run signoff/kiecol_column.toml -j 2` on commit c2cbd8e ends SIGNOFF PASS in 6 min 41 s. DRC is
+clean, LVS matches the whole column against design/kiecol_column.spice, and the settling row (at most
+4 us) is met at every corner on the column extracted whole, with 2641 fF of wiring.
+
+| corner | t_settle (us) | step (V) |
+|---|---|---|
+| tt | 2.312 | 1.010 |
+| slow_cold | 2.754 | 1.011 |
+| slow_hot | 2.837 | 1.012 |
+| slow_hot_low_res | 2.341 | 1.012 |
+| fast_cold | 1.854 | 1.008 |
+
+Simulated as blocks with the wire estimates, the column settles in 2.829 us at slow_hot (`signoff sim
+signoff/kiecol.toml settle --corner slow_hot`, commit 388efaf), 8 ns sooner. In the extraction, VBP
+couples 3.1 fF to the switched lines (1.3 fF of it inside the array), and SHR_H and SHS_H couple 38 fF
+to each other, mostly where they run side by side past OUTN's buffer.
 
 ## The drawn holds
 
