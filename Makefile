@@ -137,6 +137,7 @@ layout:
 	$(KLAYOUT) layout/bias.py
 	$(KLAYOUT) layout/tref_sw.py
 	$(KLAYOUT) layout/ls.py
+	$(KLAYOUT) layout/column.py
 
 input-wiring: layout
 	signoff extract signoff/kiecol_array.toml pixel_array
