@@ -63,26 +63,27 @@ Xtref trefh trefl tstep_h tstep_hb tref vdd vss tref_sw
 * The drawn column (kiecol_column.spice) has no estimates: its extraction carries the wires.
 * wire estimates between blocks, where the column is simulated as blocks: the length along the column at 0.15 fF/um
 * (Metal2 or Metal3 between neighbours; the array's COL extracts at 0.12). The drawn blocks' own wiring is in
-* their extracted netlists. Blocks below the array's edge (doc/floorplan.md): level shifters 0-120 um, bias
-* 120-200, TREF switch 200-220, column load 220-298, OUTN's buffer turned over 298-694 (its Cc first), holds
-* 694-821, OUTP's buffer 821-1216 (its transistors first). The array's own lines are in its extracted netlist.
-Cw_col col vss 104f             $ array to the column load, past OUTN's buffer to the hold switches, ~694 um
-Cw_tref tref vss 32f            $ TREF switch to the array, ~210 um
-Cw_vbp vbp vss 24f              $ bias to the array, ~160 um
-Cw_vcp vcp vss 24f              $ as VBP
-Cw_vcn vcn vss 24f              $ as VBP
+* their extracted netlists. Blocks below the array's edge, as drawn in the assembled column (doc/floorplan.md):
+* level shifters 4-113 um, bias 120-210, TREF switch 218-229, column load 234-311, OUTN's buffer turned over
+* 316-712 (its Cc first), holds 717-843, OUTP's buffer 848-1244 (its transistors first). The array's own lines
+* are in its extracted netlist.
+Cw_col col vss 108f             $ array to the column load, past OUTN's buffer to the hold switches, ~717 um
+Cw_tref tref vss 33f            $ TREF switch to the array, ~223 um
+Cw_vbp vbp vss 19f              $ bias's top edge to the array, ~125 um
+Cw_vcp vcp vss 19f              $ as VBP
+Cw_vcn vcn vss 19f              $ as VBP
 Cw_ibn ibn vss 15f              $ bias to the column load, ~100 um
-Cw_ibp ibp vss 108f             $ bias to both buffers' transistors, ~720 um
+Cw_ibp ibp vss 96f              $ bias to both buffers' transistors, ~640 um
 Cw_hs hs vss 3f                 $ the holds' HS pin to OUTP's buffer next to it, ~20 um
 Cw_hr hr vss 3f                 $ the holds' HR pin to OUTN's buffer next to it, ~20 um
-Cw_shr shr_h vss 96f            $ level shifter past OUTN's buffer to the hold switch, ~640 um
-Cw_shs shs_h vss 96f            $ as SHR
+Cw_shr shr_h vss 98f            $ level shifter past OUTN's buffer to the hold switch, ~650 um
+Cw_shs shs_h vss 98f            $ as SHR
 Cw_bhold bhold_h vss 12f        $ level shifter to the bias, ~80 um
-Cw_tstep tstep_h vss 18f        $ level shifter to the TREF switch, ~120 um
-Cw_tstepb tstep_hb vss 18f      $ as TSTEP
+Cw_tstep tstep_h vss 22f        $ level shifter to the TREF switch, ~150 um
+Cw_tstepb tstep_hb vss 22f      $ as TSTEP
 * outputs to the column's bottom edge: OUTN from its buffer's transistors past the holds and OUTP's buffer
 Cw_outp outp vss 2f             $ from the bottom end of its Cc's plate, ~10 um
-Cw_outn outn vss 98f            $ ~650 um
+Cw_outn outn vss 80f            $ ~530 um
 * row lines: level shifters to the array's edge, then up its side to the row (pixel 0 nearest)
 Cw_sel0 sel0_h vss 9f             $ ~60 um; 20 um more a row
 Cw_sel1 sel1_h vss 12f

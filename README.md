@@ -7,11 +7,12 @@ The column reads the pixels with true correlated double sampling (CDS) through t
 sample-and-hold branches and two unity-gain buffers, into a differential output loaded with 2 pF.
 The conversion gain is 10 to 16 uV per electron. A charge-injection test mode steps TREF across a
 10 fF test capacitor in every pixel, so that a production tester can measure each pixel's gain
-without light. A SystemVerilog sequencer runs the test mode and raises a done flag. The signal path
-is drawn by script from the kit's cells at the column's 24.0 um pitch: the eight-pixel array, the
-column load, the two sample-and-hold branches and the buffer (placed twice). Each drawn block signs
-off alone, and the column signs off with all of them extracted. The bias block, the TREF switch and the
-level shifters are still simulated from their schematics with estimated wire loads. A real-number model of the
+without light. A SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
+drawn by script from the kit's cells at the column's 24.0 um pitch (the eight-pixel array, the level
+shifters, the bias block, the TREF switch, the column load, the two sample-and-hold branches and the
+buffer, placed twice), and a short script assembles them into one column cell, 24.01 x 1403.8 um. Each
+block signs off alone, the assembled column signs off its settling row on its whole extraction, and
+the column's every row signs off with all blocks extracted. A real-number model of the
 column, fed by block simulations at each corner, and the tester's gain extraction in Python come with
 it. The datasheet is `doc/datasheet.md`.
 
@@ -21,23 +22,26 @@ it. The datasheet is `doc/datasheet.md`.
  bench: PD0..7 (30 fF + Idark + Iph)   VS   TREFH TREFL   IBIAS      SEL[7:0] RST[7:0] SHR SHS TSTEP BHOLD (1.2 V)
           |                            |      |     |       |              |  (kiecol_ctrl drives them in test mode)
  +--------v----------------------------v------|-----|-------|--------------v------------------------------+
- | pixel_array (drawn): 8 x pixel             |     |       |        ls x20 (1.2 V -> 3.3 V)              |
+ | pixel_array: 8 x pixel                     |     |       |        ls x20 (1.2 V -> 3.3 V)              |
  |  pixel = ctia (M1..M4, Cf 10 fF, Mrst,      tref_sw <-----|------------ tstep                            |
  |          Ct 10 fF to TREF) + SF + select                 bias (IBIAS, VS -> VBP held by BHOLD,         |
  | COL: one line, eight follower sources                          VCP, VCN from a replica on VS, ibn, ibp)  |
  +----+-----------------------------------------------------------------------------------------------------+
-      | col_load (drawn): cascoded NMOS sink, 4 uA, with its cascode bias
-      +-- SHS -- Rs -- Cs 1 pF = HS -- buffer (Miller, unity) -- OUTP --||-- 2 pF     cds and buffer drawn
+      | col_load: cascoded NMOS sink, 4 uA, with its cascode bias
+      +-- SHS -- Rs -- Cs 1 pF = HS -- buffer (Miller, unity) -- OUTP --||-- 2 pF     every block drawn
       +-- SHR -- Rr -- Cr 1 pF = HR -- buffer (Miller, unity) -- OUTN --||-- 2 pF     Vout = OUTP - OUTN
 ```
 
 One block a file in `design/` (hand-written SPICE, the reason for each size beside the device):
 `ctia`, `pixel`, `pixel_array`, `col_load`, `cds`, `buffer`, `bias`, `tref_sw`, `ls`, and the analog
-top `kiecol_core` (the array and `kiecol_periph`, the rest). The sequencer is `rtl/kiecol_ctrl.sv`,
+top `kiecol_core` (the array, `kiecol_periph`, the rest, and `kiecol_wires`, the estimated wires
+between blocks); `kiecol_column` is the assembled column's schematic (the array and the periphery,
+no estimates). The sequencer is `rtl/kiecol_ctrl.sv`,
 the model `rtl/kiecol_model.sv`, the tester's gain extraction `tester/` (its record format in
 tester/README.md), the sequencer's flow script `flow/flow.sh`.
-`layout/` holds one script a drawn block (`pixel_array.py`, `buffer.py`, `cds.py`, `col_load.py`),
-which share the kit's layers and PCell helpers in `layout/kit.py`. The column's floorplan, with each
+`layout/` holds one script a drawn block (`pixel_array.py`, `ls.py`, `bias.py`, `tref_sw.py`,
+`col_load.py`, `cds.py`, `buffer.py`), which share the kit's layers and PCell helpers in
+`layout/kit.py`, and `column.py`, which places them and draws the wires between them. The column's floorplan, with each
 block's place along the pitch, is `doc/floorplan.md`. Benches are plain ngspice decks in `benches/`;
 `benches/column.spice` puts the bench photodiodes, references, logic drivers and loads around the core.
 

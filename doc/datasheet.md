@@ -5,9 +5,8 @@ kiecol is one readout column of a visible-light image sensor on IHP SG13G2 (sg13
 photodiode with a source follower and a row select, read with true correlated double sampling (CDS)
 into a differential output. A charge-injection test mode lets a production tester measure every
 pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
-a real-number model of itself and the tester's gain extraction in Python. The pixel array, the
-column load, the two sample-and-hold branches and the buffer are drawn at the column's 24.0 um pitch;
-the bias block, the TREF switch and the level shifters are still schematic (doc/floorplan.md).
+a real-number model of itself and the tester's gain extraction in Python. Every block is drawn at the
+column's 24.0 um pitch and the column is assembled into one cell, 24.01 x 1403.8 um (doc/floorplan.md).
 
 Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 5f2ecb8, 2026-12-22,
 shared/ beside it, an empty HOME: `signoff run` on the four drawn blocks' configurations and on
@@ -238,12 +237,39 @@ Two of the eight drawn pixels (`make layout-plot`): 23.41 x 160.00 um for the ei
 pitch, Cf and Ct side by side in one orientation in every pixel, the via stack to the input between
 them.
 
-![buffer](buffer.png) ![holds](cds.png) ![column load](col_load.png)
+![buffer](buffer.png) ![holds](cds.png) ![column load](col_load.png) ![bias](bias.png)
+![TREF switch](tref_sw.png) ![level shifter](ls.png)
 
 The buffer's transistors and the end of its Cc (23.00 x 395.60 um in all), the two hold branches
-(22.69 x 126.56 um) and the column load (23.85 x 77.60 um), each from its script under layout/ and
-signed off alone (DRC, LVS, its row at every corner). Their places along the column are in
-doc/floorplan.md.
+(22.69 x 126.56 um), the column load (23.85 x 77.60 um), the bias block (23.60 x 90.60 um), the TREF
+switch (4.33 x 10.06 um) and one level shifter (23.70 x 6.64 um, placed as twenty rows at 5.42 um),
+each from its script under layout/ and signed off alone (DRC, LVS, its row at every corner).
+
+## The drawn column
+
+![the assembled column, turned on its side, the array on the right](column.png)
+
+layout/column.py places the blocks along the column and draws the wires between them (doc/floorplan.md
+gives their places and each line's tracks). The column cell is 24.01 x 1403.8 um (33,700 um2), all its
+metal between 0 and 23.7 um across; its box is 24.01 um wide because of the array's thick-oxide layer,
+which may merge with a neighbour's. It holds 13,048 um2 of MIM. Its pins, as labelled in the top cell
+(x across the column, y along it from the output end; the array is at the top):
+
+| pin | layer | x (um) | y (um) |
+|---|---|---|---|
+| PD0..PD7 | Metal1 | 3.03 | 1253.42 + 20 k |
+| SEL0..7, RST0..7, SHR, SHS, BHOLD, TSTEP | Metal1, each level shifter's input | 4.85 | 1134.27 to 1236.77, a row each (SEL0 1155.95, RST0 1160.89, then 10.84 um a pixel) |
+| VS | Metal3 | 6.04 | 1134.32 |
+| VDDD | Metal2 | 0.85 | 1134.32 |
+| IBIAS | Metal3 | 1.15 | 1033.62 |
+| TREFH, TREFL | Metal1 | 12.65, 15.21 | 1018.74 |
+| VDD | Metal2 | 21.55 | 400.9 (the line runs the column's height) |
+| OUTP | Metal5 | 12.0 | 0.3 |
+| OUTN | Metal4 | 2.8 | 0.3 |
+| VSS | Metal4 | 0.9 | 0.3 (the line runs the column's height) |
+
+The logic pins are the level shifters' own inputs, inside the column: a strip brings its logic lines
+to them over the column. The reference pins (VS, TREFH, TREFL, IBIAS) sit where their blocks take them.
 
 ## What the references and bias must provide
 

@@ -1,36 +1,44 @@
 # Column floorplan
 
 A column is 24.0 um wide, so that sixteen columns stand side by side, and its blocks stack along it
-below the pixel array. Every block is drawn (layout/*.py) and fits the pitch. The table gives the
-floorplan as first estimated; the drawn positions are under "The assembled column" below. The order keeps every held node short and away from
-the buffers' Miller caps, whose bottom plates swing with OUTP and OUTN.
+below the pixel array. Every block is drawn (layout/*.py) and fits the pitch, and layout/column.py
+assembles them into one cell, 24.01 x 1403.8 um (doc/column.png). The order keeps every held node short
+and away from the buffers' Miller caps, whose bottom plates swing with OUTP and OUTN.
 
 ![floorplan](floorplan.png)
 
-| block | from the array's edge (um) | height (um) | drawn box (um) | lines it takes or gives |
+| block, as drawn | from the array's edge (um) | height (um) | drawn box (um) | lines it takes or gives |
 |---|---|---|---|---|
-| pixel_array | -160 to 0 | 160 | 24.01 wide | COL, TREF, VS, VBP, VCP, VCN, SEL0..7, RST0..7 |
-| level shifters (20) | 0 to 120 | 120, estimate | | SEL, RST up to the array; SHR, SHS down to the holds; BHOLD, TSTEP |
-| bias | 120 to 200 | 80, estimate | | VBP, VCP, VCN up; IBN, IBP down |
-| TREF switch | 200 to 220 | 20, estimate | | TREF up |
-| column load | 220 to 298 | 77.6 | 23.85 x 77.60 | COL, IBN |
-| OUTN's buffer, turned over (Cc first) | 298 to 694 | 395.6 | 23.0 x 395.6 | HR in at its lower end; OUTN |
-| holds, HR's branch first | 694 to 821 | 126.6 | 22.69 x 126.56 | COL, SHR, SHS in at the upper end; HR up, HS down |
-| OUTP's buffer (transistors first) | 821 to 1216 | 395.6 | 23.0 x 395.6 | HS in at its upper end; OUTP |
+| pixel_array | -160 to 0 | 160 | 23.41 x 160.00 | COL, TREF, VS, VBP, VCP, VCN, SEL0..7, RST0..7 |
+| level shifters (20 rows at 5.42 um) | 4.1 to 112.5 | 108.4 | 23.70 x 6.64 a row | SEL, RST up to the array; SHR, SHS down to the holds; BHOLD, TSTEP |
+| bias | 119.8 to 210.4 | 90.6 | 23.60 x 90.60 | VBP, VCP, VCN up; IBN, IBP down |
+| TREF switch | 218.4 to 228.5 | 10.1 | 4.33 x 10.06 | TREF up |
+| column load | 233.5 to 311.1 | 77.6 | 23.85 x 77.60 | COL, IBN |
+| OUTN's buffer, turned over (Cc first) | 316.1 to 711.7 | 395.6 | 23.0 x 395.6 | HR in at its lower end; OUTN |
+| holds, HR's branch first | 716.7 to 843.2 | 126.6 | 22.69 x 126.56 | COL, SHR, SHS in at the upper end; HR up, HS down |
+| OUTP's buffer (transistors first) | 848.2 to 1243.8 | 395.6 | 23.0 x 395.6 | HS in at its upper end; OUTP |
 
-About 1216 um in all (doc/floorplan.png, drawn by `make floorplan`). The drawn blocks' boxes are
-those that `make layout` writes. Where the column is simulated as blocks (signoff/kiecol.toml), the
-wires between them are estimates at 0.15 fF/um along these positions (kiecol_wires in
-design/kiecol_core.spice), and each drawn block's own wiring comes from its extraction. The assembled
-column (signoff/kiecol_column.toml) is extracted whole, wires included.
+Where the column is simulated as blocks (signoff/kiecol.toml), the wires between them are estimates at
+0.15 fF/um along these positions (kiecol_wires in design/kiecol_core.spice), and each block's own
+wiring comes from its extraction. The assembled column (signoff/kiecol_column.toml) is extracted whole,
+wires included.
 
 Each buffer's transistors face the holds, so HS and HR are about 20 um each (3 fF). The price is that
-OUTN's buffer stands between the array and the holds: COL (104 fF), SHR and SHS (96 fF each) and IBP
-(108 fF) run past its cap, and OUTN (98 fF) runs down past the holds and OUTP's buffer. None of these
+OUTN's buffer stands between the array and the holds: COL (108 fF), SHR and SHS (98 fF each) and IBP
+(96 fF) run past its cap, and OUTN (80 fF) runs down past the holds and OUTP's buffer. None of these
 is held: COL is driven by the selected follower, SHR and SHS by their level shifters and IBP by the
 bias block's diode, and OUTN moves only while HR is sampled, when HS is not yet held. VDD and VSS run
 the whole height on both edges and are shared with the neighbours. A strip shares nothing else: VS,
 TREFH, TREFL, IBIAS and the logic lines enter each column at its level shifters.
+
+## MIM area
+
+The column holds 13,048 um2 of MIM (the MIM layer of build/layout/column.gds): the two Miller caps
+10,626 um2 (81%), the two 1 pF holds 1,328 um2, the bias's Cibp and Chold 995 um2, and the eight
+pixels' Cf and Ct 99 um2. A 16-column strip would need 208,800 um2, 19% above the kit's recommended
+total MIM area a chip (MIM.gR, 174,800 um2). The strip's plan must take that up before it is drawn,
+for example by feeding a column ADC from the holds and sharing the analog output buffers between
+columns, which removes most of the Miller caps' area.
 
 ## The assembled column
 
@@ -39,16 +47,6 @@ wires between them as straight segments with vias. The blocks stand 5 um apart, 
 7 um above it, where most lines change track. The column is 1403.8 um tall. Its box is 24.01 um wide
 because of the array's thick-oxide layer, and all metal lies between 0 and 23.7 um. The level shifters
 are twenty rows of one cell, every other row turned over so that neighbours share their rails.
-
-| block, as drawn | from the array's edge (um) | height (um) |
-|---|---|---|
-| level shifters (20 rows at 5.42 um) | 4.1 to 112.5 | 108.4 |
-| bias | 119.8 to 210.4 | 90.6 |
-| TREF switch (11 um from the left edge) | 218.4 to 228.5 | 10.1 |
-| column load | 233.5 to 311.1 | 77.6 |
-| OUTN's buffer, turned over | 316.1 to 711.7 | 395.6 |
-| holds, turned over (HR's branch first) | 716.7 to 843.2 | 126.6 |
-| OUTP's buffer | 848.2 to 1243.8 | 395.6 |
 
 The tracks were chosen from each block's metal use. The bias leaves only Metal4 free (Metal3 trunks,
 Metal5 cap plates), the buffers only Metal4 beside or under their Miller caps, and the holds Metal3 and
