@@ -81,3 +81,29 @@ class Mos:
         self.b = ((b[0][0] + b[-1][1]) / 2, top + 0.875)
         self.a_span = (a[0][0], a[-1][1])
         self.b_span = (b[0][0], b[-1][1])
+
+
+class Dev:
+    """One single-finger MOS PCell, dev = (PCell, W, L), at Activ origin (x, y): its Activ box, gate
+    poly span and left and right Metal1 strips."""
+
+    def __init__(self, cell, dev, x, y):
+        kind, w, l = dev
+        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
+        cell.put(c, x, y)
+        a = max((s.dbbox() for s in c.shapes(LI["Activ"]).each()), key=lambda b: b.area())
+        p = max((s.dbbox() for s in c.shapes(LI["GatPoly"]).each()), key=lambda b: b.area())
+        s = sorted((s.dbbox() for s in c.shapes(LI["M1"]).each()), key=lambda b: b.left)
+        self.bot, self.top, self.right = y, y + a.height(), x + a.width()
+        self.poly = (x + p.left, x + p.right)
+        self.left_strip = (x + s[0].left, x + s[0].right)
+        self.right_strip = (x + s[-1].left, x + s[-1].right)
+
+
+def contact(c, xc, yc, *join):
+    """Gate contact at (xc, yc) on a 0.3 um pad, with a poly box join = (x1, y1, x2, y2) to its gate."""
+    c.box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+    c.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    c.box("M1", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+    if join:
+        c.box("GatPoly", *join)

@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LI, Cell, g, ly, pcell  # noqa: E402
+from kit import Cell, Dev, contact, g, ly, pcell  # noqa: E402
 
 # device sizes (design/ls.spice): PCell, W, L
 DEV = {
@@ -33,31 +33,6 @@ XSTEP = XC + 1.13 + 0.62                           # the well's step, 0.62 um pa
 XSS, XDDD, XDD = 0.35, 1.0, 23.65                  # vertical Metal2 supply lines
 
 
-class Dev:
-    """One MOS PCell at Activ origin (x, y): its Activ box and the left and right Metal1 strips."""
-
-    def __init__(self, cell, key, x, y):
-        kind, w, l = DEV[key]
-        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
-        cell.put(c, x, y)
-        a = max((s.dbbox() for s in c.shapes(LI["Activ"]).each()), key=lambda b: b.area())
-        p = max((s.dbbox() for s in c.shapes(LI["GatPoly"]).each()), key=lambda b: b.area())
-        s = sorted((s.dbbox() for s in c.shapes(LI["M1"]).each()), key=lambda b: b.left)
-        self.bot, self.top, self.right = y, y + a.height(), x + a.width()
-        self.poly = (x + p.left, x + p.right)
-        self.left_strip = (x + s[0].left, x + s[0].right)
-        self.right_strip = (x + s[-1].left, x + s[-1].right)
-
-
-def contact(c, xc, yc, *join):
-    """Gate contact at (xc, yc) on a 0.3 um pad, with a poly box join = (x1, y1, x2, y2) to its gate."""
-    c.box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
-    c.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-    c.box("M1", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
-    if join:
-        c.box("GatPoly", *join)
-
-
 def column(c, n, p):
     """One poly column from an NMOS gate to the PMOS gate above it."""
     c.box("GatPoly", max(n.poly[0], p.poly[0]), n.top, min(n.poly[1], p.poly[1]), p.bot - 0.1)
@@ -67,13 +42,13 @@ def main():
     c = Cell("ls")
 
     # devices: NMOS row on the vss rail, PMOS row under the vdd and vddd rails
-    mni, mpi = Dev(c, "MNI", XA, YN), Dev(c, "MPI", XA, YP)
-    mn1, mn2 = Dev(c, "MN1", XB, YN), Dev(c, "MN2", XC, YN)
+    mni, mpi = Dev(c, DEV["MNI"], XA, YN), Dev(c, DEV["MPI"], XA, YP)
+    mn1, mn2 = Dev(c, DEV["MN1"], XB, YN), Dev(c, DEV["MN2"], XC, YN)
     # MP1 and MP2 sit left of their NMOS so that the drain strips line up
-    mp1 = Dev(c, "MP1", XB - 1.55, YP)
-    mp2 = Dev(c, "MP2", XC - 1.55, YP)
-    mno, mpo = Dev(c, "MNO", XD, YN), Dev(c, "MPO", XD, YO)
-    mnb, mpb = Dev(c, "MNB", XE, YN), Dev(c, "MPB", XE, YO)
+    mp1 = Dev(c, DEV["MP1"], XB - 1.55, YP)
+    mp2 = Dev(c, DEV["MP2"], XC - 1.55, YP)
+    mno, mpo = Dev(c, DEV["MNO"], XD, YN), Dev(c, DEV["MPO"], XD, YO)
+    mnb, mpb = Dev(c, DEV["MNB"], XE, YN), Dev(c, DEV["MPB"], XE, YO)
 
     # rails, ties and vias centred on the edges, where the flipped neighbour draws the same shapes
     c.box("M1", 0.15, -0.15, WIDTH - 0.15, 0.15)                  # vss

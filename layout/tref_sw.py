@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LI, Cell, g, ly, pcell  # noqa: E402
+from kit import Cell, Dev, contact, g, ly, pcell  # noqa: E402
 
 # device sizes (design/tref_sw.spice): PCell, W, L
 DEV = {"MN": ("nmosHV", 1.5, 0.45), "MP": ("pmosHV", 4, 0.4)}
@@ -16,35 +16,10 @@ YP = 3.70       # PMOS Activ bottom: NWell 0.62 um past the NMOS and 0.62 um rou
 XH, XL = 1.5, 3.23      # Activ left edge of the rest (TREFH) and step (TREFL) gates
 
 
-class Dev:
-    """One MOS PCell at Activ origin (x, y): its Activ box, gate poly span and Metal1 strips."""
-
-    def __init__(self, cell, key, x, y):
-        kind, w, l = DEV[key]
-        c = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
-        cell.put(c, x, y)
-        a = max((s.dbbox() for s in c.shapes(LI["Activ"]).each()), key=lambda b: b.area())
-        p = max((s.dbbox() for s in c.shapes(LI["GatPoly"]).each()), key=lambda b: b.area())
-        s = sorted((s.dbbox() for s in c.shapes(LI["M1"]).each()), key=lambda b: b.left)
-        self.bot, self.top, self.right = y, y + a.height(), x + a.width()
-        self.poly = (x + p.left, x + p.right)
-        self.left_strip = (x + s[0].left, x + s[0].right)
-        self.right_strip = (x + s[-1].left, x + s[-1].right)
-
-
-def contact(c, xc, yc, *join):
-    """Gate contact at (xc, yc) on a 0.3 um pad, with a poly box join = (x1, y1, x2, y2) to its gate."""
-    c.box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
-    c.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-    c.box("M1", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
-    if join:
-        c.box("GatPoly", *join)
-
-
 def main():
     c = Cell("tref_sw")
-    nh, ph = Dev(c, "MN", XH, YN), Dev(c, "MP", XH, YP)
-    nl, pl = Dev(c, "MN", XL, YN), Dev(c, "MP", XL, YP)
+    nh, ph = Dev(c, DEV["MN"], XH, YN), Dev(c, DEV["MP"], XH, YP)
+    nl, pl = Dev(c, DEV["MN"], XL, YN), Dev(c, DEV["MP"], XL, YP)
 
     # rest gate: TREFH on the left strips, TREF on the right; step gate: TREF on the left, TREFL on the right
     for n, p in ((nh, ph), (nl, pl)):
