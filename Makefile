@@ -107,17 +107,19 @@ refnoise: layout
 ls-weak:
 	signoff sim signoff/kiecol.toml ls_delay --corner slow_cold
 
-# CI's test command: every configuration at once, the main one on all cores and each drawn block's on one
-# (the column's on two, for its settling runs), so that the short block runs fill the main one's gaps; then
-# the input node's wiring (LR-4). Each run's log is printed whole, blocks first, after the runs end.
-BLOCK_CONFIGS := $(filter-out signoff/kiecol.toml,$(CONFIGS))
+# CI's test command: the main configuration on all cores but two, and beside it the drawn blocks'
+# configurations one after another on the other two (the column's first, the longest); then the input
+# node's wiring (LR-4). Each run's log is printed whole, blocks first, after the runs end.
+BLOCK_CONFIGS := signoff/kiecol_column.toml $(filter-out signoff/kiecol.toml signoff/kiecol_column.toml,$(CONFIGS))
 check: rtl layout
-	@status=0; pids=(); for c in $(CONFIGS); do \
-	  case $$c in signoff/kiecol.toml) j=$$(nproc);; signoff/kiecol_column.toml) j=2;; *) j=1;; esac; \
-	  echo "signoff run $$c -j $$j" > build/signoff-$$(basename $$c .toml).log; \
-	  signoff run $$c -j $$j >> build/signoff-$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
+	@n=$$(nproc); j=$$(( n > 4 ? n - 2 : n )); status=0; \
+	echo "signoff run signoff/kiecol.toml -j $$j" > build/signoff-kiecol.log; \
+	signoff run signoff/kiecol.toml -j $$j >> build/signoff-kiecol.log 2>&1 & main=$$!; \
+	for c in $(BLOCK_CONFIGS); do \
+	  echo "signoff run $$c -j 2" > build/signoff-$$(basename $$c .toml).log; \
+	  signoff run $$c -j 2 >> build/signoff-$$(basename $$c .toml).log 2>&1 || status=1; \
 	done; \
-	for p in $${pids[@]}; do wait $$p || status=1; done; \
+	wait $$main || status=1; \
 	for c in $(BLOCK_CONFIGS) signoff/kiecol.toml; do echo "== $$(head -1 build/signoff-$$(basename $$c .toml).log)"; \
 	  tail -n +2 build/signoff-$$(basename $$c .toml).log; done; \
 	[ $$status = 0 ] || { echo "== a configuration failed"; exit 1; }
@@ -144,7 +146,7 @@ input-wiring: layout
 	python3 layout/input_wiring.py
 
 layout-plot: layout
-	for b in pixel_array buffer cds col_load; do \
+	for b in pixel_array buffer cds col_load bias tref_sw ls column; do \
 	  $(KLAYOUT_RUN) -rd block=$$b -r layout/plot_layout.py || exit 1; \
 	done
 
