@@ -107,17 +107,17 @@ refnoise: layout
 ls-weak:
 	signoff sim signoff/kiecol.toml ls_delay --corner slow_cold
 
-# CI's test command: the main configuration on all cores but two, and beside it the drawn blocks'
-# configurations one after another on the other two (the column's first, the longest); then the input
-# node's wiring (LR-4). Each run's log is printed whole, blocks first, after the runs end.
+# CI's test command: the main configuration on all cores but one, and beside it the drawn blocks'
+# configurations one after another on the last (the column's first, the longest); then the input node's
+# wiring (LR-4). Each run's log is printed whole, blocks first, after the runs end.
 BLOCK_CONFIGS := signoff/kiecol_column.toml $(filter-out signoff/kiecol.toml signoff/kiecol_column.toml,$(CONFIGS))
 check: rtl layout
-	@n=$$(nproc); j=$$(( n > 4 ? n - 2 : n )); status=0; \
+	@n=$$(nproc); j=$$(( n > 2 ? n - 1 : 1 )); status=0; \
 	echo "signoff run signoff/kiecol.toml -j $$j" > build/signoff-kiecol.log; \
 	signoff run signoff/kiecol.toml -j $$j >> build/signoff-kiecol.log 2>&1 & main=$$!; \
 	for c in $(BLOCK_CONFIGS); do \
-	  echo "signoff run $$c -j 2" > build/signoff-$$(basename $$c .toml).log; \
-	  signoff run $$c -j 2 >> build/signoff-$$(basename $$c .toml).log 2>&1 || status=1; \
+	  echo "signoff run $$c -j 1" > build/signoff-$$(basename $$c .toml).log; \
+	  signoff run $$c -j 1 >> build/signoff-$$(basename $$c .toml).log 2>&1 || status=1; \
 	done; \
 	wait $$main || status=1; \
 	for c in $(BLOCK_CONFIGS) signoff/kiecol.toml; do echo "== $$(head -1 build/signoff-$$(basename $$c .toml).log)"; \

@@ -493,6 +493,37 @@ place, against the aim of 23 e- at every corner.
    matching). This is the tiling fault of item 2 under "Drawn TREF switch and level shifter". Fix: that
    branch merged again (rails centred on the row edges, 5.42 um pitch); DRC then passed at commit fc86bac.
 
+## Planted layout faults for the blocks drawn after the array
+A planted layout fault must pass DRC and LVS and be caught by its block's row. LVS here compares
+every device's type, W, L and terminals, each rppd's W and L, each cmim's area, the wells as bulk
+nodes and the port labels, so what it leaves is wiring capacitance (the extraction carries no wire
+resistance). Each row was checked for the capacitance it would take, from the block's own figures:
+1. Buffer (phase margin, 71.3 deg at worst): 2 pF from out to d1 left 55.3 deg and 3 pF from d1 or d2
+   to vss 67 deg (scratch decks of the buffer bench at tt), against 320 fF of wiring in the whole drawn
+   buffer. The planted fault is Cc a tenth of its length, which LVS also reports (section "Drawn
+   buffer", item 3).
+2. Holds (0.051% against 0.1% at slow_hot): the window's error doubles when the hold's time constant
+   grows by 10%, about 100 fF on a hold node. The hold node is the cap's top plate and a 20 um line;
+   the largest slip in reach, the plates swapped, puts the Metal5 plate's own few fF on it.
+3. Column load (0.43% against 2%): a DC output resistance, which no capacitance moves.
+4. Bias (1.26 us against 20 us): its nodes settle 0.26 us after the 1 us supply ramp; 20 us needs them
+   some 70 times slower, tens of pF where the block holds 1.5 pF.
+5. TREF switch (2.81 kohm against 10 kohm): a resistance, which the extraction does not carry.
+6. Level shifter (4.14 ns against 10 ns): its slowest edge is a ratioed node pulled up by 13 uA. With
+   20 fF more on each ratioed node the delay read 8.60 ns and with 40 fF 13.09 ns, against 3.89 ns
+   without (`signoff sim signoff/kiecol_ls.toml ls --corner slow_hot --schematic`, capacitors added in
+   a scratch copy of commit fafa9cf), so about 26 fF, against 12 fF of wiring in the whole cell.
+7. Assembled column (2.84 us against 4 us at slow_hot): the holds' time constant sets it. With
+   100 fF more on HS (the main configuration's Cw_hs raised in a scratch copy, `signoff sim
+   signoff/kiecol.toml settle --corner slow_hot`) the output was still 0.74 mV off after the 3 us
+   window and the row gave no figure, which fails it; 200 fF gave 6.36 us. One wiring slip that LVS
+   passes was tried: HS's Metal4 line drawn on past OUTP's buffer to the column's foot, 395 um more
+   (an end coordinate slipped in layout/column.py). DRC and LVS passed and the row read 2.87 us
+   (`signoff sim signoff/kiecol_column.toml settle --corner slow_hot` on a scratch copy of commit
+   fafa9cf): a line over the buffer's own lines adds only a few fF, far from the 100 fF.
+No slip tried in these cells comes near those amounts, so none was planted; the buffer's fault (item 1)
+stays, caught by both its row and LVS.
+
 ## Limits still missed, and their attempts
 - read_noise_stretch (15 e-, a stretch row), out of reach: now 22.53 e- at slow_hot_low_res and 16.88 e-
   at fast_cold, the signal path drawn and extracted (CI's sign-off run on commit 5f2ecb8); 23.13 and
