@@ -17,7 +17,9 @@ holds' resistors and caps, the wire estimates). The rows closed when the signal 
 clean clone of commit fde1a83 (2026-12-22; the four drawn blocks' configurations and the main one,
 SIGNOFF PASS each, array, holds, buffers and column load extracted). The "sixth sign-off run" is the
 same on commit 5f2ecb8, after the hold resistors were made 10% longer and the bias block's NMOS mirrors
-L = 4 um for read noise: its figures are in the README and the datasheet.
+L = 4 um for read noise. The "seventh sign-off run" is ``bash .ci/run`` on commit 4aed148 (2026-12-23),
+with every block drawn and extracted and the column assembled (eight block configurations and the main
+one, SIGNOFF PASS each): its figures are in the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -288,13 +290,16 @@ L = 4 um for read noise: its figures are in the README and the datasheet.
        sixth sign-off run, the resistors 10% longer: 0.051% at worst (slow_hot)
    * - PC-5
      - three more block configurations in series push CI past its aim
-     - make check runs the four block configurations side by side (-j 2 each), then the main one; one
+     - make check runs the four block configurations side by side (-j 2 each), then the main one (since
+       the seventh run: the main one on all cores but one and the eight block configurations one after
+       another on the last); one
        corner of the main configuration was timed with the periphery extracted first (slow_hot,
        scratch copy of commit 1592cab with the holds merged: 1664 s for the 24 mismatch samples at
        -j 2, about 700 s for the other benches)
      - CI log's times
      - fifth sign-off run: 1403 s on 8 cores, runs 1.76 h in all; CI on 487a20d 1642 s, runs 2.23 h;
-       sixth sign-off run 1456 s, runs 1.88 h
+       sixth sign-off run 1456 s, runs 1.88 h; seventh 1728 s, runs 2.42 h (with every configuration at
+       once 1814 s, runs 2.95 h, commit 5e12752)
    * - BR-1
      - the redesigned buffer's input capacitance (gate to body, about 155 fF) left the 3 us window
        0.36 mV of room at slow_hot, and 60 fF on a far buffer's input failed the settling row

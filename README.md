@@ -51,43 +51,44 @@ block's place along the pitch, is `doc/floorplan.md`. Benches are plain ngspice 
 
 ## Results
 
-Sign-off run: `bash .ci/run` on a clean clone of commit 5f2ecb8 with shared/ beside it and an empty
-HOME, 2026-12-22, exit 0 in 1456 s on 8 cores, its runs 1.88 h in all. Its `make check` ran `signoff
-run` on the four drawn blocks' configurations side by side (kiecol_array, kiecol_buffer, kiecol_cds,
-kiecol_col_load: SIGNOFF PASS each, DRC 0, LVS match, its row at every corner, the two layout faults
-caught), then on signoff/kiecol.toml: SIGNOFF PASS, 26 of 26 rows met at every corner (the stretch row
-missed, printed, out of reach and on signoff/pending), the five circuit and logic faults caught. Every
-run uses gmin = 1e-15 S.
+Sign-off run: `bash .ci/run` on a clean clone of commit 4aed148 with shared/ beside it and an empty
+HOME, 2026-12-23, exit 0 in 1728 s on 8 cores, its runs 2.42 h in all. Its `make check` ran `signoff
+run` on signoff/kiecol.toml (SIGNOFF PASS, 26 of 26 rows met at every corner, the stretch row missed,
+printed, out of reach and on signoff/pending, the five circuit and logic faults caught) and, beside it,
+on the eight drawn blocks' configurations one after another (kiecol_column, kiecol_array,
+kiecol_bias, kiecol_buffer, kiecol_cds, kiecol_col_load, kiecol_ls, kiecol_tref_sw: SIGNOFF PASS each,
+DRC 0, LVS match, its row at every corner, the two layout faults caught). Every run uses gmin =
+1e-15 S.
 
-Netlist: "extracted" is the drawn array, column load, both holds and both buffers as Magic extracts
-them (devices and wiring capacitance), with the bias block, the TREF switch and the level shifters
-from their schematics, and estimated wire loads on every net between blocks (design/kiecol_core.spice,
-placed by doc/floorplan.md). signoff's table calls such a row "met on the schematic", since three
-blocks have no layout yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
+Netlist: "extracted" is every block of the column (the array, the twenty level shifters, the bias,
+the TREF switch, the column load, both holds and both buffers) as Magic extracts it (devices and
+wiring capacitance), with estimated wire loads on every net between blocks (kiecol_wires in
+design/kiecol_core.spice, at the assembled column's positions, doc/floorplan.md). The assembled
+column, extracted whole with its wires, carries the settling row in kiecol_column (below). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
 3.0 V, 85 C), slow_hot_low_res (ss, 3.0 V, 85 C, resistors low, capacitors high), fast_cold (ff,
 3.6 V, -20 C).
 
 | row (bench.figure) | limit | tt | slow_cold | slow_hot | slow_hot_low_res | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 12.78 | 11.72 | 11.54 | 11.54 | 14.23 | extracted |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.393 | 0.340 | 0.420 | 0.418 | 0.360 | extracted |
-| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.157 | 0.156 | 0.161 | 0.161 | 0.160 | extracted |
-| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 18.99 | 17.66 | 21.95 | 22.53 | 16.88 | extracted |
-| of which the two buffers (noise.noise_buffers_e) | | 8.15 | 8.05 | 9.77 | 9.70 | 6.83 | extracted |
+| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 12.79 | 11.73 | 11.54 | 11.54 | 14.23 | extracted |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.391 | 0.338 | 0.417 | 0.415 | 0.358 | extracted |
+| photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.156 | 0.155 | 0.161 | 0.161 | 0.159 | extracted |
+| read noise, CDS, 100 us (noise.read_noise_e), an estimate from .noise plus kT/C | <= 30 e- rms | 18.99 | 17.67 | 21.96 | 22.54 | 16.89 | extracted |
+| of which the two buffers (noise.noise_buffers_e) | | 8.16 | 8.07 | 9.79 | 9.72 | 6.84 | extracted |
 | read noise, stretch row | <= 15 e- rms | missed | missed | missed | missed | missed | out of reach |
-| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.086 | 0.139 | 2.44 | 2.36 | 0.079 | extracted |
-| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0030 | 0.0024 | -0.0064 | -0.0064 | 0.0038 | extracted |
+| dark read, 100 us, OUTP - OUTN (cg.dark_out_mv) | stated | 0.077 | 0.157 | 2.44 | 2.35 | 0.057 | extracted |
+| held VBP's droop over that read (cg.vbp_droop_mv) | stated | 0.0028 | 0.0013 | -0.0082 | -0.0082 | 0.0036 | extracted |
 | dark shot noise in 100 us, beside the read noise (noise.dark_shot_e) | stated | 1.12 | 0.15 | 13.78 | 13.78 | 0.15 | bench photodiode |
 | settling, worse of both steps (settle.t_settle_us) | <= 4 us | 2.31 | 2.75 | 2.83 | 2.34 | 1.85 | extracted |
-| its step (settle.step_v) | >= 1.0 V | 1.010 | 1.011 | 1.012 | 1.012 | 1.008 | extracted |
+| its step (settle.step_v) | >= 1.0 V | 1.010 | 1.011 | 1.012 | 1.012 | 1.007 | extracted |
 | test mode against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 2.09 | | | | | extracted |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.3 | | | | | extracted |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.2 | | | | | extracted |
 | buffer phase margin, 2 pF, worst of 0.2, 0.9, 1.7 V in (loop.buffer_pm_deg) | >= 45 deg | 72.9 | 76.5 | 73.9 | 71.9 | 71.2 | buffer extracted |
-| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.6 | 70.1 | 72.3 | 72.5 | 71.0 | pixel schematic |
+| CTIA phase margin with follower and column (loop.ctia_pm_deg) | >= 45 deg | 71.5 | 70.0 | 72.3 | 72.4 | 70.9 | pixel schematic |
 | whole column, test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | 8 | 8 | 8 | 8 | extracted |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | 1.99 | 1.99 | 1.99 | 1.99 | extracted |
-| 10 mV VDD step between the sample openings: the holds' and buffers' share of OUTP - OUTN, mV (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.0117 | 0.0109 | 0.0120 | 0.0112 | 0.0080 | extracted |
-| the same step, the whole column's OUTP - OUTN, mV (supply.column_step_mv) | stated | 0.404 | 0.384 | 0.387 | 0.387 | 0.434 | extracted |
+| 10 mV VDD step between the sample openings: the holds' and buffers' share of OUTP - OUTN, mV (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.0125 | 0.0128 | 0.0118 | 0.0107 | 0.0133 | extracted |
+| the same step, the whole column's OUTP - OUTN, mV (supply.column_step_mv) | stated | 0.396 | 0.376 | 0.382 | 0.383 | 0.422 | extracted |
 
 | drawn block (its configuration) | drawn box (um) | row, limit | worst, where |
 |---|---|---|---|
@@ -95,39 +96,42 @@ blocks have no layout yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 
 | buffer (kiecol_buffer) | 23.00 x 395.60 | phase margin at unity gain into 2 pF, 0.2, 0.9 and 1.7 V in (buffer.pm_deg), >= 45 deg | 71.27 deg, fast_cold |
 | cds (kiecol_cds) | 22.69 x 126.56 | held value after 3 us against a long window, worse branch (hold.settle_err_pct), <= 0.1 % | 0.051 %, slow_hot |
 | col_load (kiecol_col_load) | 23.85 x 77.60 | sink current over COL 0.25 to 2.0 V against 1.0 V (sink.i_dev_pct), <= 2 % | 0.429 %, slow_hot |
+| bias (kiecol_bias) | 23.60 x 90.60 | start-up from VDD ramped from 0 V, every bias node within 1 mV (bias.t_settle_us), <= 20 us | 1.26 us, slow_hot |
+| tref_sw (kiecol_tref_sw) | 4.33 x 10.06 | on-resistance of both gates at TREF 0.9 and 1.5 V (tref.ron_max_kohm), <= 10 kohm | 2.81 kohm, slow_hot |
+| ls (kiecol_ls) | 23.70 x 6.64, twenty rows at 5.42 um | longest delay into 100 fF, the heaviest line (ls.tpd_max_ns), <= 10 ns | 4.14 ns, slow_hot |
+| column (kiecol_column) | 24.01 x 1403.82 | the assembled column extracted whole: output within 0.1% of a 1.0 V step into 2 pF (settle.t_settle_us), <= 4 us | 2.84 us, slow_hot (2.31 at tt, 2.75 slow_cold, 2.34 slow_hot_low_res, 1.85 fast_cold) |
 
-Every drawn block fits the column's 24.0 um pitch (the array's box is 24.01 um with its thick-oxide
-margin, which may merge with a neighbour's). The holds' pedestal, printed beside their row, is -0.69
+Every drawn block fits the column's 24.0 um pitch (the array's box, and with it the column's, is
+24.01 um with its thick-oxide margin, which may merge with a neighbour's; all metal lies within
+23.7 um). The holds' pedestal, printed beside their row, is -0.69
 and -0.70 mV at tt for HR and HS, the same at COL = 0.3 and 1.3 V, so it cancels in OUTP - OUTN.
 
 The supply row is the project's own (the lock has none; RV-1). The supply bench reads a dark row twice,
 with and without a 10 mV VDD step 1 us after SHR opens, and splits the change of OUTP - OUTN into
 COL's own change as SHS opens (the pixel's share, supply.pixel_step_mv) and the rest, which the holds
 and buffers add. The buffers' input pairs have their bodies on their tails, so the holds and buffers
-add about 12 uV at most. The pixel's share, 0.40 to 0.44 mV for 10 mV, is not yet designed for and no
+add about 13 uV at most. The pixel's share, 0.39 to 0.44 mV for 10 mV, is not yet designed for and no
 row holds it (doc/failures.md; the datasheet states the supply noise it allows).
 
 The dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e- in 100 us, about
-2.2 mV) and almost nothing else (0.08 to 0.14 mV at the cold corners and tt). With ngspice's default gmin (1e-12 S) the bright bench's dark read
+2.2 mV) and almost nothing else (0.06 to 0.16 mV at the cold corners and tt). With ngspice's default gmin (1e-12 S) the bright bench's dark read
 at tt was 48 mV, through the held VBP; every run now sets 1e-15. The held VBP does not droop: at 85 C
 its hold switch's and dummy's junctions push about 0.11 pA into it (leak bench at slow_hot, and
 0.113 pA by hand from the kit's junction parameters), so it rises about 9 uV in 100 us. The read noise
-is the readout's own; at 85 C the dark current's shot noise adds beside it: 22.53 e- and 13.78 e- make
+is the readout's own; at 85 C the dark current's shot noise adds beside it: 22.54 e- and 13.78 e- make
 26.4 e- in all. Read noise at slow_hot_low_res, by part (same run): the pixel chain with CDS 20.33 e-
-(of which the holds' kT/C 8.79 e-), the two buffers 9.70 e-; largest devices pixel 0's M1 15.27 e-
+(of which the holds' kT/C 8.79 e-), the two buffers 9.72 e-; largest devices pixel 0's M1 15.27 e-
 (contrib_arr_pd0_xpix0_n1_e), the signal hold's resistor 7.83 e-, pixel 0's M4 7.58 e-, the buffers'
-M6 5.03 e- and their Rz 4.58 e- (the noise bench's post step on that run's folder, with the extracted
-devices named by their own cell's nets; the run's own post step named the array's and buffer's
-devices by the wrong cell, since every extracted cell numbers its devices from X0). The hold
+M6 5.05 e- and their Rz 4.60 e- (the extracted devices named by their own cell's nets). The hold
 resistors are 10% longer and the bias block's NMOS mirrors at L = 4 um since commit 56b6137, which
-took the worst corner from 23.13 to 22.53 e- (doc/failures.md). The 15 e- stretch row is out of reach for this topology: the
+took the worst corner from 23.13 to 22.53 e- (CI on 5f2ecb8; doc/failures.md). The 15 e- stretch row is out of reach for this topology: the
 floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 
 | mismatch row, 24 fixed-seed samples at tt, extracted | limit | result |
 |---|---|---|
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0013 mV |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0014 mV |
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.263 % |
-| relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.28 % (sample 12); least 0.40 % |
+| relative gain, test mode against photo charge, worst gap (mismatch.relgain_gap_pct) | <= 1.5 % | 1.27 % (sample 12); least 0.39 % |
 | column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 0.90 mV (mean 0.21 mV, samples from -0.99 to 3.34 mV) |
 
 The column offset row is the project's own (the lock has no row for it); it is common to a column's
@@ -138,7 +142,7 @@ schematic at commit 043b0dd, other samples of the same statistics).
 | model and logic row (bench.figure), sign-off run | limit | result |
 |---|---|---|
 | model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 12.76 tt, 11.70 slow_cold, 11.51 slow_hot, 11.51 slow_hot_low_res, 14.20 fast_cold |
-| model against the transistors' read, extracted (model.cg_gap_pct) | <= 2 % | 0.269 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
+| model against the transistors' read, extracted (model.cg_gap_pct) | <= 2 % | 0.296 % at worst (slow_hot), with Cf_eff from a capacitance run and no parameter taken from a charge read |
 | sequencer bench around the model (seqbench.failures, seqbench.checks) | 0, >= 8 | 0 failures, 95376 checks, every output's cycle against the timing table |
 | unknown outputs after reset, Icarus (seqreset.unknown_outputs) | 0 | 0 (72 cases, counted from RSTN's falling edge) |
 | kit's OpenROAD flow: routing violations (flow.route_violations) | 0 | 0 |
@@ -146,25 +150,33 @@ schematic at commit 043b0dd, other samples of the same statistics).
 | setup and hold slack, fast Liberty (1.32 V, -40 C) | >= 0 ns | 59.31 ns, 0.117 ns |
 | tester's pytest cases (tests/test_tester.py, make test) | pass | 24 passed (the five of the specification among them) |
 
-Faults in the sign-off run: the hold resistor's slip read 34.24 e- at slow_hot_low_res and the hold
+Faults in the sign-off run: the hold resistor's slip read 34.23 e- at slow_hot_low_res and the hold
 capacitor's slip gave the model 6.13 uV/e- at slow_hot (both patch design/cds.spice, from which
 layout/cds.py takes its sizes, so the drawn holds are rebuilt with each slip); the swapped sample
 switches gave 1966 seqbench failures, TSTEP at cycle 18 4620 failures, DONE's synchronous reset 12
 unknown outputs. The layout faults: a TREF strap beside pixel 3's input read 5.11% in the array's row,
 and the buffer's Cc drawn a tenth of its length 33.7 deg of phase margin. LVS also reports the
-second, since it compares the cap's area; no slip was found that LVS passes and the buffer's row
-catches (doc/failures.md).
+second, since it compares the cap's area. No slip was found that LVS passes and the row of the
+buffer, the holds, the column load, the bias, the TREF switch, the level shifter or the assembled
+column catches (doc/failures.md, "Planted layout faults"), so the blocks drawn after the array carry
+no planted layout fault of that kind.
 
 Extraction and the caps: Cf and Ct are drawn smaller by their real wiring (Cf 9.60 fF with 0.41 fF to
 OUT, Ct 9.81 fF with 0.19 fF to TREF), so each is 10.0 fF with it. Against a schematic with both at
-10.0 fF (13.07 uV/e- at tt, `signoff sim` of cg on a copy of commit 381e6bf without the array's
-layout key), the extracted gain is 2.2% low, and the test gain reads 2.09% high at tt. Both are nearly
-all the extractor's own share of a bare cmim (about 0.2 fF on each 10 fF cap), which the kit's model
-already holds: the 'tool:' row cmim-edge-counted-twice in signoff/pending. The model's capacitance run
+10.0 fF (13.06 uV/e- at tt, `signoff sim` of cg on a copy of commit baf1d2a without the array's
+layout key, both caps 2.53 x 2.53 um), the extracted gain is 2.1% low, and the test gain reads 2.09%
+high at tt. Both are nearly all the extractor's own share of a bare cmim (about 0.2 fF on each 10 fF
+cap), which the kit's model already holds: the 'tool:' row cmim-edge-counted-twice in
+signoff/pending. On that schematic copy the test gain agrees with the photo gain within 0.05% at tt
+(`signoff sim` of testmode), the check that stands in for the test-mode row's 2% aim. The model's capacitance run
 reads Cf_eff = 10.26 fF and Ct_eff = 10.20 fF at tt.
 
-**Layout.** `make layout` draws the four blocks of the signal path, each within the column's 24.0 um
-pitch: eight pixels at a 20.0 um pitch (23.41 x 160.00 um, Cf and Ct side by side in one orientation
+**Layout.** `make layout` draws every block, each within the column's 24.0 um pitch, and assembles
+the column (layout/column.py, 24.01 x 1403.82 um, doc/column.png): the twenty level shifters (one
+cell, 23.70 x 6.64 um, placed as rows at 5.42 um, every other row turned over), the bias block
+(23.60 x 90.60 um, its NMOS mirror in one row with the reference between its copies and dummies at
+both ends, its PMOS in rows with dummies under Cibp, the hold switch and its dummy beside Chold), the
+TREF switch (4.33 x 10.06 um), eight pixels at a 20.0 um pitch (23.41 x 160.00 um, Cf and Ct side by side in one orientation
 in every pixel, the via stack to the input between them), the buffer (23.00 x 395.60 um, its input
 pair in two common-centroid rows with dummies in a well on its tail, its mirror interdigitated in one
 row with dummies, Cc as one 21 x 253 um cmim), the two hold branches as one cell placed twice
@@ -172,7 +184,8 @@ row with dummies, Cc as one 21 x 253 um cmim), the two hold branches as one cell
 common-centroid rows with dummies). Each input node carries 1.80 fF of extracted wiring beyond its
 devices (limit 2 fF, LR-4): 0.48 to VSS, 0.37 to OUT, 0.19 to TREF, 0.76 to others (`make
 input-wiring`, in CI). The pictures (`make layout-plot`) are doc/pixel_array.png (two of the eight
-pixels), doc/buffer.png (its transistors and the end of Cc), doc/cds.png and doc/col_load.png; the
+pixels), doc/buffer.png (its transistors and the end of Cc), doc/cds.png, doc/col_load.png,
+doc/bias.png, doc/tref_sw.png, doc/ls.png and doc/column.png (the whole column on its side); the
 floorplan is doc/floorplan.png (`make floorplan`).
 
 **References and pins (LR-8).** The benches feed VS through 20 ohm with 100 pF on chip, TREFH and
@@ -194,8 +207,12 @@ post step of commit 56aac8a in its tree): 198 of 198 figures met at the eleven c
 phase margin 69.0 deg at worst (ff, 3.0 V, 85 C), the CTIA's 69.7 deg (ff, 3.6 V, -20 C, resistors and
 caps wcs), read noise 21.63 e- at worst (sf, 3.0 V, 85 C).
 
-**CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit 5f2ecb8: input wiring 1.80 fF,
-pytest 24 passed.
+**CI.** The sign-off run above is CI's run (`bash .ci/run`) on commit 4aed148: input wiring 1.80 fF,
+pytest 27 passed. `make check` runs the main configuration on all cores but one and the eight block
+configurations one after another on the last; the two runs before it, with the blocks beside the main
+run on more cores, took 1814 s (commit 5e12752, every configuration at once) and 1981 s (fafa9cf, two
+cores for the blocks), with the same figures. The commits after it change documents and
+signoff/pending's list only.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus
@@ -227,5 +244,4 @@ by the model, with its read noise), `make bright` (steady light to 100x the full
 - `doc/crossings.md`: each block's shortest bench at the crossings the locked corners leave out.
 - `doc/floorplan.md`: the column's blocks along its 24.0 um pitch, the lines between them and each
   drawn block's rows and matching.
-- `signoff/pending`: every unmet figure (the stretch row, out of reach), the locked rows of the blocks
-  not drawn yet (bias, TREF switch, level shifters, the assembled column) and one 'tool:' row.
+- `signoff/pending`: every unmet figure (the stretch row, out of reach) and one 'tool:' row.

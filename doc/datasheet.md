@@ -8,11 +8,12 @@ pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. T
 a real-number model of itself and the tester's gain extraction in Python. Every block is drawn at the
 column's 24.0 um pitch and the column is assembled into one cell, 24.01 x 1403.8 um (doc/floorplan.md).
 
-Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 5f2ecb8, 2026-12-22,
-shared/ beside it, an empty HOME: `signoff run` on the four drawn blocks' configurations and on
-signoff/kiecol.toml (five corners, 24 mismatch samples, array, holds, buffers and column load
-extracted), SIGNOFF PASS each; gmin 1e-15 S in every run. **make linearity**, **make bright**,
-**make crossings**, **make sim**, **make testmode** and **make refnoise**: run on the same clone after it.
+Runs named below. **Sign-off run**: `bash .ci/run` on a clean clone of commit 4aed148, 2026-12-23,
+shared/ beside it, an empty HOME: `signoff run` on the eight drawn blocks' configurations (the
+assembled column among them) and on signoff/kiecol.toml (five corners, 24 mismatch samples, every
+block extracted), SIGNOFF PASS each; gmin 1e-15 S in every run. **make linearity**, **make bright**,
+**make sim**, **make testmode** and **make refnoise**: run on the same clone after it. **make crossings**:
+on CI's clone of commit 5f2ecb8, before the bias, TREF switch and level shifters were drawn.
 Each figure and curve names its run; the curves are drawn by `doc/plots.py` (`make plots`)
 from those runs' folders, and each PNG carries its run and commit in its corner. Figures cited from
 earlier runs name their commit.
@@ -109,36 +110,39 @@ on (the 2 us ramp itself, startup bench).
 ## Characteristics
 
 Every row of the specification (signoff/kiecol.limits.toml), at 3.0 to 3.6 V and -20 to 85 C.
-Netlist: "extracted" is the drawn array, column load, holds and buffers as extracted (devices and
-wiring capacitance) with the bias block, TREF switch and level shifters from their schematics and
-estimated wire loads between blocks; "schematic" has no drawn block in its bench;
+Netlist: "extracted" is every block as extracted (devices and wiring capacitance) with estimated wire
+loads between blocks; "assembled" is the drawn column extracted whole, its wires included; "schematic" has no drawn block in its bench;
 "model" is the real-number model; "logic" is the sequencer's RTL or routed netlist.
 
 | row (bench.figure) | limit | figure, worst | corner | netlist | run |
 |---|---|---|---|---|---|
-| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 11.54 (12.78 at tt, 14.23 at fast_cold) | slow_hot | extracted | sign-off |
-| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.420 | slow_hot | extracted | sign-off |
+| conversion gain (cg.cg_uv_per_e) | 10 to 16 uV/e- | 11.54 (12.79 at tt, 14.23 at fast_cold) | slow_hot | extracted | sign-off |
+| nonlinearity over 1.0 V (ramp.nl_pct) | <= 1 % FS | 0.417 | slow_hot | extracted | sign-off |
 | photodiode bias hold (ramp.pd_shift_mv) | <= 5 mV | 0.161 | slow_hot_low_res | extracted | sign-off |
-| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 22.53 (18.99 at tt) | slow_hot_low_res | extracted | sign-off |
-| read noise, stretch | <= 15 e- rms | out of reach: 16.88 at best (fast_cold) | every corner | extracted | sign-off |
+| read noise, CDS, 100 us, an estimate from .noise plus kT/C (noise.read_noise_e) | <= 30 e- rms | 22.54 (18.99 at tt) | slow_hot_low_res | extracted | sign-off |
+| read noise, stretch | <= 15 e- rms | out of reach: 16.89 at best (fast_cold) | every corner | extracted | sign-off |
 | settling to 0.1% of a full-scale step, 2 pF (settle.t_settle_us) | <= 4 us | 2.83 (step 1.012 V) | slow_hot | extracted | sign-off |
+| the same on the assembled column (settle.t_settle_us, kiecol_column) | <= 4 us | 2.84 | slow_hot | assembled | sign-off (kiecol_column) |
 | test-mode gain against photo gain (testmode.gain_err_pct) | <= 5 % at tt | 2.09 | tt | extracted | sign-off |
-| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.3 | tt | extracted | sign-off |
+| power at 3.3 V (cg.power_uw) | <= 600 uW at tt | 341.2 | tt | extracted | sign-off |
 | buffer phase margin, 2 pF (loop.buffer_pm_deg) | >= 45 deg | 71.2 | fast_cold | buffer extracted | sign-off |
 | drawn buffer alone, phase margin into 2 pF (buffer.pm_deg) | >= 45 deg | 71.27 | fast_cold | extracted | sign-off (kiecol_buffer) |
 | drawn holds alone, 3 us window against a long one (hold.settle_err_pct) | <= 0.1 % | 0.051 | slow_hot | extracted | sign-off (kiecol_cds) |
 | drawn column load alone, sink current over COL (sink.i_dev_pct) | <= 2 % | 0.429 | slow_hot | extracted | sign-off (kiecol_col_load) |
-| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.1 | slow_cold | schematic | sign-off |
+| drawn bias alone, start-up to 1 mV (bias.t_settle_us) | <= 20 us | 1.26 | slow_hot | extracted | sign-off (kiecol_bias) |
+| drawn TREF switch alone, on-resistance (tref.ron_max_kohm) | <= 10 kohm | 2.81 | slow_hot | extracted | sign-off (kiecol_tref_sw) |
+| one drawn level shifter alone into 100 fF (ls.tpd_max_ns) | <= 10 ns | 4.14 | slow_hot | extracted | sign-off (kiecol_ls) |
+| CTIA phase margin (loop.ctia_pm_deg) | >= 45 deg | 70.0 | slow_cold | schematic | sign-off |
 | whole column in test mode by the sequencer (seqrun.pixels_ok) | 8 pixels | 8 | every corner | extracted, logic in d_cosim | sign-off |
 | bias start-up (startup.t_settle_us) | <= 20 us | 1.99 | every corner | extracted | sign-off |
-| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0013 | tt, 24 samples | extracted | sign-off |
+| pixel offset after CDS, sigma (mismatch.offset_dev_mv) | <= 1.5 mV | 0.0014 | tt, 24 samples | extracted | sign-off |
 | pixel gain, sigma (mismatch.gain_dev_pct) | <= 2 % | 0.263 | tt, 24 samples | extracted | sign-off |
-| relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.28 (sample 12) | tt, 24 samples | extracted | sign-off |
+| relative gain, test mode against photo charge (mismatch.relgain_gap_pct) | <= 1.5 % | 1.27 (sample 12) | tt, 24 samples | extracted | sign-off |
 | column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv; the project's row) | <= 1.5 mV | 0.90 | tt, 24 samples | extracted | sign-off |
 | drawn array alone, relative gain (array.relgain_gap_pct) | <= 1.5 % | 0.011 | slow_hot | extracted | sign-off (kiecol_array) |
-| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.012 | slow_hot | extracted | sign-off |
+| 10 mV VDD step between the sample openings, the holds' and buffers' share (supply.hold_buffer_step_mv; the project's row) | <= 0.1 mV | 0.013 | fast_cold | extracted | sign-off |
 | model's conversion gain (model.cg_uv_per_e) | 10 to 16 uV/e- | 11.51 (12.76 at tt) | slow_hot | model | sign-off |
-| model against transistors (model.cg_gap_pct) | <= 2 % | 0.269 | slow_hot | model and extracted | sign-off |
+| model against transistors (model.cg_gap_pct) | <= 2 % | 0.296 | slow_hot | model and extracted | sign-off |
 | sequencer bench (seqbench.failures) | 0 | 0 | | logic | sign-off |
 | its checks (seqbench.checks) | >= 8 | 95376 | | logic | sign-off |
 | unknown outputs after reset (seqreset.unknown_outputs) | 0 | 0 | | logic | sign-off |
@@ -149,8 +153,9 @@ estimated wire loads between blocks; "schematic" has no drawn block in its bench
 Also stated, not limits: the offsets and the dark read (below); the dark shot noise beside the read
 noise (below). Cf and Ct are drawn smaller by their real wiring (Cf 9.60 fF and 0.41 fF of wiring to
 OUT, Ct 9.81 fF and 0.19 fF to TREF), so that each is 10.0 fF with it. Against a schematic with both at
-10.0 fF (13.07 uV/e- at tt, `signoff sim` of cg on a copy of commit 381e6bf without the array's
-layout key) the extracted gain is 2.2% low, and the test gain reads 2.09% high at tt. Both are nearly
+10.0 fF (13.06 uV/e- at tt, `signoff sim` of cg on a copy of commit baf1d2a without the array's
+layout key, both caps 2.53 x 2.53 um) the extracted gain is 2.1% low, and the test gain reads 2.09%
+high at tt; on that copy the test gain agrees with the photo gain within 0.05% (testmode). Both are nearly
 all the extractor's own share of a bare cmim, about 0.2 fF on each cap, which the kit's model already
 holds (signoff/pending, cmim-edge-counted-twice).
 
@@ -162,12 +167,12 @@ pedestal and the buffers' own offset):
 | offset | figure | what removes it |
 |---|---|---|
 | CTIA reset level | 1.025 V, pixel 0 7.3 mV below the other seven | CDS: both samples carry it |
-| pixel offset after CDS, pixel to pixel | 0.0013 mV sigma (24 samples) | nothing needed |
+| pixel offset after CDS, pixel to pixel | 0.0014 mV sigma (24 samples) | nothing needed |
 | hold pedestal | -0.93 mV in each branch (-0.68 to -1.13 mV over the corners; -0.69 and -0.70 mV in the drawn holds' own bench) | the same in HS and HR: cancels in OUTP - OUTN |
 | each buffer's systematic offset | -0.15 mV (-0.09 to -0.17 mV over the corners) | the same in both buffers: cancels |
 | column offset, OUTP - OUTN, random | 0.90 mV sigma, mean 0.21 mV (24 samples; -0.99 to 3.34 mV) | nothing in the column; a strip must take it out per column |
 | one buffer's random offset | 0.851 mV sigma (buffer_offset on the drawn buffer, 24 samples, `signoff sim` on a clone of commit 5f2ecb8; 0.663 mV on its schematic at commit 043b0dd) | part of the column offset |
-| dark read, 100 us | 0.09 mV at tt, 2.4 mV at 85 C | the photodiode's dark current (below) |
+| dark read, 100 us | 0.08 mV at tt, 2.4 mV at 85 C | the photodiode's dark current (below) |
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
 the 16-column strip it becomes a column-to-column offset of about 0.9 mV sigma, some 70 e- at the tt
@@ -177,10 +182,10 @@ The random part comes from the two buffers, whose input pairs (80/1.5 um, 120 um
 
 ## Dark read and the held bias
 
-A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.09 mV at tt,
-0.14 mV at slow_cold, 2.44 mV at slow_hot, 2.36 mV at slow_hot_low_res and 0.08 mV at fast_cold
+A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.08 mV at tt,
+0.16 mV at slow_cold, 2.44 mV at slow_hot, 2.35 mV at slow_hot_low_res and 0.06 mV at fast_cold
 (sign-off run). At 85 C it is the bench photodiode's dark current (304 fA, 190 e- in 100 us, about
-2.2 mV), not the readout. The held VBP moves by 3.0 uV at tt and rises by 6.4 uV at 85 C over that
+2.2 mV), not the readout. The held VBP moves by 2.8 uV at tt and rises by 8.2 uV at 85 C over that
 read (cg.vbp_droop_mv; the transient resolves VBP to about 3 uV). Its real leakage at 85 C is the
 generation current of the hold switch's and dummy's junctions, 107 fA into the node (leak bench at
 slow_hot, `signoff sim` on commit 81bd2b8, the bias block unchanged since; 113 fA by hand from the
@@ -194,10 +199,10 @@ kit's JUNCAP200 parameters, mostly at the 0.6 um gate edges): VBP on its 1.23 pF
 Output against charge by the model at tt (make linearity), with its parameters from the model bench's
 block simulations and the noise bench's read noise (18.99 e-) drawn on each read (seed 1): 12.90
 uV/e- over 0 to 1.0 V, full scale (1.0 V) at 77.8 ke-; below, each read's distance from the straight
-line over that 1.0 V, 0.37% of 1.0 V at most by the model (0.393% on the transistors, ramp at tt).
-The curve is the follower's (its body effect); the model tops out at 1.65 V, where its table of the
-CTIA's amplifier falls below a loop gain of 20 (the transistors at 1.80 V, make bright): the model
-clips about 150 mV early, a fault of the model's clip level that is not mended yet.
+line over that 1.0 V, 0.37% of 1.0 V at most by the model (0.391% on the transistors, ramp at tt).
+The curve is the follower's (its body effect); the model tops out at 1.84 V, where the CTIA's
+amplifier's own gain falls to 1 in its table (the transistors at 1.80 V under steady light at twice
+the full-scale rate, make bright, where the charge before the reset sample already takes about 0.09 V).
 
 ![conversion gain over the corners](gain_corners.png)
 
@@ -206,13 +211,13 @@ the sign-off run.
 
 ![read-noise contributors](noise_contributors.png)
 
-The ten largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
-sign-off run, its folder's post step re-run with each extracted device named by its own cell's
-nets): 22.53 e- in all. Pixel 0's input transistor M1 leads (15.27 e-, mostly its flicker noise), then
-the signal hold's resistor (7.83 e-, the hold's kT/C as .noise sees it), the CTIA's load M4 (7.58 e-),
-the buffers' second-stage M6 (5.03 e-, both buffers) and their nulling resistors Rz (4.58 e-), and
-pixel 0's reset dummy (3.49 e-, its junctions' shot noise at 85 C). The two buffers give 9.70 e-
-together, 13.86 e- before their redesign.
+The largest contributors to the read noise at its worst corner, slow_hot_low_res (noise bench,
+sign-off run, each extracted device named by its own cell's nets): 22.54 e- in all. Pixel 0's input
+transistor M1 leads (15.27 e-, mostly its flicker noise), then the signal hold's resistor (7.83 e-, the
+hold's kT/C as .noise sees it), the CTIA's load M4 (7.58 e-), the buffers' second-stage M6 (5.05 e-,
+both buffers) and their nulling resistors Rz (4.60 e-), and pixel 0's reset dummy (3.49 e-, its
+junctions' shot noise at 85 C). The two buffers give 9.72 e- together, 13.86 e- before their
+redesign.
 
 ![settling](settling.png)
 
@@ -291,11 +296,11 @@ and 2.3 us before SHS opens, and takes the difference of OUTP - OUTN (sign-off r
 
 | corner | whole column (supply.column_step_mv) | COL's own change (pixel_step_mv) | holds and buffers (hold_buffer_step_mv, the row, <= 0.1 mV) |
 |---|---|---|---|
-| tt | 0.404 mV | 0.416 mV | 0.0117 mV |
-| slow_cold | 0.384 | 0.395 | 0.0109 |
-| slow_hot | 0.387 | 0.399 | 0.0120 |
-| slow_hot_low_res | 0.387 | 0.399 | 0.0112 |
-| fast_cold | 0.434 | 0.442 | 0.0080 |
+| tt | 0.396 mV | 0.409 mV | 0.0125 mV |
+| slow_cold | 0.376 | 0.389 | 0.0128 |
+| slow_hot | 0.382 | 0.394 | 0.0118 |
+| slow_hot_low_res | 0.383 | 0.394 | 0.0107 |
+| fast_cold | 0.422 | 0.435 | 0.0133 |
 
 The holds and buffers pass about 1/700 of a step: the buffers' input pairs have their bodies on
 their tails, which follow the inputs (with the bodies on VDD the review's deck read 1.16 mV at tt).
@@ -303,9 +308,9 @@ The pixel passes about 1/25: the held VBP follows VDD by about 97% (its line's e
 to VSS), so each CTIA's load current moves; the reset dummy's gate sits at VDD while it integrates;
 the follower's drain is on VDD (scratch decks at tt, doc/failures.md). No row holds the pixel's share
 yet. Allowed supply noise, for 1 e- rms added to a read: a VDD change between the two samples of
-0.30 mV moves a read by 1 e- at slow_hot (11.54 uV/e-, 0.387 mV of output for 10 mV); for supply noise
+0.30 mV moves a read by 1 e- at slow_hot (11.54 uV/e-, 0.382 mV of output for 10 mV); for supply noise
 that is independent at the two samples (below the CDS weight's band, 100 us apart), 0.21 mV rms at
-worst (slow_hot), 0.22 mV at tt. The holds and buffers alone would allow about 6 mV rms. These follow
+worst (slow_hot), 0.23 mV at tt. The holds and buffers alone would allow about 6 mV rms. These follow
 from the sign-off run's steps by scaling: 1 e- over the column's step per mV, and a further 1/sqrt(2)
 for independent noise at the two samples. The bench steps VDD only; faster
 supply noise, above the hold's band, was not simulated.
@@ -326,7 +331,7 @@ a later mode.
 
 The read noise above is the readout's own. The bench photodiode carries a dark current of 2 fA at
 27 C, doubling every 8 C; its shot noise over 100 us adds beside the read noise: 1.12 e- at tt, 0.15 e-
-at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 22.53 e- and
+at -20 C, 13.78 e- at 85 C (noise.dark_shot_e, sign-off run), so at slow_hot_low_res 22.54 e- and
 13.78 e- make 26.4 e- in all. A real photodiode's dark current sets its own figure.
 
 ## The model

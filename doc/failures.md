@@ -525,8 +525,9 @@ No slip tried in these cells comes near those amounts, so none was planted; the 
 stays, caught by both its row and LVS.
 
 ## Limits still missed, and their attempts
-- read_noise_stretch (15 e-, a stretch row), out of reach: now 22.53 e- at slow_hot_low_res and 16.88 e-
-  at fast_cold, the signal path drawn and extracted (CI's sign-off run on commit 5f2ecb8); 23.13 and
+- read_noise_stretch (15 e-, a stretch row), out of reach: now 22.54 e- at slow_hot_low_res and 16.89 e-
+  at fast_cold, every block drawn and extracted (CI's sign-off run on commit 4aed148); 22.53 and 16.88 e-
+  on commit 5f2ecb8 with the bias, TREF switch and level shifters from their schematics; 23.13 and
   17.32 e- on commit fde1a83 before the hold resistors and bias mirrors were changed (section "Read
   noise with the signal path drawn"), which meets the aim of 23 e- at every corner; 24.19 and 17.96 e-
   on commit 043b0dd with the array alone drawn and M1 at 12/0.6 um. The
