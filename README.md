@@ -193,7 +193,7 @@ TREFL through 200 ohm with 10 pF each, IBIAS from a source of 200 Mohm with 0.3 
 1 pF of line, and each logic pin through 3 kohm into 50 fF. For 1 e- rms of read noise each (added in
 quadrature to the figures above), at slow_hot_low_res with the signal path extracted (`make refnoise`
 on the sign-off run's clone): VS may carry 1.61 nV/rtHz of white noise, TREFH 12.0 nV/rtHz, IBIAS
-0.37 pA/rtHz. VS
+0.38 pA/rtHz. VS
 reaches the hold with a gain of about 5 (the input node's 40 fF to ground and TREF over Cf), so it
 needs a quiet, filtered reference; IBIAS needs filtering too (a plain mirror's 5 uA carries about
 1 pA/rtHz, which would add about 3 e- in quadrature).

@@ -283,7 +283,7 @@ The benches feed the references through stated source impedances (benches/column
 200 Mohm with 0.3 V of compliance and 1 pF of line, each logic pin through 3 kohm into 50 fF. For 1 e-
 rms of added read noise each (in quadrature), at slow_hot_low_res with the signal path extracted
 (make refnoise on the sign-off run's clone): VS may carry 1.61 nV/rtHz of white noise, TREFH
-12.0 nV/rtHz, IBIAS 0.37 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet,
+12.0 nV/rtHz, IBIAS 0.38 pA/rtHz. VS reaches the hold with a gain of about 5, so it needs a quiet,
 filtered reference; a plain 5 uA mirror for IBIAS carries about 1 pA/rtHz, which would add about 3 e-:
 filter it. TREFH and TREFL
 set the test gain through dV: the tester's record carries the dV it applied.
@@ -322,7 +322,7 @@ signal path extracted, on the sign-off run's clone): the bench's full-scale rate
 100 us at 12 uV/e-; 1.08 V at this gain). From the
 dark read (0.07 mV), the output rises with light to 1.80 V at 2x that rate, where the CTIA runs out
 of swing, and turns back from there: the charge gathered before the reset sample eats the signal
-(1.78 V at 3x, 1.75 V at 4x, 1.62 V at 8x, 1.34 V at 16x, 0.61 V at 37x), and at 100x the CTIA is
+(1.78 V at 3x, 1.75 V at 4x, 1.61 V at 8x, 1.34 V at 16x, 0.61 V at 37x), and at 100x the CTIA is
 already at its top at the reset sample and the pixel reads black (0.005 V): a very bright pixel reads
 dark (eclipse). With ngspice's default gmin the same deck's dark read was 48 mV (LR-12). Anti-eclipse is
 a later mode.
