@@ -60,8 +60,8 @@ Xtref trefh trefl tstep_h tstep_hb tref vdd vss tref_sw
 .subckt kiecol_wires col tref vbp vcp vcn ibn ibp hs hr shr_h shs_h bhold_h tstep_h tstep_hb outp outn
 + sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h rst0_h rst1_h rst2_h rst3_h rst4_h rst5_h rst6_h rst7_h
 + vss
-* The drawn column (kiecol_column.spice) has no estimates: its extraction carries the wires.
-* wire estimates between blocks, where the column is simulated as blocks: the length along the column at 0.15 fF/um
+* Wire estimates between blocks, where the column is simulated as blocks (the assembled column in
+* kiecol_column.spice has none: its extraction carries the wires): the length along the column at 0.15 fF/um
 * (Metal2 or Metal3 between neighbours; the array's COL extracts at 0.12). The drawn blocks' own wiring is in
 * their extracted netlists. Blocks below the array's edge, as drawn in the assembled column (doc/floorplan.md):
 * level shifters 4-113 um, bias 120-210, TREF switch 218-229, column load 234-311, OUTN's buffer turned over
