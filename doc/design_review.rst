@@ -369,6 +369,9 @@ Also found in this round
   The benches close SHS 0.3 us later; the sequencer's test mode leaves one cycle since LR-5's fix.
 - The crossing ff, 3.0 V, 85 C left M2 0.083 V of margin at the reset end (budget 0.1 V, ctia_op).
   Mended in the VCN replica: 0.146 V.
+- Every offset and dark read was taken on the blocks with wire estimates to VSS. On the assembled
+  column SHR's line couples to HR and COL, so the pedestals differ. The README and datasheet name the
+  netlist and say so.
 
 Hand checks
 -----------

@@ -7,7 +7,9 @@ The column reads the pixels with true correlated double sampling (CDS) through t
 sample-and-hold branches and two unity-gain buffers, into a differential output loaded with 2 pF.
 The conversion gain is 10 to 16 uV per electron. A charge-injection test mode steps TREF across a
 10 fF test capacitor in every pixel, so that a production tester can measure each pixel's gain
-without light. A SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
+without light. The test gain follows Ct/Cf and the follower, so it does not see the MIM's own
+capacitance corner, which moves the conversion gain. It agrees with the photo gain within 5 % at tt,
+and not at the slow and fast corners. A SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
 drawn by script from the kit's cells at the column's 24.0 um pitch (the eight-pixel array, the level
 shifters, the bias block, the TREF switch, the column load, the two sample-and-hold branches and the
 buffer, placed twice), and a short script assembles them into one column cell, 24.01 x 1403.8 um. Each
@@ -64,7 +66,9 @@ Netlist: "extracted" is every block of the column (the array, the twenty level s
 the TREF switch, the column load, both holds and both buffers) as Magic extracts it (devices and
 wiring capacitance), with estimated wire loads on every net between blocks (kiecol_wires in
 design/kiecol_core.spice, at the assembled column's positions, doc/floorplan.md). The assembled
-column, extracted whole with its wires, carries the settling row in kiecol_column (below). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
+column, extracted whole with its wires, carries the settling row in kiecol_column (below). Every
+offset and dark read in this README is on the extracted netlist, whose wire estimates all load VSS;
+on the assembled column the reset sample carries a larger black level (below the drawn blocks' table). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
 3.0 V, 85 C), slow_hot_low_res (ss, 3.0 V, 85 C, resistors low, capacitors high), fast_cold (ff,
 3.6 V, -20 C).
 
@@ -103,8 +107,14 @@ column, extracted whole with its wires, carries the settling row in kiecol_colum
 
 Every drawn block fits the column's 24.0 um pitch (the array's box, and with it the column's, is
 24.01 um with its thick-oxide margin, which may merge with a neighbour's; all metal lies within
-23.7 um). The holds' pedestal, printed beside their row, is -0.69
-and -0.70 mV at tt for HR and HS, the same at COL = 0.3 and 1.3 V, so it cancels in OUTP - OUTN.
+23.7 um). In the drawn holds' own bench the pedestal, printed beside their row, is -0.69 and
+-0.70 mV at tt for HR and HS, the same at COL = 0.3 and 1.3 V, so it cancels in OUTP - OUTN there
+and on the extracted netlist. On the assembled column the two pedestals are not equal. The
+level-shifted SHR line runs beside HR and beside COL, and its falling edge kicks both as the reset
+sample is taken, while SHS's line couples far less to HS and COL. A dark read of the assembled column
+therefore carries a larger black level than the figures below, the same in every pixel of the
+column. The project's runs do not measure it yet (kiecol_column runs its settling row only); the
+datasheet's Offsets section gives the cause.
 
 The supply row is the project's own (the lock has none; RV-1). The supply bench reads a dark row twice,
 with and without a 10 mV VDD step 1 us after SHR opens, and splits the change of OUTP - OUTN into
@@ -113,8 +123,9 @@ and buffers add. The buffers' input pairs have their bodies on their tails, so t
 add about 13 uV at most. The pixel's share, 0.39 to 0.44 mV for 10 mV, is not yet designed for and no
 row holds it (doc/failures.md; the datasheet states the supply noise it allows).
 
-The dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e- in 100 us, about
-2.2 mV) and almost nothing else (0.06 to 0.16 mV at the cold corners and tt). With ngspice's default gmin (1e-12 S) the bright bench's dark read
+On the extracted netlist the dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e-
+in 100 us, about 2.2 mV) and almost nothing else (0.06 to 0.16 mV at the cold corners and tt). On the
+assembled column SHR's black level adds to it. With ngspice's default gmin (1e-12 S) the bright bench's dark read
 at tt was 48 mV, through the held VBP; every run now sets 1e-15. The held VBP does not droop: at 85 C
 its hold switch's and dummy's junctions push about 0.11 pA into it (leak bench at slow_hot, and
 0.113 pA by hand from the kit's junction parameters), so it rises about 9 uV in 100 us. The read noise
@@ -135,7 +146,8 @@ floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 | column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 0.90 mV (mean 0.21 mV, samples from -0.99 to 3.34 mV) |
 
 The column offset row is the project's own (the lock has no row for it); it is common to a column's
-eight pixels, so in a strip it is a column-to-column offset. One drawn buffer alone gives 0.851 mV
+eight pixels, so in a strip it is a column-to-column offset. Its mean is on the extracted netlist, and
+the assembled column adds SHR's black level to it. One drawn buffer alone gives 0.851 mV
 sigma (buffer_offset, 24 samples at tt, `signoff sim` on a clone of commit 5f2ecb8; 0.663 mV on its
 schematic at commit 043b0dd, other samples of the same statistics).
 

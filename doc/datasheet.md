@@ -4,7 +4,8 @@ kiecol is one readout column of a visible-light image sensor on IHP SG13G2 (sg13
 3.6 V, -20 to 85 C): eight pixels, each a capacitive trans-impedance amplifier (CTIA) on its
 photodiode with a source follower and a row select, read with true correlated double sampling (CDS)
 into a differential output. A charge-injection test mode lets a production tester measure every
-pixel's gain without light; a SystemVerilog sequencer runs it and raises DONE. The column comes with
+pixel's gain without light, at tt within 5 % of the photo gain (The test-mode record and the tester,
+below); a SystemVerilog sequencer runs it and raises DONE. The column comes with
 a real-number model of itself and the tester's gain extraction in Python. Every block is drawn at the
 column's 24.0 um pitch and the column is assembled into one cell, 24.01 x 1403.8 um (doc/floorplan.md).
 
@@ -161,18 +162,27 @@ holds (signoff/pending, cmim-edge-counted-twice).
 
 ## Offsets
 
-Every offset with no trim, at tt unless named (sign-off run; the model bench's block runs for the
-pedestal and the buffers' own offset):
+Every offset with no trim, at tt unless named, on the extracted netlist: every block extracted, with
+the estimated wires between them, whose loads all go to VSS (sign-off run; the model bench's block runs
+for the pedestal and the buffers' own offset). The assembled column differs (below the table).
 
 | offset | figure | what removes it |
 |---|---|---|
 | CTIA reset level | 1.025 V, pixel 0 7.3 mV below the other seven | CDS: both samples carry it |
 | pixel offset after CDS, pixel to pixel | 0.0014 mV sigma (24 samples) | nothing needed |
-| hold pedestal | -0.93 mV in each branch (-0.68 to -1.13 mV over the corners; -0.69 and -0.70 mV in the drawn holds' own bench) | the same in HS and HR: cancels in OUTP - OUTN |
+| hold pedestal | -0.93 mV in each branch (-0.68 to -1.13 mV over the corners; -0.69 and -0.70 mV in the drawn holds' own bench) | the same in HS and HR, so it cancels in OUTP - OUTN (on the assembled column it does not) |
 | each buffer's systematic offset | -0.15 mV (-0.09 to -0.17 mV over the corners) | the same in both buffers: cancels |
 | column offset, OUTP - OUTN, random | 0.90 mV sigma, mean 0.21 mV (24 samples; -0.99 to 3.34 mV) | nothing in the column; a strip must take it out per column |
 | one buffer's random offset | 0.851 mV sigma (buffer_offset on the drawn buffer, 24 samples, `signoff sim` on a clone of commit 5f2ecb8; 0.663 mV on its schematic at commit 043b0dd) | part of the column offset |
 | dark read, 100 us | 0.08 mV at tt, 2.4 mV at 85 C | the photodiode's dark current (below) |
+
+On the assembled column the two pedestals are not equal. There the level-shifted SHR line runs beside
+HR and beside COL, and its falling edge kicks both just as the reset sample is taken, while SHS's line
+couples far less to HS and to COL. HR's pedestal is then larger than HS's, and a dark read carries a
+larger black level than the table's, the same in every pixel of the column, because SHR samples each
+pixel at its reset level whatever the light. The pixel-to-pixel rows, the test mode and settling do
+not see it. The project's runs do not measure it yet: kiecol_column runs its settling row only, and
+every offset above comes from the estimated wires.
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
 the 16-column strip it becomes a column-to-column offset of about 0.9 mV sigma, some 70 e- at the tt
@@ -182,10 +192,11 @@ The random part comes from the two buffers, whose input pairs (80/1.5 um, 120 um
 
 ## Dark read and the held bias
 
-A 100 us dark read (cg bench, OUTP - OUTN with no light, the normal CDS timing) gives 0.08 mV at tt,
+A 100 us dark read on the extracted netlist (cg bench, OUTP - OUTN with no light, the normal CDS
+timing) gives 0.08 mV at tt,
 0.16 mV at slow_cold, 2.44 mV at slow_hot, 2.35 mV at slow_hot_low_res and 0.06 mV at fast_cold
 (sign-off run). At 85 C it is the bench photodiode's dark current (304 fA, 190 e- in 100 us, about
-2.2 mV), not the readout. The held VBP moves by 2.8 uV at tt and rises by 8.2 uV at 85 C over that
+2.2 mV), not the readout. The assembled column adds SHR's black level (Offsets). The held VBP moves by 2.8 uV at tt and rises by 8.2 uV at 85 C over that
 read (cg.vbp_droop_mv; the transient resolves VBP to about 3 uV). Its real leakage at 85 C is the
 generation current of the hold switch's and dummy's junctions, 107 fA into the node (leak bench at
 slow_hot, `signoff sim` on commit 81bd2b8, the bias block unchanged since; 113 fA by hand from the
@@ -320,7 +331,7 @@ supply noise, above the hold's band, was not simulated.
 A read of pixel 0 under steady light, 100 us of integration, at tt (make bright, transistors, the
 signal path extracted, on the sign-off run's clone): the bench's full-scale rate is 133 pA (1.0 V in
 100 us at 12 uV/e-; 1.08 V at this gain). From the
-dark read (0.07 mV), the output rises with light to 1.80 V at 2x that rate, where the CTIA runs out
+dark read (0.07 mV with the estimated wires), the output rises with light to 1.80 V at 2x that rate, where the CTIA runs out
 of swing, and turns back from there: the charge gathered before the reset sample eats the signal
 (1.78 V at 3x, 1.75 V at 4x, 1.61 V at 8x, 1.34 V at 16x, 0.61 V at 37x), and at 100x the CTIA is
 already at its top at the reset sample and the pixel reads black (0.005 V): a very bright pixel reads
@@ -366,6 +377,11 @@ record's ct line. The dv line is checked against the programmed 0.6 V step and t
 the drawn value, each within 5%, and a record that states another is refused (exit 2) with the slip
 named (a halved dV or Ct, a decimal slip). `make testmode` runs the test mode by the sequencer and the tester on its
 record; `make test` runs the tester's pytest cases.
+
+The test gain follows Ct/Cf and the follower, so it does not see the MIM's own capacitance corner,
+which moves the conversion gain (Cf and Ct are the same cap type). It agrees with the photo gain within
+5 % at tt, and not at the slow and fast corners, so the tester's figure stands for the conversion
+gain at tt only.
 
 ## The sequencer
 
