@@ -128,7 +128,10 @@ check: rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 # the drawn blocks from the kit's PCells, the array's input node wiring (LR-4) and the blocks' pictures
-KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes its preprocessed modules in TMPDIR at every start: two
+# KLayout runs at once (the faults' builds) race on /tmp, so each tree keeps its own.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT_RUN := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KLAYOUT := $(KLAYOUT_RUN) -r
 .PHONY: layout input-wiring layout-plot floorplan
 layout:

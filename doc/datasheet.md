@@ -181,8 +181,7 @@ HR and beside COL, and its falling edge kicks both just as the reset sample is t
 couples far less to HS and to COL. HR's pedestal is then larger than HS's, and a dark read carries a
 larger black level than the table's, the same in every pixel of the column, because SHR samples each
 pixel at its reset level whatever the light. The pixel-to-pixel rows, the test mode and settling do
-not see it. The project's runs do not measure it yet: kiecol_column runs its settling row only, and
-every offset above comes from the estimated wires.
+not see it. The project's runs do not measure it yet, as kiecol_column runs its settling row only.
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
 the 16-column strip it becomes a column-to-column offset of about 0.9 mV sigma, some 70 e- at the tt

@@ -492,6 +492,11 @@ place, against the aim of 23 e- at every corner.
    share their rails: 21 pSD.b, 559 Cnt.b and 29 V1.b errors (`signoff run --only drc,lvs`, LVS already
    matching). This is the tiling fault of item 2 under "Drawn TREF switch and level shifter". Fix: that
    branch merged again (rails centred on the row edges, 5.42 um pitch); DRC then passed at commit fc86bac.
+3. CI on commit 38092df failed the main configuration's faults: the hold cap's slip could not build its
+   layout, as KLayout stopped in the kit's PCell library on a missing /tmp/bondpad_code_pre.py. Cause:
+   the library writes each preprocessed module to TMPDIR and deletes it at every start, so two fault
+   builds that start KLayout at once race on /tmp. Fix: the Makefile gives each tree's KLayout runs
+   their own TMPDIR under build/ (every block's GDS unchanged, compared by XOR).
 
 ## Planted layout faults for the blocks drawn after the array
 A planted layout fault must pass DRC and LVS and be caught by its block's row. LVS here compares
