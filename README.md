@@ -9,7 +9,8 @@ The conversion gain is 10 to 16 uV per electron. A charge-injection test mode st
 10 fF test capacitor in every pixel, so that a production tester can measure each pixel's gain
 without light. The test gain follows Ct/Cf and the follower, so it does not see the MIM's own
 capacitance corner, which moves the conversion gain. It agrees with the photo gain within 5 % at tt,
-and not at the slow and fast corners. A SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
+and not at the slow and fast corners (11.7 to 11.8 % high at the slow corners, 7.2 % low at fast_cold; the
+datasheet's tester section). A SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
 drawn by script from the kit's cells at the column's 24.0 um pitch (the eight-pixel array, the level
 shifters, the bias block, the TREF switch, the column load, the two sample-and-hold branches and the
 buffer, placed twice), and a short script assembles them into one column cell, 24.01 x 1403.8 um. Each
@@ -223,8 +224,13 @@ caps wcs), read noise 21.63 e- at worst (sf, 3.0 V, 85 C).
 pytest 27 passed. `make check` runs the main configuration on all cores but one and the eight block
 configurations one after another on the last; the two runs before it, with the blocks beside the main
 run on more cores, took 1814 s (commit 5e12752, every configuration at once) and 1981 s (fafa9cf, two
-cores for the blocks), with the same figures. The commits after it change documents and
-signoff/pending's list only.
+cores for the blocks), with the same figures. CI's run on commit 27fc7f3 (2026-12-23, a clean
+clone, shared/ beside it, an empty HOME) passed with every figure of the tables above unchanged:
+nine configurations SIGNOFF PASS, five faults caught, input wiring 1.80 fF, pytest 27 passed. It took
+3484 s, over the 30-minute aim, its runs 5.13 h in all against 2.42 h for the same benches on 4aed148.
+The run before it, on commit 38092df, failed the hold cap's fault, whose layout build stopped when
+two KLayout runs raced on the kit's files in /tmp (doc/failures.md, Column assembly). The commit after
+27fc7f3 changes documents only.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus

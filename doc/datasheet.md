@@ -178,9 +178,18 @@ for the pedestal and the buffers' own offset). The assembled column differs (bel
 
 On the assembled column the two pedestals are not equal. There the level-shifted SHR line runs beside
 HR and beside COL, and its falling edge kicks both just as the reset sample is taken, while SHS's line
-couples far less to HS and to COL. HR's pedestal is then larger than HS's, and a dark read carries a
-larger black level than the table's, the same in every pixel of the column, because SHR samples each
-pixel at its reset level whatever the light. The pixel-to-pixel rows, the test mode and settling do
+couples far less to HS and to COL. The assembled column's extraction (kiecol_column, in CI's run on
+commit 27fc7f3) carries these couplings:
+
+| line | to HR | to HS | to COL |
+|---|---|---|---|
+| shr_h (SHR, level-shifted) | 0.44 fF | 0.049 fF | 7.40 fF |
+| shs_h (SHS, level-shifted) | 0.18 fF | 0.014 fF | 0.32 fF |
+
+They make HR's pedestal larger than HS's. By hand, 0.44 fF on HR's 1 pF with SHR's 3.3 V swing at tt
+is about 1.5 mV, before the kick through COL. A dark read therefore carries a larger black level than
+the table's, the same in every pixel of the column, because SHR samples each pixel at its reset
+level whatever the light. The pixel-to-pixel rows, the test mode and settling do
 not see it. The project's runs do not measure it yet, as kiecol_column runs its settling row only.
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
@@ -380,7 +389,19 @@ record; `make test` runs the tester's pytest cases.
 The test gain follows Ct/Cf and the follower, so it does not see the MIM's own capacitance corner,
 which moves the conversion gain (Cf and Ct are the same cap type). It agrees with the photo gain within
 5 % at tt, and not at the slow and fast corners, so the tester's figure stands for the conversion
-gain at tt only.
+gain at tt only. CI's run on commit 27fc7f3, every block extracted with the estimated wires (the test
+gain is the mean of seqrun's eight pixels, the photo gain the cg bench's):
+
+| corner | test gain (uV/e-) | photo gain (uV/e-) | test against photo |
+|---|---|---|---|
+| tt | 13.07 | 12.79 | +2.2 % |
+| slow_cold | 13.10 | 11.73 | +11.7 % |
+| slow_hot | 12.89 | 11.54 | +11.7 % |
+| slow_hot_low_res | 12.90 | 11.54 | +11.8 % |
+| fast_cold | 13.20 | 14.23 | -7.2 % |
+
+The row testmode.gain_err_pct (2.09 % at tt) compares one pixel's test step and photocharge in a
+single bench.
 
 ## The sequencer
 
