@@ -9,8 +9,8 @@ The conversion gain is 10 to 16 uV per electron. A charge-injection test mode st
 10 fF test capacitor in every pixel, so that a production tester can measure each pixel's gain
 without light. The test gain follows Ct/Cf and the follower, so it does not see the MIM's own
 capacitance corner, which moves the conversion gain. It agrees with the photo gain within 5 % at tt,
-and not at the slow and fast corners (11.7 to 11.8 % high at the slow corners, 7.2 % low at fast_cold; the
-datasheet's tester section). A SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
+and not at the slow and fast corners (the datasheet, The test-mode record and the tester). A
+SystemVerilog sequencer runs the test mode and raises a done flag. Every block is
 drawn by script from the kit's cells at the column's 24.0 um pitch (the eight-pixel array, the level
 shifters, the bias block, the TREF switch, the column load, the two sample-and-hold branches and the
 buffer, placed twice), and a short script assembles them into one column cell, 24.01 x 1403.8 um. Each
@@ -68,8 +68,8 @@ the TREF switch, the column load, both holds and both buffers) as Magic extracts
 wiring capacitance), with estimated wire loads on every net between blocks (kiecol_wires in
 design/kiecol_core.spice, at the assembled column's positions, doc/floorplan.md). The assembled
 column, extracted whole with its wires, carries the settling row in kiecol_column (below). Every
-offset and dark read in this README is on the extracted netlist, whose wire estimates all load VSS;
-on the assembled column the reset sample carries a larger black level (below the drawn blocks' table). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
+offset and dark read in this README is on the extracted netlist, whose wire estimates all load VSS
+(the assembled column's black level follows the drawn blocks' table). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss,
 3.0 V, 85 C), slow_hot_low_res (ss, 3.0 V, 85 C, resistors low, capacitors high), fast_cold (ff,
 3.6 V, -20 C).
 
@@ -125,8 +125,7 @@ add about 13 uV at most. The pixel's share, 0.39 to 0.44 mV for 10 mV, is not ye
 row holds it (doc/failures.md; the datasheet states the supply noise it allows).
 
 On the extracted netlist the dark read is the bench photodiode's dark current (304 fA at 85 C, 190 e-
-in 100 us, about 2.2 mV) and almost nothing else (0.06 to 0.16 mV at the cold corners and tt). On the
-assembled column SHR's black level adds to it. With ngspice's default gmin (1e-12 S) the bright bench's dark read
+in 100 us, about 2.2 mV) and almost nothing else (0.06 to 0.16 mV at the cold corners and tt). With ngspice's default gmin (1e-12 S) the bright bench's dark read
 at tt was 48 mV, through the held VBP; every run now sets 1e-15. The held VBP does not droop: at 85 C
 its hold switch's and dummy's junctions push about 0.11 pA into it (leak bench at slow_hot, and
 0.113 pA by hand from the kit's junction parameters), so it rises about 9 uV in 100 us. The read noise
@@ -147,8 +146,7 @@ floor at that corner is 17.4 e- (doc/failures.md, "Limits still missed").
 | column offset, OUTP - OUTN of a dark read, sigma (mismatch.column_offset_mv, row column_offset_sigma) | <= 1.5 mV | 0.90 mV (mean 0.21 mV, samples from -0.99 to 3.34 mV) |
 
 The column offset row is the project's own (the lock has no row for it); it is common to a column's
-eight pixels, so in a strip it is a column-to-column offset. Its mean is on the extracted netlist, and
-the assembled column adds SHR's black level to it. One drawn buffer alone gives 0.851 mV
+eight pixels, so in a strip it is a column-to-column offset. One drawn buffer alone gives 0.851 mV
 sigma (buffer_offset, 24 samples at tt, `signoff sim` on a clone of commit 5f2ecb8; 0.663 mV on its
 schematic at commit 043b0dd, other samples of the same statistics).
 
@@ -229,8 +227,8 @@ clone, shared/ beside it, an empty HOME) passed with every figure of the tables 
 nine configurations SIGNOFF PASS, five faults caught, input wiring 1.80 fF, pytest 27 passed. It took
 3484 s, over the 30-minute aim, its runs 5.13 h in all against 2.42 h for the same benches on 4aed148.
 The run before it, on commit 38092df, failed the hold cap's fault, whose layout build stopped when
-two KLayout runs raced on the kit's files in /tmp (doc/failures.md, Column assembly). The commit after
-27fc7f3 changes documents only.
+two KLayout runs raced on the kit's files in /tmp (doc/failures.md, Column assembly). The commits
+after 27fc7f3 change documents only.
 
 ## Tools and set-up
 The project needs the machine's EDA tools: ngspice 45 (with d_cosim and Icarus's ivlng shim), Icarus

@@ -164,7 +164,7 @@ holds (signoff/pending, cmim-edge-counted-twice).
 
 Every offset with no trim, at tt unless named, on the extracted netlist: every block extracted, with
 the estimated wires between them, whose loads all go to VSS (sign-off run; the model bench's block runs
-for the pedestal and the buffers' own offset). The assembled column differs (below the table).
+for the pedestal and the buffers' own offset).
 
 | offset | figure | what removes it |
 |---|---|---|
@@ -189,8 +189,7 @@ commit 27fc7f3) carries these couplings:
 They make HR's pedestal larger than HS's. By hand, 0.44 fF on HR's 1 pF with SHR's 3.3 V swing at tt
 is about 1.5 mV, before the kick through COL. A dark read therefore carries a larger black level than
 the table's, the same in every pixel of the column, because SHR samples each pixel at its reset
-level whatever the light. The pixel-to-pixel rows, the test mode and settling do
-not see it. The project's runs do not measure it yet, as kiecol_column runs its settling row only.
+level whatever the light. The pixel-to-pixel rows, the test mode and settling do not see it. The project's runs do not measure it yet, as kiecol_column runs its settling row only.
 
 The column offset is common to the column's eight pixels, so within a column it is a black level. In
 the 16-column strip it becomes a column-to-column offset of about 0.9 mV sigma, some 70 e- at the tt
@@ -204,7 +203,8 @@ A 100 us dark read on the extracted netlist (cg bench, OUTP - OUTN with no light
 timing) gives 0.08 mV at tt,
 0.16 mV at slow_cold, 2.44 mV at slow_hot, 2.35 mV at slow_hot_low_res and 0.06 mV at fast_cold
 (sign-off run). At 85 C it is the bench photodiode's dark current (304 fA, 190 e- in 100 us, about
-2.2 mV), not the readout. The assembled column adds SHR's black level (Offsets). The held VBP moves by 2.8 uV at tt and rises by 8.2 uV at 85 C over that
+2.2 mV), not the readout. The assembled column adds SHR's black level (Offsets). The held VBP moves
+by 2.8 uV at tt and rises by 8.2 uV at 85 C over that
 read (cg.vbp_droop_mv; the transient resolves VBP to about 3 uV). Its real leakage at 85 C is the
 generation current of the hold switch's and dummy's junctions, 107 fA into the node (leak bench at
 slow_hot, `signoff sim` on commit 81bd2b8, the bias block unchanged since; 113 fA by hand from the
